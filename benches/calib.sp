@@ -1,0 +1,113 @@
+emelna calibration run, whole circuit with the search logic
+
+.include ../spice/emelna_core.spice
+.include offcore.spice
+.param mc_mm_switch=1
+
+* Bench settings
+.param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
+.param t_pd=0.5u t_en=3.1u t_tone1=2.7u t_tone2=14.2u t_tone=20n t_window=10n
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Antenna, off-core Lg and Ls with Q of 15, next stage
+vcarrier carrier 0 sin(0 1 {frf})
+venvelope envelope 0 pwl(0 0 {t_tone1} 0 {t_tone1+1n} 1 {t_tone1+t_tone} 1 {t_tone1+t_tone+1n} 0
++ {t_tone2} 0 {t_tone2+1n} 1 {t_tone2+t_tone} 1 {t_tone2+t_tone+1n} 0)
+bantenna emf 0 v = {emf}*v(carrier)*v(envelope)
+rantenna emf antenna 50
+xboard antenna rfin rfs 0 offcore_inductors
+cnext rfout 0 150f
+
+* Reference current and PTAT target, through their source impedances
+iref iref 0 10u
+rref iref 0 5meg
+cref iref 0 0.5p
+btarget target_source 0 v = v(vdd) - 0.15*(temper + 273.15)/300.15
+rtarget target_source vtgt {rtgt}
+
+* Clock, enable and power-down with real edges
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+rclk clk_source clk 200
+vpd pd_source 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+2n} 0)
+rpd pd_source pd 1k
+ven en_source 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+ren en_source en 1k
+
+xdut vdd 0 rfin rfs rfout iref vtgt clk pd code4 code3 code2 code1 code0 half cmp emelna_core
+
+* Search logic through d_cosim, with bridges of real edges
+alogic_in [clk en pd cmp] [clk_d en_d pd_d cmp_d] logic_in
+.model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+asearch [clk_d en_d pd_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d] search_logic
+.model search_logic d_cosim(simulation="$ROOT/build/cosim/emelna_sar_cosim.so" delay=1n)
+alogic_out [code4_d code3_d code2_d code1_d code0_d done_d half_d] [code4 code3 code2 code1 code0 done half] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n)
+
+* Products for the DFT of the output
+bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)
+bsine out_sine 0 v = v(rfout)*sin(2*3.14159265*frf*time)
+bemf_cosine emf_cosine 0 v = v(emf)*cos(2*3.14159265*frf*time)
+bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
+
+.options method=gear reltol=1e-4 trtol=1
+
+.control
+set num_threads=1
+save vdd i(vdd) emf rfout vtgt xdut.drep xdut.vb xdut.xcore.xamp.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
+tran 1n 14.3u
+
+* Gain of each tone over its last 10 ns
+meas tran cos_uncal integ v(out_cosine) from=2.71u to=2.72u
+meas tran sin_uncal integ v(out_sine) from=2.71u to=2.72u
+meas tran cos_cal integ v(out_cosine) from=14.21u to=14.22u
+meas tran sin_cal integ v(out_sine) from=14.21u to=14.22u
+meas tran emf_cos_uncal integ v(emf_cosine) from=2.71u to=2.72u
+meas tran emf_sin_uncal integ v(emf_sine) from=2.71u to=2.72u
+meas tran emf_cos_cal integ v(emf_cosine) from=14.21u to=14.22u
+meas tran emf_sin_cal integ v(emf_sine) from=14.21u to=14.22u
+let gain_uncal_db = 20*log10(2*sqrt(cos_uncal^2 + sin_uncal^2)/sqrt(emf_cos_uncal^2 + emf_sin_uncal^2))
+let gain_db = 20*log10(2*sqrt(cos_cal^2 + sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
+
+* Main gate against V_B before each tone
+meas tran gate_uncal find v(xdut.xcore.xamp.g) at=2.69u
+meas tran vb_uncal find v(xdut.vb) at=2.69u
+meas tran gate_cal find v(xdut.xcore.xamp.g) at=14.19u
+meas tran vb_cal find v(xdut.vb) at=14.19u
+let gate_offset_uncal_mv = 1000*(gate_uncal - vb_uncal)
+let gate_offset_mv = 1000*(gate_cal - vb_cal)
+
+* Code at reset, search time, code and drop error
+meas tran supply find v(vdd) at=1u
+let threshold = supply/2
+meas tran en_time when v(en)=$&threshold rise=1
+meas tran done_time when v(done)=$&threshold rise=1
+let cal_time_us = 1e6*(done_time - en_time)
+meas tran target_end find v(vtgt) at=13.1u
+meas tran drop_end find v(xdut.drep) at=13.1u
+let drop_error_mv = 1000*abs(target_end - drop_end)
+let drop_target_mv = 1000*(supply - target_end)
+let code_sum = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/supply
+meas tran code_level find code_sum at=13.1u
+let final_code = floor(code_level + 0.5)
+meas tran reset_level find code_sum at=3u
+let reset_code = floor(reset_level + 0.5)
+
+* Supply power over one clock period after the search
+let supply_power = -v(vdd)*i(vdd)
+meas tran power_avg avg supply_power from=13u to=14u
+let power_mw = 1000*power_avg
+
+echo "gain_db = $&gain_db"
+echo "gain_uncal_db = $&gain_uncal_db"
+echo "cal_time_us = $&cal_time_us"
+echo "drop_error_mv = $&drop_error_mv"
+echo "drop_target_mv = $&drop_target_mv"
+echo "power_mw = $&power_mw"
+echo "final_code = $&final_code"
+echo "reset_code = $&reset_code"
+echo "gate_offset_uncal_mv = $&gate_offset_uncal_mv"
+echo "gate_offset_mv = $&gate_offset_mv"
+.endc
+.end

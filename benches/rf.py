@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Small-signal figures of the calibrated amplifier: S-parameters, K and noise figure."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_AT_27C = 0.150
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
+                        r"Undefined parameter|Unable to open|could not find a valid modelname", re.I | re.M)
+
+DUT = """
+vdd vdd 0 {{vdd}}
+iref iref 0 10u
+rref iref 0 5meg
+vpd pd 0 0
+vcode4 code4 0 {{{b4}*vdd}}
+vcode3 code3 0 {{{b3}*vdd}}
+vcode2 code2 0 {{{b2}*vdd}}
+vcode1 code1 0 {{{b1}*vdd}}
+vcode0 code0 0 {{{b0}*vdd}}
+vhalf half 0 {{{half}*vdd}}
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb drep filt lna_core
+xfilter 0 vb filt pd bias_filter
+xboard antenna rfin rfs 0 offcore_inductors
+cnext rfout 0 150f
+"""
+
+
+def fail(message):
+    print(f"rf bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def deck_head(title):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return (f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+            f".include \"{ROOT}/spice/lna_core.spice\"\n.include \"{ROOT}/benches/offcore.spice\"\n")
+
+
+def dut(code, half):
+    bits = {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
+    return DUT.format(half=half, **bits)
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR_LINE.search(done.stdout + done.stderr):
+        fail(f"ngspice failed on {deck}, see {log}")
+    return done.stdout
+
+
+def drop_at(folder, code, half):
+    text = deck_head(f"emelna rf trim, code {code}") + dut(code, half) + """
+.control
+op
+let drop = v(vdd) - v(drep)
+echo "trim_drop = $&drop"
+.endc
+.end
+"""
+    found = re.findall(r"^trim_drop = (\S+)", simulate(folder, f"trim_{code}_{half}", text), re.M)
+    if len(found) != 1:
+        fail(f"no drop printed for code {code}")
+    return float(found[0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    target = TARGET_AT_27C * (temperature + 273.15) / 300.15
+
+    # Search the code as the logic does, with an ideal comparison
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = code | bit
+        drop = drop_at(folder, trial, 0)
+        print(f"trial {trial:2d}: drop {1000 * drop:.2f} mV against {1000 * target:.2f} mV", file=sys.stderr)
+        if drop <= target:
+            code = trial
+    drop = drop_at(folder, code, 1)
+    print(f"rf_code = {code}")
+    print(f"rf_drop_error_mv = {1000 * abs(drop - target):.4f}")
+
+    # Write S-parameters with both ports at 50 ohm
+    for stale in ("rf.s2p", "noise_total.txt", "noise_quiet.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    simulate(folder, "sparameters", deck_head("emelna rf S-parameters") + dut(code, 1) + """
+vport1 antenna 0 dc 0 ac 1 portnum 1 z0 50
+vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
+cblock port2 rfout 1e-3
+.csparam Rbase=50
+.control
+sp lin 991 0.1G 10G
+wrs2p rf.s2p
+.endc
+.end
+""")
+
+    # Run noise with the source resistor noisy, then quiet
+    simulate(folder, "noise", deck_head("emelna rf noise") + dut(code, 1) + """
+vsource source 0 dc 0 ac 1
+rsource source antenna 50
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) vsource lin 1 2.4G 2.4G
+wrdata noise_total.txt onoise_spectrum inoise_spectrum
+alter rsource noisy=0
+noise v(rfout) vsource lin 1 2.4G 2.4G
+wrdata noise_quiet.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+""")
+    for made in ("rf.s2p", "noise_total.txt", "noise_quiet.txt"):
+        if not (folder / made).is_file():
+            fail(f"ngspice wrote no {made}")
+
+    # Read the figures
+    done = subprocess.run([sys.executable, "-m", "emelna_rf", "--touchstone", str(folder / "rf.s2p"),
+                           "--noise-total", str(folder / "noise_total.txt"), "--noise-quiet", str(folder / "noise_quiet.txt"),
+                           "--temp", str(temperature)], cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        fail("the reader refused the results")
+    sys.stdout.write(done.stdout)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,5 @@
+# RF reader errors
+
+
+class RfReadError(Exception):
+    """An input file that cannot give a trustworthy figure."""

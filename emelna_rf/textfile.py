@@ -1,0 +1,27 @@
+# Whole-file text input
+
+from pathlib import Path
+
+from .errors import RfReadError
+
+
+def read_complete_text(path, what):
+    path = Path(path)
+    try:
+        raw = path.read_bytes()
+    except OSError as error:
+        raise RfReadError(f"cannot read {what} {path}: {error.strerror}") from None
+
+    try:
+        text = raw.decode("ascii")
+    except UnicodeDecodeError as error:
+        raise RfReadError(f"{what} {path} holds a non-ASCII byte at offset {error.start}") from None
+
+    if not text.strip():
+        raise RfReadError(f"{what} {path} is empty")
+
+    # ngspice ends every line, so a missing final newline means the file was cut short
+    if not text.endswith("\n"):
+        raise RfReadError(f"{what} {path} ends inside a line and looks truncated")
+
+    return text
