@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_amp lna_replica bias_dac bias_filter strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim test clean
+.PHONY: all netlists cosim test calib clean
 
 all: netlists cosim
 
@@ -21,6 +21,18 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 include rtl/logic.mk
+
+# Run the reader tests, then every sign-off configuration
+test: all
+	python3 -m pytest
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Run the calibration bench at the typical corner
+calib: all
+	signoff sim signoff/emelna.toml calib --corner tt
 
 clean:
 	rm -rf build

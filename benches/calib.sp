@@ -2,7 +2,6 @@ emelna calibration run, whole circuit with the search logic
 
 .include ../spice/emelna_core.spice
 .include offcore.spice
-.param mc_mm_switch=1
 
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k

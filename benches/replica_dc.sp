@@ -1,6 +1,7 @@
 emelna replica current ratio and stack drain voltages
 
 .include ../spice/lna_core.spice
+.include offcore.spice
 
 .param b4=0 b3=1 b2=1 b1=0 b0=0 bh=1
 
@@ -25,11 +26,11 @@ rcode0 code0_source code0 1k
 rhalf half_source half 1k
 rpd pd_source pd 1k
 
-* Core with its bias filter, antenna and off-core Ls at DC
+* Core with its bias filter, antenna, off-core inductors and next stage
 xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb drep filt lna_core
 xfilter 0 vb filt pd bias_filter
-rantenna rfin 0 50
-rls rfs 0 1
+rantenna antenna 0 50
+xoffcore antenna rfin rfs 0 offcore_inductors
 cnext rfout 0 150f
 
 .control

@@ -18,8 +18,8 @@ C {devices/ipin.sym} -600 -40 0 0 {name=p10 lab=HALF}
 C {devices/opin.sym} -600 0 0 0 {name=p11 lab=VB}
 C {devices/opin.sym} -600 40 0 0 {name=p12 lab=VC}
 T {Reference} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[3:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {four units on 10 uA, 2.5 uA each; lvt keeps the diode near 0.65 V} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[3:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {four units on 10 uA, 2.5 uA each; lvt keeps the diode near 0.65 V at 1.08 V} 60 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=SR}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=GREF}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=GREF}
@@ -42,15 +42,15 @@ C {devices/lab_pin.sym} 20 120 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l14 lab=PDB}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l15 lab=GREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l16 lab=VDD}
-T {Base current, 16 units} 600 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[15:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Base current, 14 units} 600 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[13:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -380 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 580 -350 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 620 -320 0 0 {name=l19 lab=SBASE}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[15:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {16 units, 0.59 of the nominal replica current} 660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[13:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {14 units, 0.52 of the nominal replica current, so that the corners land near mid-code} 660 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=SBASE}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l22 lab=GREF}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=VB}
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 1220 -380 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1180 -350 0 0 {name=l26 lab=CB4}
 C {devices/lab_pin.sym} 1220 -320 0 0 {name=l27 lab=S4}
 C {devices/lab_pin.sym} 1220 -350 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MU4[15:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MSB, 16 units; unit sigma near 1.5 percent} 1260 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MU4[15:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MSB, 16 units; 36 um2 units for a sigma near 1.5 percent} 1260 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l29 lab=S4}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l30 lab=GREF}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l31 lab=VB}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1620 -380 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1580 -350 0 0 {name=l34 lab=CB3}
 C {devices/lab_pin.sym} 1620 -320 0 0 {name=l35 lab=S3}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MU3[7:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=MU3[7:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {8 units} 1660 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l37 lab=S3}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l38 lab=GREF}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 2020 -380 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1980 -350 0 0 {name=l42 lab=CB2}
 C {devices/lab_pin.sym} 2020 -320 0 0 {name=l43 lab=S2}
 C {devices/lab_pin.sym} 2020 -350 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MU2[3:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=MU2[3:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {4 units} 2060 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l45 lab=S2}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l46 lab=GREF}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 2420 -380 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 2380 -350 0 0 {name=l50 lab=CB1}
 C {devices/lab_pin.sym} 2420 -320 0 0 {name=l51 lab=S1}
 C {devices/lab_pin.sym} 2420 -350 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -200 0 0 {name=MU1[1:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -200 0 0 {name=MU1[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {2 units} 2460 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l53 lab=S1}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l54 lab=GREF}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2820 -380 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 2780 -350 0 0 {name=l58 lab=CB0}
 C {devices/lab_pin.sym} 2820 -320 0 0 {name=l59 lab=S0}
 C {devices/lab_pin.sym} 2820 -350 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -200 0 0 {name=MU0 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -200 0 0 {name=MU0 L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {LSB, 3.7 percent of nominal} 2860 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 -230 0 0 {name=l61 lab=S0}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l62 lab=GREF}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 3220 -380 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 3180 -350 0 0 {name=l66 lab=CBH}
 C {devices/lab_pin.sym} 3220 -320 0 0 {name=l67 lab=SH}
 C {devices/lab_pin.sym} 3220 -350 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -200 0 0 {name=MUH L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -200 0 0 {name=MUH L=3 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {half-LSB cell, half a unit's width; rounds the search} 3260 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3220 -230 0 0 {name=l69 lab=SH}
 C {devices/lab_pin.sym} 3180 -200 0 0 {name=l70 lab=GREF}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 620 20 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 580 50 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l75 lab=SC}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MUC[2:0] L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MUC[2:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {I_C, 7.5 uA: a ninth of the nominal replica current} 660 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l77 lab=SC}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l78 lab=GREF}

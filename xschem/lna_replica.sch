@@ -16,8 +16,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l1 lab=NB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=VB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2B L=0.15 W=15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {M2R copy: holds M_b at the drain voltage of M1 and M1R} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2B L=0.15 W=45 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {three M2R units: its drain sits at VB, not near VDD, and the lower barrier lowering costs it about 40 mV of threshold, which the width returns so that NB meets DR1} 60 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l24 lab=VB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l25 lab=VC}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l26 lab=NB}

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, and a second set of
+cases was raised later from the same documents. No simulator was used for
+either review. Each finding below names the run or test that covers it and
+what that run has shown so far. A finding whose run needs the corners, the
+layout or a later part stays open until that run exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - With the cascode gates at VDD, M1R runs near 0.8 V of drain voltage and
+       M_b near 0.4 V, and drain-induced barrier lowering doubles
+       I(M1R)/I(M_b).
+     - serious
+     - Every M1-type device sits under a copy of M2R or M2 whose gate is V_C.
+       M_b is cascoded too, because a V_C stack of two diodes left no
+       headroom (see the design failures).
+     - replica_dc bench (rows replica_ratio and replica_drains) at every
+       corner, 1.08 V and 1.32 V. Result in the results table of the README.
+   * - R2
+     - Lg drawn between C_dc and the gate gives the gate a DC path to the
+       antenna and turns M1 off.
+     - serious
+     - Antenna, Lg, RFIN, C_dc, gate, with R_iso on the gate side.
+     - calib prints the gate offset from V_B before each tone
+       (gate_offset_mv, gate_offset_uncal_mv, within 1 mV).
+   * - R3
+     - Kickback differs between D_rep and VTGT.
+     - serious
+     - Equal MIM capacitors C_k on both comparator inputs, and a stated VTGT
+       source resistance range.
+     - strongarm kickback bench at both ends of the VTGT source range.
+   * - R4
+     - DNL at the DAC's MSB carry reaches 0.6 LSB.
+     - serious
+     - Unit sigma near 1.5%, every carry within 1 +- 0.3 LSB.
+     - dac_steps bench, 8 samples at tt (row dac_carry).
+   * - R5
+     - The gain-spread budget added corner terms by root-sum-square.
+     - serious
+     - Corner terms added linearly, random terms at 2 sigma, a half-LSB cell
+       turned on after the search.
+     - calib over every corner and 8 samples, goal
+       calibrated_gain_spread_db. Open until the corner runs are met.
+   * - R6
+     - A slow bias filter cannot settle twice in one calib run.
+     - serious
+     - tau_f of 0.19 us, PD for 0.5 us, EN at 3.1 us, tones 100 ns or more
+       from any clock edge.
+     - calib gate offsets, as for R2.
+   * - R7
+     - The spread goal left out the 1.08 V runs.
+     - serious
+     - The locked goals take every run.
+     - signoff run itself.
+   * - R8
+     - An 8 um2 unit gives 5.7% of current mismatch between M1R and M1.
+     - serious
+     - Units of 7.2 um2, chosen for gain (see the design failures), with the
+       true mismatch carried into the spread.
+     - core_match bench, 8 samples at tt (row core_match).
+   * - R9
+     - An lvt comparator pair of 10 um2 has 2.4 mV of offset sigma.
+     - serious
+     - nfet_01v8 pair of 40 um2 or more per side.
+     - strongarm offset bench, 8 samples at tt.
+   * - R10
+     - The DAC range had no margin for M_b to M1R mismatch.
+     - serious
+     - Replica current 0.59 to 1.74 of nominal, LSB 3.7%.
+     - calib prints final_code at every corner and sample; dac_steps prints
+       range_low and range_high.
+   * - R11
+     - CI time was budgeted on the schematic only.
+     - serious
+     - Each calib run under 40 s of CPU, faults on short rows.
+     - .ci/run prints the time of each part.
+   * - R12
+     - Power averaged over the search was 3% high.
+     - minor
+     - One whole clock period after the search and the filter settle.
+     - calib power_mw, 13 to 14 us.
+   * - R13
+     - A signed drop error is mostly negative and fails a lone maximum.
+     - minor
+     - |V(VTGT) - V(D_rep)| at EN + 10 us.
+     - calib drop_error_mv.
+   * - R14
+     - EN falling mid-search would need a shadow register to keep a code.
+     - minor
+     - EN falling mid-search loads the reset code and leaves DONE low.
+     - logic bench, test of an aborted search (logic_bench row).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 1
+     - Kickback makes the drop error depend on an unstated VTGT source
+       resistance.
+     - serious
+     - The allowed VTGT source resistance is stated in the README port
+       table, and the kickback bench runs both ends.
+     - strongarm kickback bench (row strongarm_kickback).
+   * - 2
+     - DONE stays high from an earlier search while a new search is
+       synchronised.
+     - serious
+     - DONE clears when the synchronised EN falls. The half-LSB cell has its
+       own register (HALF). EN must stay low for 3 CLK periods.
+     - logic bench, second-search test. The planted fault
+       done_held_on_fall is caught by it.
+   * - 3
+     - It was undefined whether EN already high at the release of PD starts a
+       search.
+     - serious
+     - It does. The synchroniser and edge register reset to 0.
+     - logic bench, test of EN high at the release of PD.
+   * - 4
+     - S11 judged with 50 ohm on port 2 misses the effect of the real load.
+     - minor
+     - S11 is judged with port 2 open and the 150 fF load inside the two-port,
+       as S11 + S12 S21 / (1 - S22). The 50 ohm figure is printed beside it.
+     - rf bench, s11_db and s11_50ohm_db; reader tests check both.

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. The runs named are
+schematic runs at the corner given.
+
+Cascode gate stack left no headroom
+-----------------------------------
+
+The first replica took V_C from a diode stack of M2C on a diode copy of M_b,
+both at the replica's current density. At the typical corner and 1.2 V the
+stack put V_C at 1.16 V, 40 mV under VDD, so the PMOS source of I_C sat in
+triode and the stack could never work at 1.08 V. The lvt devices need about
+0.57 V of gate voltage at this density, not the 0.45 V that the budget assumed.
+
+The fix cascodes the bias device instead. M_b now has a copy of M2R (M2B) on
+its drain, with the DAC current fed into the top of the pair, so M_b's drain
+follows V_C exactly as the drains of M1 and M1R do. V_C comes from M2C on a
+27 kohm resistor, which sets every M1-type drain near 0.21 V and V_C near
+0.85 V at the typical corner. A scratch operating point at code 10000 showed
+the drains of M1 and M1R 2 mV apart.
+
+DAC units needed more gate voltage than the supply
+--------------------------------------------------
+
+A pfet_01v8 unit of 8/2 um drew only 4.9 uA with its gate at 0 V and its source
+at 1.2 V, and needed 1.18 V of source-gate voltage for 2.5 uA at 1.08 V. The
+standard-threshold PMOS has a high threshold at long channel lengths. The units
+use pfet_01v8_lvt, which needs about 0.65 V.
+
+Code switches could not turn on at the low supply
+-------------------------------------------------
+
+Switches between a unit group's drains and V_B see a source near 0.6 V. At
+1.08 V an NMOS switch has under 0.5 V of gate drive and a PMOS switch under
+0.6 V, which at the slow corner leaves the switch near its threshold. The
+switches moved to the sources of the units: one pfet_01v8 of 2 um per unit,
+with a full supply of gate drive. The reference, base and I_C units have
+always-on copies, so every unit sees the same switch drop.
+
+Transient gain read 2.7 dB high
+-------------------------------
+
+With ngspice's default step control, the DFT of a 20 ns tone gave 17.0 dB
+where .ac and a run with a 2 ps step gave 14.3 dB, because the step inside the
+tone was far too coarse for a 2.4 GHz carrier. A PULSE source meant to add
+breakpoints inside the tones added none. The calib deck now runs with gear
+integration, reltol = 1e-4 and trtol = 1, which reads within 0.05 dB of the
+2 ps run while keeping long steps outside the tones.
+
+Input device too large for the gain
+-----------------------------------
+
+With eight units of 67 um (10 um2 each) the stage gave about 12 dB at the
+typical corner, because the gate capacitance of 330 fF kept f_T near 5.6 GHz.
+Units of 48 um (7.2 um2) give about 14.3 dB with the same current, at the cost
+of about 18% more threshold mismatch between M1R and M1 than 10 um2 units
+would have. The spread budget must carry that extra mismatch.
