@@ -76,6 +76,9 @@ meas tran gate_cal find v(xdut.xcore.xamp.g) at=14.19u
 meas tran vb_cal find v(xdut.vb) at=14.19u
 let gate_offset_uncal_mv = 1000*(gate_uncal - vb_uncal)
 let gate_offset_mv = 1000*(gate_cal - vb_cal)
+let offset_uncal = abs(gate_offset_uncal_mv)
+let offset_cal = abs(gate_offset_mv)
+let gate_offset_worst_mv = (offset_uncal + offset_cal + abs(offset_uncal - offset_cal))/2
 
 * Code at reset, search time, code and drop error
 meas tran supply find v(vdd) at=1u
@@ -108,5 +111,10 @@ echo "final_code = $&final_code"
 echo "reset_code = $&reset_code"
 echo "gate_offset_uncal_mv = $&gate_offset_uncal_mv"
 echo "gate_offset_mv = $&gate_offset_mv"
+echo "gate_offset_worst_mv = $&gate_offset_worst_mv"
+
+* Report the simulator's own time
+rusage time
+rusage trantime
 .endc
 .end

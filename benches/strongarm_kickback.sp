@@ -78,8 +78,8 @@ cwire_eval cmp_eval 0 10f
 .control
 set num_threads=1
 
-* coarse pass, 0.8 mV a cycle over +-8 mV
-tran 1n 21u 0 1n
+* run the coarse pass, 0.8 mV a cycle over +-8 mV
+tran 1u 21u 0.98u 1n
 let supply = v(vdd)[0]
 let half = supply/2
 let high = 0.9*supply
@@ -87,28 +87,6 @@ let low = 0.1*supply
 set half = "$&half"
 set high = "$&high"
 set low = "$&low"
-let step_coarse = 16m/20
-meas tran t_coarse_ref when v(cmp_ref)=$half rise=1 td=1u
-let trip_coarse_ref = -8m + floor((t_coarse_ref - 0.5u)/1u)*step_coarse - step_coarse/2
-let lo_fine_ref = trip_coarse_ref - 0.6m
-let hi_fine_ref = trip_coarse_ref + 0.6m
-set lo_ref = "$&lo_fine_ref"
-set hi_ref = "$&hi_fine_ref"
-echo "coarse ref: trip near $&trip_coarse_ref V"
-meas tran t_coarse_low when v(cmp_low)=$half rise=1 td=1u
-let trip_coarse_low = -8m + floor((t_coarse_low - 0.5u)/1u)*step_coarse - step_coarse/2
-let lo_fine_low = trip_coarse_low - 0.6m
-let hi_fine_low = trip_coarse_low + 0.6m
-set lo_low = "$&lo_fine_low"
-set hi_low = "$&hi_fine_low"
-echo "coarse low: trip near $&trip_coarse_low V"
-meas tran t_coarse_high when v(cmp_high)=$half rise=1 td=1u
-let trip_coarse_high = -8m + floor((t_coarse_high - 0.5u)/1u)*step_coarse - step_coarse/2
-let lo_fine_high = trip_coarse_high - 0.6m
-let hi_fine_high = trip_coarse_high + 0.6m
-set lo_high = "$&lo_fine_high"
-set hi_high = "$&hi_fine_high"
-echo "coarse high: trip near $&trip_coarse_high V"
 
 * decision time from the falling clock edge to CMP past 90 % (rising) or 10 % (falling)
 meas tran t_clock_rise when v(clk_hold)=$half fall=1 td=2.4u
@@ -118,7 +96,7 @@ meas tran t_cmp_fall when v(cmp_hold)=$low fall=1 td=3.4u
 let decision_rise_ns = (t_cmp_rise - t_clock_rise)*1e9
 let decision_fall_ns = (t_cmp_fall - t_clock_fall)*1e9
 let decision_ns = decision_rise_ns
-if decision_fall_ns > decision_rise_ns
+if decision_fall_ns gt decision_rise_ns
   let decision_ns = decision_fall_ns
 end
 
@@ -132,36 +110,67 @@ let idle_high_na = -i_stopped_high*1e9
 let idle_low_na = -i_stopped_low*1e9
 print decision_rise_ns decision_fall_ns decision_ns supply_ua energy_pj idle_high_na idle_low_na
 
-* fine pass, 0.05 mV a cycle over 1.2 mV around each coarse trip
-alterparam lo_ref = $lo_ref
-alterparam hi_ref = $hi_ref
-alterparam lo_low = $lo_low
-alterparam hi_low = $hi_low
-alterparam lo_high = $lo_high
-alterparam hi_high = $hi_high
-alterparam steps = 24
-reset
-tran 1n 25u 0 1n
-let step_fine = 1.2m/24
-meas tran t_fine_ref when v(cmp_ref)=$half rise=1 td=1u
-let n_fine_ref = floor((t_fine_ref - 0.5u)/1u)
-let trip_ref = ($lo_ref + n_fine_ref*step_fine - step_fine/2)*1000
-echo "fine ref: decision $&n_fine_ref of 24"
-meas tran t_fine_low when v(cmp_low)=$half rise=1 td=1u
-let n_fine_low = floor((t_fine_low - 0.5u)/1u)
-let trip_low = ($lo_low + n_fine_low*step_fine - step_fine/2)*1000
-echo "fine low: decision $&n_fine_low of 24"
-meas tran t_fine_high when v(cmp_high)=$half rise=1 td=1u
-let n_fine_high = floor((t_fine_high - 0.5u)/1u)
-let trip_high = ($lo_high + n_fine_high*step_fine - step_fine/2)*1000
-echo "fine high: decision $&n_fine_high of 24"
-let kickback_low_mv = trip_low - trip_ref
-let kickback_high_mv = trip_high - trip_ref
-let kickback_mv = abs(kickback_low_mv)
-if abs(kickback_high_mv) > kickback_mv
-  let kickback_mv = abs(kickback_high_mv)
+* Decision n falls at 0.5 us + n us. CMP is sampled 20 ns before the next rising clock
+* edge, where the logic takes it, and the samples of each copy must rise exactly once.
+linearize v(cmp_ref) v(cmp_low) v(cmp_high)
+let last = length(v(cmp_ref)) - 1
+let step = 16m/20
+set valid = 1
+foreach copy ref low high
+  let bits = v(cmp_$copy) gt $half
+  let transitions = floor(mean(abs(bits[1,last] - bits[0,last-1]))*last + 0.5)
+  let first = floor(length(bits)*(1 - mean(bits)) + 0.5)
+  let lo_fine = -8m + first*step - step/2 - 0.6m
+  let hi_fine = lo_fine + 1.2m
+  set lo_$copy = "$&lo_fine"
+  set hi_$copy = "$&hi_fine"
+  echo "coarse pass, $copy: $&transitions transitions, first high decision $&first"
+  if transitions ne 1 or bits[0] ne 0
+    set valid = 0
+  end
 end
-print trip_ref trip_low trip_high kickback_low_mv kickback_high_mv kickback_mv
+
+if $valid eq 1
+  * run the fine pass, 0.05 mV a cycle over 1.2 mV around each coarse trip
+  alterparam lo_ref = $lo_ref
+  alterparam hi_ref = $hi_ref
+  alterparam lo_low = $lo_low
+  alterparam hi_low = $hi_low
+  alterparam lo_high = $lo_high
+  alterparam hi_high = $hi_high
+  alterparam steps = 24
+  reset
+  tran 1u 25u 0.98u 1n
+  linearize v(cmp_ref) v(cmp_low) v(cmp_high)
+  let last = length(v(cmp_ref)) - 1
+  let step = 1.2m/24
+  foreach copy ref low high
+    let bits = v(cmp_$copy) gt $half
+    let transitions = floor(mean(abs(bits[1,last] - bits[0,last-1]))*last + 0.5)
+    let first = floor(length(bits)*(1 - mean(bits)) + 0.5)
+    let first_$copy = first
+    echo "fine pass, $copy: $&transitions transitions, first high decision $&first"
+    if transitions ne 1 or bits[0] ne 0
+      set valid = 0
+    end
+  end
+  let trip_ref = ($lo_ref + first_ref*step - step/2)*1000
+  let trip_low = ($lo_low + first_low*step - step/2)*1000
+  let trip_high = ($lo_high + first_high*step - step/2)*1000
+  let kickback_low_mv = trip_low - trip_ref
+  let kickback_high_mv = trip_high - trip_ref
+  let kickback_mv = abs(kickback_low_mv)
+  if abs(kickback_high_mv) gt kickback_mv
+    let kickback_mv = abs(kickback_high_mv)
+  end
+  if $valid eq 1
+    print trip_ref trip_low trip_high kickback_low_mv kickback_high_mv kickback_mv
+  else
+    echo "no single trip inside a fine window"
+  end
+else
+  echo "no single trip inside +-8 mV"
+end
 .endc
 
 .end

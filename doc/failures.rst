@@ -56,3 +56,16 @@ typical corner, because the gate capacitance of 330 fF kept f_T near 5.6 GHz.
 Units of 48 um (7.2 um2) give about 14.3 dB with the same current, at the cost
 of about 18% more threshold mismatch between M1R and M1 than 10 um2 units
 would have. The spread budget must carry that extra mismatch.
+
+Main gate not settled before the first tone
+-------------------------------------------
+
+At the slow corners the main gate still sat 2.2 to 2.6 mV below V_B just
+before the uncalibrated tone (signoff sim, calib at ss_cold and ss_hot, every
+sample), against the 1 mV that the schedule allows. V_B itself had settled by
+2 us. The bias filter was sized for R_f·C_f alone, but C_dc (3.6 pF) is also
+charged through R_f, because RFIN is grounded through Lg. With the slow
+corner's high resistors and capacitors the time constant was near 0.43 us. C_f
+is now 3.6 pF and R_f 28 kohm, which leaves about 0.26 us at the typical
+corner, and the same scratch run at ss_cold then read -0.5 mV with the old
+R_f.

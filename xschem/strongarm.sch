@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=GN}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=VDD}
 
 T {latch} 0 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M1 L=1 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {80 um2: pair offset sigma 0.56 mV} 1460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M1 L=1 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+T {120 um2: pair offset sigma 0.44 mV} 1460 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l17 lab=DP}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l18 lab=GP}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M2 L=1 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M2 L=1 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 T {matches M1} 2160 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l21 lab=DN}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l22 lab=GN}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l26 lab=EVAL}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M3 L=0.6 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {4.8 um2: its offset reaches the input at 0.2 of its value} 60 540 0 0 0.2 0.2 {}
+T {4.8 um2: its offset reaches the input at a fifth of its value} 60 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l29 lab=XP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l30 lab=XN}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l31 lab=DP}
@@ -158,7 +158,8 @@ C {devices/lab_pin.sym} 1380 1500 0 0 {name=l82 lab=HOLDB}
 C {devices/lab_pin.sym} 1420 1530 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1420 1500 0 1 {name=l84 lab=VSS}
 
-T {output buffers and SR latch} 0 1620 0 0 0.3 0.3 {}
+T {output stage} 0 1620 0 0 0.3 0.3 {}
+T {The C-element changes CMP only when exactly one of SET and RESETB calls for it, so CMP holds through the precharge and while both latch nodes sag together in a slow decision.} 0 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MXPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {equal small loads on XP and XN} 60 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l85 lab=VDD}
@@ -183,63 +184,89 @@ C {devices/lab_pin.sym} 720 2070 0 1 {name=l97 lab=RESET}
 C {devices/lab_pin.sym} 680 2100 0 0 {name=l98 lab=XN}
 C {devices/lab_pin.sym} 720 2130 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 720 2100 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1800 0 0 {name=MQP1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {stacked pull-up of the NOR, twice the single width} 1460 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1800 0 0 {name=MRBP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {double width, so RESET carries the same gate load as SET} 1460 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 1770 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l102 lab=RESET}
-C {devices/lab_pin.sym} 1420 1830 0 1 {name=l103 lab=QM}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l103 lab=RESETB}
 C {devices/lab_pin.sym} 1420 1800 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2100 0 0 {name=MQP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {stacked pull-up of the NOR, twice the single width} 1460 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 2070 0 1 {name=l105 lab=QM}
-C {devices/lab_pin.sym} 1380 2100 0 0 {name=l106 lab=QB}
-C {devices/lab_pin.sym} 1420 2130 0 1 {name=l107 lab=Q}
-C {devices/lab_pin.sym} 1420 2100 0 1 {name=l108 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=MQN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum NOR pull-down} 1460 2340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 2370 0 1 {name=l109 lab=Q}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l110 lab=RESET}
-C {devices/lab_pin.sym} 1420 2430 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 1420 2400 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2700 0 0 {name=MQN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {minimum NOR pull-down} 1460 2640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 2670 0 1 {name=l113 lab=Q}
-C {devices/lab_pin.sym} 1380 2700 0 0 {name=l114 lab=QB}
-C {devices/lab_pin.sym} 1420 2730 0 1 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 1420 2700 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MQBP1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {matches MQP1} 2160 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 1770 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 2080 1800 0 0 {name=l118 lab=SET}
-C {devices/lab_pin.sym} 2120 1830 0 1 {name=l119 lab=QBM}
-C {devices/lab_pin.sym} 2120 1800 0 1 {name=l120 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2100 0 0 {name=MQBP2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {matches MQP2} 2160 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 2070 0 1 {name=l121 lab=QBM}
-C {devices/lab_pin.sym} 2080 2100 0 0 {name=l122 lab=Q}
-C {devices/lab_pin.sym} 2120 2130 0 1 {name=l123 lab=QB}
-C {devices/lab_pin.sym} 2120 2100 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2400 0 0 {name=MQBN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {matches MQN1} 2160 2340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 2370 0 1 {name=l125 lab=QB}
-C {devices/lab_pin.sym} 2080 2400 0 0 {name=l126 lab=SET}
-C {devices/lab_pin.sym} 2120 2430 0 1 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 2120 2400 0 1 {name=l128 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2700 0 0 {name=MQBN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {matches MQN2} 2160 2640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 2670 0 1 {name=l129 lab=QB}
-C {devices/lab_pin.sym} 2080 2700 0 0 {name=l130 lab=Q}
-C {devices/lab_pin.sym} 2120 2730 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 2120 2700 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1800 0 0 {name=MOP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives the logic input and its wiring with edges under 1 ns} 2860 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2820 1770 0 1 {name=l133 lab=VDD}
-C {devices/lab_pin.sym} 2780 1800 0 0 {name=l134 lab=QB}
-C {devices/lab_pin.sym} 2820 1830 0 1 {name=l135 lab=CMP}
-C {devices/lab_pin.sym} 2820 1800 0 1 {name=l136 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2100 0 0 {name=MON L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {drives the logic input and its wiring with edges under 1 ns} 2860 2040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2820 2070 0 1 {name=l137 lab=CMP}
-C {devices/lab_pin.sym} 2780 2100 0 0 {name=l138 lab=QB}
-C {devices/lab_pin.sym} 2820 2130 0 1 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 2820 2100 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2100 0 0 {name=MRBN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {double width, so RESET carries the same gate load as SET} 1460 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 2070 0 1 {name=l105 lab=RESETB}
+C {devices/lab_pin.sym} 1380 2100 0 0 {name=l106 lab=RESET}
+C {devices/lab_pin.sym} 1420 2130 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1420 2100 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MOP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the logic input and its wiring with edges under 1 ns} 2160 1740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 1770 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=l110 lab=YB}
+C {devices/lab_pin.sym} 2120 1830 0 1 {name=l111 lab=CMP}
+C {devices/lab_pin.sym} 2120 1800 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2100 0 0 {name=MON L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the logic input and its wiring with edges under 1 ns} 2160 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 2070 0 1 {name=l113 lab=CMP}
+C {devices/lab_pin.sym} 2080 2100 0 0 {name=l114 lab=YB}
+C {devices/lab_pin.sym} 2120 2130 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 2120 2100 0 1 {name=l116 lab=VSS}
+
+T {C-element: YB is the inverse of the majority of SET, RESETB and CMP} 0 2300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MCP1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum stacked pull-up} 60 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2470 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l118 lab=SET}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l119 lab=PA}
+C {devices/lab_pin.sym} 20 2500 0 1 {name=l120 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2500 0 0 {name=MCP2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum stacked pull-up} 760 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 2470 0 1 {name=l121 lab=PA}
+C {devices/lab_pin.sym} 680 2500 0 0 {name=l122 lab=RESETB}
+C {devices/lab_pin.sym} 720 2530 0 1 {name=l123 lab=YB}
+C {devices/lab_pin.sym} 720 2500 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2500 0 0 {name=MCP3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum holding pull-up} 1460 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 2470 0 1 {name=l125 lab=VDD}
+C {devices/lab_pin.sym} 1380 2500 0 0 {name=l126 lab=SET}
+C {devices/lab_pin.sym} 1420 2530 0 1 {name=l127 lab=PC}
+C {devices/lab_pin.sym} 1420 2500 0 1 {name=l128 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2500 0 0 {name=MCP4 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum holding pull-up} 2160 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 2470 0 1 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 2080 2500 0 0 {name=l130 lab=RESETB}
+C {devices/lab_pin.sym} 2120 2530 0 1 {name=l131 lab=PC}
+C {devices/lab_pin.sym} 2120 2500 0 1 {name=l132 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2500 0 0 {name=MCP5 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum holding pull-up} 2860 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2820 2470 0 1 {name=l133 lab=PC}
+C {devices/lab_pin.sym} 2780 2500 0 0 {name=l134 lab=CMP}
+C {devices/lab_pin.sym} 2820 2530 0 1 {name=l135 lab=YB}
+C {devices/lab_pin.sym} 2820 2500 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MCN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum stacked pull-down} 60 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l137 lab=YB}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l138 lab=SET}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l139 lab=NA}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2800 0 0 {name=MCN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum stacked pull-down} 760 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 2770 0 1 {name=l145 lab=NA}
+C {devices/lab_pin.sym} 680 2800 0 0 {name=l146 lab=RESETB}
+C {devices/lab_pin.sym} 720 2830 0 1 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 720 2800 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2800 0 0 {name=MCN3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum holding pull-down} 1460 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 2770 0 1 {name=l149 lab=YB}
+C {devices/lab_pin.sym} 1380 2800 0 0 {name=l150 lab=CMP}
+C {devices/lab_pin.sym} 1420 2830 0 1 {name=l151 lab=NC}
+C {devices/lab_pin.sym} 1420 2800 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2800 0 0 {name=MCN4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum holding pull-down} 2160 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 2770 0 1 {name=l153 lab=NC}
+C {devices/lab_pin.sym} 2080 2800 0 0 {name=l154 lab=SET}
+C {devices/lab_pin.sym} 2120 2830 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 2120 2800 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2800 0 0 {name=MCN5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum holding pull-down} 2860 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2820 2770 0 1 {name=l157 lab=NC}
+C {devices/lab_pin.sym} 2780 2800 0 0 {name=l158 lab=RESETB}
+C {devices/lab_pin.sym} 2820 2830 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 2820 2800 0 1 {name=l160 lab=VSS}
