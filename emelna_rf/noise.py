@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import RfReadError
-from .textfile import read_complete_text
+from .textfile import read_complete_text, read_numbers
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -51,15 +51,7 @@ def read_noise(path, frequency_hz=NOISE_HZ):
     rows = []
     for number, line in lines[1:]:
         where = f"{path} line {number}"
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise RfReadError(f"{where}: {len(fields)} columns where {len(HEADER)} are needed")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RfReadError(f"{where}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RfReadError(f"{where}: NaN or infinity in {line.strip()!r}")
+        values = read_numbers(line, len(HEADER), where)
         if values[1] <= 0 or values[2] <= 0:
             raise RfReadError(f"{where}: a noise density is not positive")
         if rows and values[0] <= rows[-1][0]:

@@ -1,5 +1,6 @@
 # Whole-file text input
 
+import math
 from pathlib import Path
 
 from .errors import RfReadError
@@ -25,3 +26,16 @@ def read_complete_text(path, what):
         raise RfReadError(f"{what} {path} ends inside a line and looks truncated")
 
     return text
+
+
+def read_numbers(line, columns, where):
+    fields = line.split()
+    if len(fields) != columns:
+        raise RfReadError(f"{where}: {len(fields)} columns where {columns} are needed")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise RfReadError(f"{where}: not a number in {line.strip()!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise RfReadError(f"{where}: NaN or infinity in {line.strip()!r}")
+    return values

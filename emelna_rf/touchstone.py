@@ -1,6 +1,5 @@
 # Touchstone reader and S-parameter figures
 
-import math
 from pathlib import Path
 from typing import NamedTuple
 
@@ -8,7 +7,7 @@ import numpy as np
 import skrf
 
 from .errors import RfReadError
-from .textfile import read_complete_text
+from .textfile import read_complete_text, read_numbers
 
 REFERENCE_OHMS = 50.0
 BAND_HZ = (2.35e9, 2.45e9)
@@ -84,15 +83,7 @@ def _scan_frequencies(path):
             raise RfReadError(f"{where}: data before the option line")
 
         # Check one data line
-        fields = body.split()
-        if len(fields) != TWO_PORT_COLUMNS:
-            raise RfReadError(f"{where}: {len(fields)} columns where a two-port needs {TWO_PORT_COLUMNS}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RfReadError(f"{where}: not a number in {body!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RfReadError(f"{where}: NaN or infinity in {body!r}")
+        values = read_numbers(body, TWO_PORT_COLUMNS, where)
         frequencies.append(values[0] * scale)
 
     if scale is None:

@@ -120,6 +120,12 @@ class Bench:
         self.comparator = cocotb.start_soon(self._compare())
         self.monitor = cocotb.start_soon(self._follow_model())
 
+    async def power_up(self):
+        await self.start()
+        await self.after_edge()
+        self.dut.PD.value = 0
+        await self.idle(4)
+
     # Model the latch, which decides on the falling edge
     async def _compare(self):
         while True:
@@ -245,10 +251,7 @@ async def reset_state(dut):
 @cocotb.test()
 async def search_targets(dut):
     bench = Bench(dut, "search_targets")
-    await bench.start()
-    await bench.after_edge()
-    dut.PD.value = 0
-    await bench.idle(4)
+    await bench.power_up()
 
     # Search fixed and seeded targets
     generator = random.Random(SEED)
@@ -265,10 +268,7 @@ async def search_targets(dut):
 @cocotb.test()
 async def done_timing(dut):
     bench = Bench(dut, "done_timing")
-    await bench.start()
-    await bench.after_edge()
-    dut.PD.value = 0
-    await bench.idle(4)
+    await bench.power_up()
 
     # Raise EN at several phases of the clock
     for phase_ns in (20, 100, 500, 980):
@@ -296,10 +296,7 @@ async def done_timing(dut):
 @cocotb.test()
 async def enable_drop(dut):
     bench = Bench(dut, "enable_drop")
-    await bench.start()
-    await bench.after_edge()
-    dut.PD.value = 0
-    await bench.idle(4)
+    await bench.power_up()
 
     # Drop EN after a given edge of the search
     for drop_edge in (2, 3, 4, 5):
@@ -338,10 +335,7 @@ async def enable_drop(dut):
 @cocotb.test()
 async def second_search(dut):
     bench = Bench(dut, "second_search")
-    await bench.start()
-    await bench.after_edge()
-    dut.PD.value = 0
-    await bench.idle(4)
+    await bench.power_up()
 
     # Finish a first search
     trace = await bench.search(9)
@@ -399,10 +393,7 @@ async def enable_at_power_up(dut):
 @cocotb.test()
 async def hold_without_clock(dut):
     bench = Bench(dut, "hold_without_clock")
-    await bench.start()
-    await bench.after_edge()
-    dut.PD.value = 0
-    await bench.idle(4)
+    await bench.power_up()
 
     # Stop the clock in the middle of a search
     bench.target = 13
@@ -421,10 +412,7 @@ async def hold_without_clock(dut):
         bench.expect(f"held in a search, step {step}", bench.outputs(), frozen)
 
     # Stop the clock after a search, high this time
-    await bench.start()
-    await bench.after_edge()
-    dut.PD.value = 0
-    await bench.idle(4)
+    await bench.power_up()
     trace = await bench.search(13)
     bench.check_search("search before the stop", trace, 13)
     frozen = trace[-1]
