@@ -1,64 +1,70 @@
 * strongarm kickback, decision time and supply current
 
+* Tighten reltol, because at the default the time-step error alone moved the trip
+* by several mV.
 .options reltol=1e-4
 
-* ramp limits of the current pass for each ramp copy, differential volts
+* set the ramp limits of each copy, differential volts
 .param lo_ref=-8m hi_ref=8m lo_low=-8m hi_low=8m lo_high=-8m hi_high=8m steps=20
 
-* ends of the allowed target source resistance
+* set the ends of the target source resistance range
 .param rtgt_low=100 rtgt_high=20k
 
-* overdrive of the decision-time copies
+* set the overdrive of the decision-time copies
 .param overdrive=0.1m
 
-* supplies, one for each copy that is measured on its own
+* supply each measured copy on its own
 vdd vdd 0 {vdd}
 vdd_hold vdd_hold 0 {vdd}
 vdd_eval vdd_eval 0 {vdd}
 
-* clock, 1 MHz with 2 ns edges through 500 ohm
+* drive a 1 MHz clock with 2 ns edges through 500 ohm
 vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 500
 
-* stopped clocks, high from 6.0 us and low from 6.5 us
+* stop the clock high at 6.0 us and low at 6.5 us
 bclk_hold clk_hold_src 0 v = time < 6.2u ? v(clk_src) : {vdd}
 rclk_hold clk_hold_src clk_hold 500
 bclk_eval clk_eval_src 0 v = time < 6.7u ? v(clk_src) : 0
 rclk_eval clk_eval_src clk_eval 500
 
-* target common mode
+* follow the target common mode
 bcm cm 0 v={vdd} - 0.15*(temper + 273.15)/300.15
 
-* reference copy on ideal sources
+* drive the reference copy from ideal sources
 vramp_ref ramp_ref 0 pwl(0 {lo_ref} 0.5u {lo_ref} {0.5u + steps*1u} {hi_ref})
 ep_ref inp_ref cm ramp_ref 0 0.5
 en_ref inn_ref cm ramp_ref 0 -0.5
 xref vdd 0 clk inp_ref inn_ref cmp_ref strongarm
 
-* low end: target through rtgt_low, replica drain through 2.2 kohm of poly
+* feed the low end through rtgt_low and 2.2 kohm of poly, with 30 fF of wiring
 vramp_low ramp_low 0 pwl(0 {lo_low} 0.5u {lo_low} {0.5u + steps*1u} {hi_low})
 ep_low tgt_low cm ramp_low 0 0.5
 en_low rep_low cm ramp_low 0 -0.5
 rtgt_low tgt_low inp_low {rtgt_low}
 xrrep_low rep_low inn_low 0 sky130_fd_pr__res_high_po W=1.41 L=8.35
+cwire_inp_low inp_low 0 30f
+cwire_inn_low inn_low 0 30f
 xlow vdd 0 clk inp_low inn_low cmp_low strongarm
 
-* high end: target through rtgt_high
+* feed the high end through rtgt_high
 vramp_high ramp_high 0 pwl(0 {lo_high} 0.5u {lo_high} {0.5u + steps*1u} {hi_high})
 ep_high tgt_high cm ramp_high 0 0.5
 en_high rep_high cm ramp_high 0 -0.5
 rtgt_high tgt_high inp_high {rtgt_high}
 xrrep_high rep_high inn_high 0 sky130_fd_pr__res_high_po W=1.41 L=8.35
+cwire_inp_high inp_high 0 30f
+cwire_inn_high inn_high 0 30f
 xhigh vdd 0 clk inp_high inn_high cmp_high strongarm
 
-* decision-time copies: the input changes sign every cycle, so CMP toggles
+* flip the input of the decision-time copies every cycle
 vsign sign 0 pulse({-overdrive} {overdrive} 10n 2n 2n 998n 2u)
 ep_dec inp_dec cm sign 0 0.5
 en_dec inn_dec cm sign 0 -0.5
 xhold vdd_hold 0 clk_hold inp_dec inn_dec cmp_hold strongarm
 xeval vdd_eval 0 clk_eval inp_dec inn_dec cmp_eval strongarm
 
-* next stage on every output, a logic input and its wiring
+* load every output with a logic input and its wiring
 xload_ref_n cmp_ref_b cmp_ref 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xload_ref_p cmp_ref_b cmp_ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_ref cmp_ref 0 10f
@@ -88,7 +94,7 @@ set half = "$&half"
 set high = "$&high"
 set low = "$&low"
 
-* decision time from the falling clock edge to CMP past 90 % (rising) or 10 % (falling)
+* measure the falling clock edge to CMP past 90 % (rising) or 10 % (falling)
 meas tran t_clock_rise when v(clk_hold)=$half fall=1 td=2.4u
 meas tran t_cmp_rise when v(cmp_hold)=$high rise=1 td=2.4u
 meas tran t_clock_fall when v(clk_hold)=$half fall=1 td=3.4u
@@ -100,7 +106,7 @@ if decision_fall_ns gt decision_rise_ns
   let decision_ns = decision_fall_ns
 end
 
-* supply over four whole cycles of toggling decisions, then with the clock stopped
+* average the supply over four toggling cycles, then with the clock stopped
 meas tran i_clocked avg i(vdd_hold) from=1u to=5u
 meas tran i_stopped_high avg i(vdd_hold) from=16u to=20u
 meas tran i_stopped_low avg i(vdd_eval) from=16u to=20u

@@ -1,17 +1,20 @@
 * strongarm input-referred offset
 
 .param mc_mm_switch=1
+
+* Tighten reltol, because at the default the time-step error alone moved the trip
+* by several mV.
 .options reltol=1e-4
 
-* ramp limits of the current pass, differential volts
+* set the ramp limits of the pass, differential volts
 .param lo=-8m hi=8m steps=20
 
-* supply and clock, 1 MHz with 2 ns edges through 500 ohm
+* drive a 1 MHz clock with 2 ns edges through 500 ohm
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 500
 
-* ideal differential drive at the common mode of the target
+* drive both inputs ideally about the target common mode
 bcm cm 0 v={vdd} - 0.15*(temper + 273.15)/300.15
 vramp ramp 0 pwl(0 {lo} 0.5u {lo} {0.5u + steps*1u} {hi})
 ep inp cm ramp 0 0.5
@@ -19,7 +22,7 @@ en inn cm ramp 0 -0.5
 
 xdut vdd 0 clk inp inn cmp strongarm
 
-* next stage, a logic input and its wiring
+* load the output with a logic input and its wiring
 xload_n cmp_b cmp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xload_p cmp_b cmp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire cmp 0 10f
