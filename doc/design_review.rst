@@ -27,38 +27,47 @@ First review
      - Every M1-type device sits under a copy of M2R or M2 whose gate is V_C.
        M_b is cascoded too, because a V_C stack of two diodes left no
        headroom (see the design failures).
-     - replica_dc bench (rows replica_ratio and replica_drains) at every
-       corner, 1.08 V and 1.32 V. Result in the results table of the README.
+     - replica_dc bench at every corner, 1.08 V and 1.32 V (rows
+       replica_ratio and replica_drains). Met on the schematic: ratio 0.94
+       to 1.05, drains within 44 mV.
    * - R2
      - Lg drawn between C_dc and the gate gives the gate a DC path to the
        antenna and turns M1 off.
      - serious
      - Antenna, Lg, RFIN, C_dc, gate, with R_iso on the gate side.
-     - calib prints the gate offset from V_B before each tone
-       (gate_offset_mv, gate_offset_uncal_mv, within 1 mV).
+     - calib prints the gate offset from V_B before each tone (row
+       gate_settled, every corner and sample). Met on the schematic, 0.10 mV
+       at worst.
    * - R3
      - Kickback differs between D_rep and VTGT.
      - serious
-     - Equal MIM capacitors C_k on both comparator inputs, and a stated VTGT
-       source resistance range.
-     - strongarm kickback bench at both ends of the VTGT source range.
+     - Equal MIM capacitors C_k of 2.3 pF on both comparator inputs, behind
+       PMOS sampling switches that open while the latch decides, so the
+       input pair draws its charge from C_k alone. The VTGT source may lie
+       between 100 ohm and 20 kohm.
+     - strongarm_kickback bench at both ends of the VTGT source range, every
+       corner (row strongarm_kickback), and calib's drop error at both ends
+       (row drop_error_source_range). See the README results.
    * - R4
      - DNL at the DAC's MSB carry reaches 0.6 LSB.
      - serious
      - Unit sigma near 1.5%, every carry within 1 +- 0.3 LSB.
-     - dac_steps bench, 8 samples at tt (row dac_carry).
+     - dac_steps bench, 8 samples at tt (rows dac_carry and dac_dnl). Met
+       on the schematic: carries 0.86 to 1.22 LSB. The unit sigma inferred
+       from 8 samples is near 2%, above the 1.5% planned.
    * - R5
      - The gain-spread budget added corner terms by root-sum-square.
      - serious
      - Corner terms added linearly, random terms at 2 sigma, a half-LSB cell
        turned on after the search.
      - calib over every corner and 8 samples, goal
-       calibrated_gain_spread_db. Open until the corner runs are met.
+       calibrated_gain_spread_db. Met on the schematic (about 1.2 dB). Open
+       until the extracted core is run.
    * - R6
      - A slow bias filter cannot settle twice in one calib run.
      - serious
-     - tau_f of 0.19 us, PD for 0.5 us, EN at 3.1 us, tones 100 ns or more
-       from any clock edge.
+     - tau_f near 0.26 us with C_dc counted (see the design failures), PD
+       for 0.5 us, EN at 3.1 us, tones 100 ns or more from any clock edge.
      - calib gate offsets, as for R2.
    * - R7
      - The spread goal left out the 1.08 V runs.
@@ -70,23 +79,30 @@ First review
      - serious
      - Units of 7.2 um2, chosen for gain (see the design failures), with the
        true mismatch carried into the spread.
-     - core_match bench, 8 samples at tt (row core_match).
+     - core_match bench, 8 samples at tt (rows core_match and
+       core_match_band). Met on the schematic: sigma/mean 4.8%.
    * - R9
      - An lvt comparator pair of 10 um2 has 2.4 mV of offset sigma.
      - serious
-     - nfet_01v8 pair of 40 um2 or more per side.
-     - strongarm offset bench, 8 samples at tt.
+     - nfet_01v8 pair of 120 um2 per side, held in weak inversion.
+     - strongarm_offset bench, 8 samples at tt (row strongarm_offset). See
+       the README results.
    * - R10
      - The DAC range had no margin for M_b to M1R mismatch.
      - serious
      - Replica current 0.59 to 1.74 of nominal, LSB 3.7%.
-     - calib prints final_code at every corner and sample; dac_steps prints
-       range_low and range_high.
+     - calib prints final_code: 5 to 25 over every corner and sample, so
+       every search ended at least five codes from an end. dac_steps rows
+       dac_range_low and dac_range_high are missed (stretch) at 8 samples,
+       because the M_b to M1R mismatch alone spreads the replica current by
+       about 9%. Open.
    * - R11
      - CI time was budgeted on the schematic only.
      - serious
      - Each calib run under 40 s of CPU, faults on short rows.
-     - .ci/run prints the time of each part.
+     - .ci/run prints the time of each part. The whole CI took 300 s on a
+       clean clone, each calib run about 30 s of CPU on the schematic.
+       Open for the extracted core.
    * - R12
      - Power averaged over the search was 3% high.
      - minor
@@ -119,26 +135,32 @@ Second review
      - Kickback makes the drop error depend on an unstated VTGT source
        resistance.
      - serious
-     - The allowed VTGT source resistance is stated in the README port
-       table, and the kickback bench runs both ends.
-     - strongarm kickback bench (row strongarm_kickback).
+     - Sampling switches in front of C_k take the pair's charge off the
+       pins. The allowed VTGT source resistance, 100 ohm to 20 kohm, is
+       stated in the README port table.
+     - Fixed. strongarm_kickback at both ends and every corner, and calib's
+       drop error at both ends at every corner (row
+       drop_error_source_range).
    * - 2
      - DONE stays high from an earlier search while a new search is
        synchronised.
      - serious
      - DONE clears when the synchronised EN falls. The half-LSB cell has its
        own register (HALF). EN must stay low for 3 CLK periods.
-     - logic bench, second-search test. The planted fault
+     - Fixed. Logic bench, second-search test. The planted fault
        done_held_on_fall is caught by it.
    * - 3
      - It was undefined whether EN already high at the release of PD starts a
        search.
      - serious
      - It does. The synchroniser and edge register reset to 0.
-     - logic bench, test of EN high at the release of PD.
+     - Fixed. Logic bench, test of EN high at the release of PD, and one
+       calib run with EN high before PD falls (rows function_en_at_release
+       and cal_time_en_at_release).
    * - 4
      - S11 judged with 50 ohm on port 2 misses the effect of the real load.
      - minor
      - S11 is judged with port 2 open and the 150 fF load inside the two-port,
        as S11 + S12 S21 / (1 - S22). The 50 ohm figure is printed beside it.
-     - rf bench, s11_db and s11_50ohm_db; reader tests check both.
+     - Fixed. rf bench, s11_db and s11_50ohm_db. The reader tests check
+       both against a nodal analysis.

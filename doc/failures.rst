@@ -69,3 +69,53 @@ corner's high resistors and capacitors the time constant was near 0.43 us. C_f
 is now 3.6 pF and R_f 28 kohm, which leaves about 0.26 us at the typical
 corner, and the same scratch run at ss_cold then read -0.5 mV with the old
 R_f.
+
+Bias device drain apart from the replica's at the fast corner
+-------------------------------------------------------------
+
+With M2B a plain copy of M2R, the drain of M_b sat up to 61 mV away from the
+drains of M1R and M1 at ff_hot and 1.32 V, against the 50 mV that the
+replica's DAC ratio allows (replica_dc bench, code 0). M2B has V_B on its drain,
+about 0.3 V of drain voltage where M2R has near 1 V, so barrier lowering gives
+M2B a threshold 37 to 65 mV higher. M2B is now three M2R units wide, which
+returns about 40 mV of gate voltage. The largest spread is now 44 mV, at
+ss_hot and 1.08 V.
+
+DAC range centred above the corners
+-----------------------------------
+
+With 16 base units the replica current at code 0 was 0.60 to 0.71 of its
+nominal over the corners and the top reached 2.0, so the slow cold corner
+searched to code 5 and the range above went unused. The base is now 14 units.
+The calib runs over every corner and sample end on codes 5 to 25.
+
+DAC unit mismatch above its budget
+----------------------------------
+
+The MSB carry of the first DAC varied with a sigma of 0.115 LSB over 8
+samples at tt (dac_steps bench), which points to a unit sigma near 2.1%. The
+units grew from 8/2 um to 12/3 um at the same aspect ratio, so that the gate
+voltage stays near 0.65 V.
+
+Comparator kickback followed the source resistances
+---------------------------------------------------
+
+With C_k tied straight to the inputs, the large input pair drew about 0.3 pC
+as it turned on, and the error at the decision was -2.8 mV with 1 kohm on VTGT
+and +6.4 mV with 10 kohm (strongarm_kickback bench, tt). PMOS sampling
+switches now hold C_k while the latch decides, so the charge comes from C_k
+alone, and the error is 0.1 mV or less at every corner from 100 ohm to
+20 kohm.
+
+Comparator output glitch
+------------------------
+
+Slow decisions near the trip point gave a 10 ns glitch on CMP through the NOR
+SR latch. The logic samples CMP a half period later and would not have seen
+it, but it misled the bench's measurement. CMP is now held by a C-element.
+
+Comparator offset with an 80 um2 pair
+-------------------------------------
+
+An 80 um2 input pair gave an offset sigma of 0.81 mV over 32 samples at tt.
+The pair is now 120 um2 per side, which gave 0.71 mV.
