@@ -5,7 +5,7 @@ emelna calibration run, whole circuit with the search logic
 
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
-.param t_pd=0.5u t_en=3.1u t_tone1=2.7u t_tone2=14.2u t_tone=20n t_window=10n
+.param t_pd=0.5u t_en=3.1u t_tone1=2.7u t_tone2=14.2u t_tone=20n
 
 * Supply
 vdd vdd 0 {vdd}
