@@ -75,46 +75,40 @@ those of its section Budgets.
 Results
 -------
 
-All figures are from the schematic netlists with estimated wire loads. The
-core_match runs at ss_cold, ss_hot and ff_hot were made with ``--corner`` and
-``--samples 8`` on the tt rows.
+All figures are from the schematic netlists with estimated wire loads, taken
+from ``signoff run signoff/emelna.toml`` as CI runs it on a clean clone. The
+replica_dc figures cover codes 0, 12 and 31 at each corner and supply.
 
 ================== ================================= ================ =============
 Figure             Run                               Value            Result
 ================== ================================= ================ =============
-ratio              tt, both supplies, every code     1.021 to 1.067   met
-ratio              ss_cold and ss_hot, every run     1.008 to 1.039   met
-ratio              ff_hot 1.08 V, every code         1.064 to 1.103   met
-ratio              ff_hot 1.32 V, code 0             1.150            missed
-drain_spread_mv    tt 1.32 V, code 0                 37.9             met
-drain_spread_mv    ss_hot 1.32 V, code 0             30.1             met
-drain_spread_mv    ss_cold 1.32 V, code 0            27.4             met
-drain_spread_mv    ff_hot 1.08 V, code 0             41.9             met
-drain_spread_mv    ff_hot 1.32 V, code 0             60.7             missed
-drain_spread_mv    ff_hot 1.32 V, code 12            52.4             missed
-carry_worst_lsb    tt, 8 samples                     0.899 to 1.219   met
-dnl_worst_lsb      tt, 8 samples                     0.090 to 0.219   met
-range_low          tt, 8 samples                     0.579 to 0.675   5 of 8 missed
-range_high         tt, 8 samples                     1.674 to 1.914   met
-main_ratio         tt, 8 samples, σ/mean             0.0475           met
-main_ratio         tt, 8 samples                     0.939 to 1.053   met
-main_ratio         ss_cold, 8 samples, σ/mean        0.0544           met
-main_ratio         ss_hot, 8 samples, σ/mean         0.0434           met
-main_ratio         ff_hot, 8 samples, σ/mean         0.0374           met
-main_ratio         other corners, 24 samples         0.932 to 1.064   met
-main_ua            tt, 8 samples                     579 to 646 µA    printed
+ratio              tt, 1.08 and 1.32 V               0.945 to 0.998   met
+ratio              ss_cold and ss_hot, both supplies 0.945 to 0.985   met
+ratio              ff_hot, both supplies             0.951 to 1.046   met
+drain_spread_mv    tt, worst (1.08 V, code 31)       31.8             met
+drain_spread_mv    ss_cold, worst (1.08 V, code 31)  36.9             met
+drain_spread_mv    ss_hot, worst (1.08 V, code 31)   44.1             met
+drain_spread_mv    ff_hot, worst (1.08 V, code 31)   20.6             met
+carry_worst_lsb    tt, 8 samples                     0.864 to 1.220   met
+dnl_worst_lsb      tt, 8 samples                     0.069 to 0.220   met
+range_low          tt, 8 samples                     0.453 to 0.647   1 of 8 missed
+range_high         tt, 8 samples                     1.429 to 1.966   4 of 8 missed
+main_ratio         tt, 8 samples, σ/mean             0.048            met
+main_ratio         tt, 8 samples                     0.941 to 1.057   met
+main_ua            tt, 8 samples                     501 to 561 µA    printed
 ================== ================================= ================ =============
 
-The drain spread lies between M_b and the other two drains, which agree within
-3.1 mV in every run. The cascode M2b above M_b has VB on its drain, about 0.3 V
-of VDS, while M2r and M2 have about 0.95 V. At L = 0.15 µm drain-induced barrier
-lowering then puts the threshold of M2b 37 mV (tt) to 65 mV (ff_hot) above that
-of M2r at 1.32 V and code 0, so NB sits below DR1 and DM and the gap grows with
-the supply. Because DR1 and DM agree, the miss moves I(M1r)/I(M_b), which the
-search absorbs in its code, and not the main to replica ratio.
+The bias device M_b sits under M2b, three M2r units wide. M2b has VB on its
+drain, about 0.3 V where M2r and M2 have near 1 V, so drain-induced barrier
+lowering raises its threshold, and the extra width returns about 40 mV of gate
+voltage. An earlier M2b of one M2r unit left the drain of M_b 61 mV from the
+others at ff_hot and 1.32 V (see the design failures). The drains of M1r and M1
+agree within 3 mV in every run, so the main to replica ratio does not depend on
+the M_b drain.
 
-Without mismatch the carries of dac_steps are within 0.03 LSB of one step at
-every corner, so the carry figure over the samples is the mismatch of the
-units. The standard deviation of the MSB carry over the 8 samples is 0.115 LSB,
-which points to a unit σ near 2.1%, above the 1.5% that finding R4 asks for.
-Eight samples estimate σ only to about ±30%.
+The DAC range rows miss because the mismatch between M_b and M1r alone spreads
+the replica current by about 9% from sample to sample. The calib runs over
+every corner and sample still end on codes 5 to 25. The standard deviation of
+the carry over the 8 samples points to a unit σ near 2%, above the 1.5% that
+finding R4 asks for, while every carry stays within 1 ± 0.3 LSB. Eight samples
+estimate σ only to about ±30%.

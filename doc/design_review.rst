@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any circuit was drawn, and a second set of
 cases was raised later from the same documents. No simulator was used for
 either review. Each finding below names the run or test that covers it and
-what that run has shown so far. A finding whose run needs the corners, the
+what that run has shown so far. Figures are from ``signoff run signoff/emelna.toml``
+in CI on a clean clone, on the schematic with estimated wire loads. A finding whose run needs the corners, the
 layout or a later part stays open until that run exists.
 
 First review

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. The runs named are
-schematic runs at the corner given.
+Each entry gives what failed, why, and what was changed. Every run named is a
+schematic run at the corner given. A scratch run is a plain ngspice deck of
+the block outside signoff, and a bench name means ``signoff sim`` of that bench.
 
 Cascode gate stack left no headroom
 -----------------------------------
@@ -23,7 +24,7 @@ the drains of M1 and M1R 2 mV apart.
 DAC units needed more gate voltage than the supply
 --------------------------------------------------
 
-A pfet_01v8 unit of 8/2 um drew only 4.9 uA with its gate at 0 V and its source
+In a scratch DC run at tt, a pfet_01v8 unit of 8/2 um drew only 4.9 uA with its gate at 0 V and its source
 at 1.2 V, and needed 1.18 V of source-gate voltage for 2.5 uA at 1.08 V. The
 standard-threshold PMOS has a high threshold at long channel lengths. The units
 use pfet_01v8_lvt, which needs about 0.65 V.
@@ -52,7 +53,8 @@ Input device too large for the gain
 -----------------------------------
 
 With eight units of 67 um (10 um2 each) the stage gave about 12 dB at the
-typical corner, because the gate capacitance of 330 fF kept f_T near 5.6 GHz.
+typical corner in a scratch .ac run of the stage with an ideal bias, because
+the gate capacitance of 330 fF kept f_T near 5.6 GHz.
 Units of 48 um (7.2 um2) give about 14.3 dB with the same current, at the cost
 of about 18% more threshold mismatch between M1R and M1 than 10 um2 units
 would have. The spread budget must carry that extra mismatch.

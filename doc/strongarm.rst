@@ -174,7 +174,11 @@ Results
 -------
 
 All results are from the schematic, with junction areas but no internal wire
-loads.
+loads. The tt offset over 8 samples and the kickback, decision and supply rows
+of the four corners are also what ``signoff run signoff/emelna.toml`` gives in
+CI. The offsets at the other corners, the 32-sample sigma and the five
+crossing rows come from ``signoff sim`` runs of the same decks on the same
+cell, outside CI.
 
 Offset over 8 samples at each corner (the row takes tt alone), with a 32-sample
 run at tt for sigma:
