@@ -7,9 +7,18 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_amp lna_replica bias_dac bias_filter strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim test calib clean
+.PHONY: all python-packages netlists cosim layout layout-picture test calib clean
 
-all: netlists cosim
+all: python-packages netlists cosim layout
+
+# Install the pinned Python packages that the benches and tests import
+PYTHON_STAMP := build/python-packages.stamp
+
+python-packages: $(PYTHON_STAMP)
+
+$(PYTHON_STAMP): requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
 
 netlists: $(NETLISTS)
 
@@ -20,7 +29,24 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(@D) --netlist_filename $(@F) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# Draw the core in Magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT := build/layout/lna_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/lna_core.tcl layout/core_rf.tcl layout/core_dac.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -f $@ || { cat $(@D)/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# Draw the committed picture of the layout
+layout-picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/lna_core_layout.png
+
 include rtl/logic.mk
+include sweeps/sweeps.mk
 
 # Run the reader tests, then every sign-off configuration
 test: all
@@ -32,7 +58,8 @@ test: all
 
 # Run the calibration bench at the typical corner
 calib: all
-	signoff sim signoff/emelna.toml calib --corner tt
+	signoff sim signoff/emelna.toml calib --corner tt --samples 0
+	@python3 benches/calib_summary.py build/signoff/emelna.sim.calib/spec/calib/tt
 
 clean:
 	rm -rf build

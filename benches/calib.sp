@@ -54,7 +54,7 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
-save vdd i(vdd) emf rfout vtgt xdut.drep xdut.vb xdut.xcore.xamp.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
+save vdd i(vdd) emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
 tran 1n 14.3u
 
 * Gain of each tone over its last 10 ns
@@ -70,9 +70,9 @@ let gain_uncal_db = 20*log10(2*sqrt(cos_uncal^2 + sin_uncal^2)/sqrt(emf_cos_unca
 let gain_db = 20*log10(2*sqrt(cos_cal^2 + sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
 
 * Main gate against V_B before each tone
-meas tran gate_uncal find v(xdut.xcore.xamp.g) at=2.69u
+meas tran gate_uncal find v(xdut.xcore.g) at=2.69u
 meas tran vb_uncal find v(xdut.vb) at=2.69u
-meas tran gate_cal find v(xdut.xcore.xamp.g) at=14.19u
+meas tran gate_cal find v(xdut.xcore.g) at=14.19u
 meas tran vb_cal find v(xdut.vb) at=14.19u
 let gate_offset_uncal_mv = 1000*(gate_uncal - vb_uncal)
 let gate_offset_mv = 1000*(gate_cal - vb_cal)
@@ -86,8 +86,11 @@ let threshold = supply/2
 meas tran en_time when v(en)=$&threshold rise=1
 meas tran done_time when v(done)=$&threshold rise=1
 let cal_time_us = 1e6*(done_time - en_time)
-meas tran target_end find v(vtgt) at=13.1u
-meas tran drop_end find v(xdut.drep) at=13.1u
+* Read the drop error 10 ns before the falling CLK edge that opens the
+* comparator's sampling switches, the last quiet instant within 10 us of EN.
+* Just after a rising edge, C_k is still drawing its charge from VTGT.
+meas tran target_end find v(vtgt) at=12.49u
+meas tran drop_end find v(xdut.drep) at=12.49u
 let drop_error_mv = 1000*abs(target_end - drop_end)
 let drop_target_mv = 1000*(supply - target_end)
 let code_sum = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/supply

@@ -26,21 +26,22 @@ rhalf half_source half 1k
 rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vrep drep filt lna_core
 xfilter 0 vb filt pd bias_filter
 rantenna antenna 0 50
 xoffcore antenna rfin rfs_probe 0 offcore_inductors
 cnext rfout 0 150f
 
-* Probe the main current where it leaves the core
+* Probe the main and replica currents where they leave the core
 vmain rfs rfs_probe 0
+vreplica vdd vrep 0
 
 .control
 set num_threads=1
 op
 
 * Compare the main stage with eight replica units
-let i_m1r = @m.xcore.xreplica.xm1r.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_m1r = i(vreplica)
 let main_ua = 1e6*i(vmain)
 let replica_ua = 1e6*i_m1r
 let main_ratio = i(vmain)/(8*i_m1r)

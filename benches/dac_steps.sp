@@ -1,5 +1,7 @@
 emelna bias DAC steps into the replica
 
+.include ../spice/lna_core.spice
+.include offcore.spice
 .param mc_mm_switch=1
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
@@ -24,12 +26,14 @@ rcode0 code0_source code0 1k
 rhalf half_source half 1k
 rpd pd_source pd 1k
 
-* DAC into the replica, whose supply pin carries only the R_rep current
-xdac vdd 0 iref pd code4 code3 code2 code1 code0 half vb vc bias_dac
-vreplica vdd vdd_replica 0
-xreplica vdd_replica 0 vb vc drep lna_replica
-cvb vb 0 20f
-cvc vc 0 10f
+* Core with its bias filter, antenna, off-core inductors and next stage
+* The replica current is read through a source where the core's pins join.
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vrep drep filt lna_core
+vreplica vdd vrep 0
+xfilter 0 vb filt pd bias_filter
+rantenna antenna 0 50
+xoffcore antenna rfin rfs 0 offcore_inductors
+cnext rfout 0 150f
 
 .control
 set num_threads=1

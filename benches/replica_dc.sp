@@ -27,7 +27,10 @@ rhalf half_source half 1k
 rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb drep filt lna_core
+* The DAC and replica currents are read through sources where the core's pins join.
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb idac vrep drep filt lna_core
+vdac idac vb 0
+vreplica vdd vrep 0
 xfilter 0 vb filt pd bias_filter
 rantenna antenna 0 50
 xoffcore antenna rfin rfs 0 offcore_inductors
@@ -57,12 +60,12 @@ foreach code 0 12 31
   op
 
   * Read the replica pair and the three drains
-  let i_mb = @m.xcore.xreplica.xmb.msky130_fd_pr__nfet_01v8_lvt[id]
-  let i_m1r = @m.xcore.xreplica.xm1r.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_mb = i(vdac)
+  let i_m1r = i(vreplica)
   let ratio = i_m1r/i_mb
-  let drain_mb_mv = 1000*v(xcore.xreplica.nb)
-  let drain_m1r_mv = 1000*v(xcore.xreplica.dr1)
-  let drain_m1_mv = 1000*v(xcore.xamp.dm)
+  let drain_mb_mv = 1000*v(xcore.nb)
+  let drain_m1r_mv = 1000*v(xcore.dr1)
+  let drain_m1_mv = 1000*v(xcore.dm)
 
   * Take the largest difference between the drains
   let drain_spread_mv = abs(drain_mb_mv - drain_m1r_mv)

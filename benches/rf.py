@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_AT_27C = 0.150
+BOARD_PARAMETERS = ("l_gate", "r_input_loop")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                         r"Undefined parameter|Unable to open|could not find a valid modelname", re.I | re.M)
 
@@ -23,9 +24,10 @@ vcode2 code2 0 {{{b2}*vdd}}
 vcode1 code1 0 {{{b1}*vdd}}
 vcode0 code0 0 {{{b0}*vdd}}
 vhalf half 0 {{{half}*vdd}}
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt lna_core
 xfilter 0 vb filt pd bias_filter
 xboard antenna rfin rfs 0 offcore_inductors
+xwiring 0 rfin rfout core_wiring
 cnext rfout 0 150f
 """
 
@@ -37,8 +39,16 @@ def fail(message):
 
 def deck_head(title):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return (f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n"
-            f".include \"{ROOT}/spice/lna_core.spice\"\n.include \"{ROOT}/benches/offcore.spice\"\n")
+    head = (f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+            f".include \"{ROOT}/spice/core_wiring.spice\"\n"
+            f".include \"{ROOT}/benches/offcore.spice\"\n")
+
+    # Take the board parameters that a row or a sweep sets
+    for name in BOARD_PARAMETERS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is not None:
+            head += f".param {name}={value}\n"
+    return head
 
 
 def dut(code, half):
@@ -111,8 +121,9 @@ rsource source antenna 50
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) vsource lin 1 2.4G 2.4G
+noise v(rfout) vsource lin 1 2.4G 2.4G 1
 wrdata noise_total.txt onoise_spectrum inoise_spectrum
+print all
 alter rsource noisy=0
 noise v(rfout) vsource lin 1 2.4G 2.4G
 wrdata noise_quiet.txt onoise_spectrum inoise_spectrum

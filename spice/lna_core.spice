@@ -1,14 +1,10 @@
 * lna_core: amplifier, replica and bias DAC
 
-.subckt lna_core VDD VSS RFIN RFS RFOUT IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF VB DREP FILT
-xamp VDD VSS RFIN RFS RFOUT VC FILT lna_amp
-xreplica VDD VSS VB VC DREP lna_replica
-xdac VDD VSS IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF VB VC bias_dac
-
-* Estimated wire loads, dropped once the core is extracted
-cwire_rfin RFIN VSS 15f
-cwire_rfout RFOUT VSS 20f
-cwire_vb VB VSS 20f
-cwire_vc VC VSS 10f
-cwire_drep DREP VSS 15f
+* IDAC and VREP are joined to VB and VDD one level up. They stay apart here so
+* that a testbench can read the DAC and replica currents through sources.
+* G, DM, NB and DR1 are named here, and labelled in the layout, for probes.
+.subckt lna_core VDD VSS RFIN RFS RFOUT IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF VB IDAC VREP DREP FILT
+xamp VDD VSS RFIN RFS RFOUT VC FILT G DM lna_amp
+xreplica VREP VSS VB VC DREP NB DR1 lna_replica
+xdac VDD VSS IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF IDAC VC bias_dac
 .ends

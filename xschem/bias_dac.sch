@@ -42,15 +42,15 @@ C {devices/lab_pin.sym} 20 120 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l14 lab=PDB}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l15 lab=GREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l16 lab=VDD}
-T {Base current, 14 units} 600 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[13:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Base current, 16 units} 600 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[15:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -380 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 580 -350 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 620 -320 0 0 {name=l19 lab=SBASE}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[13:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {14 units, 0.52 of the nominal replica current, so that the corners land near mid-code} 660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[15:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {16 units, 0.54 of the nominal replica current, so that the corners land near mid-code} 660 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=SBASE}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l22 lab=GREF}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=VB}

@@ -12,8 +12,10 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=RFS}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=RFOUT}
 C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=VC}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=BIAS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1[7:0] L=0.15 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {eight 7.2 um2 units: Q_in near 2.5, ft near 6 GHz at 535 uA} 60 180 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=G}
+C {devices/iopin.sym} -400 120 0 0 {name=p9 lab=DM}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1[7:0] L=0.15 W=48 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {eight 7.2 um2 units of 4 um fingers, contacted at both ends for a gate resistance near 2 ohm; Q_in near 2.5} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l1 lab=DM}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l3 lab=RFS}
@@ -24,8 +26,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=RFOUT}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=VC}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=DM}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RD W=5.73 L=3.6 model=res_high_po spiceprefix=X mult=1}
-T {276 ohm, 0.83 X_L: 150 mV at 535 uA} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RD W=5.73 L=3.1 model=res_high_po spiceprefix=X mult=1}
+T {250 ohm, 0.76 X_L: 150 mV at 600 uA, for noise at the slow hot corner} 60 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l10 lab=RFOUT}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l11 lab=VSS}

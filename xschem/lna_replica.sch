@@ -10,7 +10,9 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=VB}
 C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=VC}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=DREP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MB L=0.15 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=NB}
+C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=DR1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MB L=0.15 W=48 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {one M1 unit, the bias device} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l1 lab=NB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=VB}
@@ -22,7 +24,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l24 lab=VB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l25 lab=VC}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M1R L=0.15 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M1R L=0.15 W=48 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {one M1 unit} 360 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l5 lab=DR1}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l6 lab=VB}
@@ -34,8 +36,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l9 lab=DREP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=VC}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l11 lab=DR1}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RREP[7:0] W=5.73 L=3.6 model=res_high_po spiceprefix=X mult=1}
-T {eight R_D units in series, 2.2 kohm} 360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RREP[7:0] W=5.73 L=3.1 model=res_high_po spiceprefix=X mult=1}
+T {eight R_D units in series, 2.0 kohm} 360 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l13 lab=VDD,RR[6:0]}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l14 lab=RR[6:0],DREP}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l15 lab=VSS}

@@ -1,0 +1,123 @@
+Calibration sweep over 30 samples
+=================================
+
+The search sets the bias code so that the replica's load drop equals the PTAT
+target, and the code that it must reach moves with the mismatch between M_b,
+M1r and M1 and with the DAC units. CI judges the calibration over 8 fixed-seed
+samples at each corner. The sweep runs the calib bench over 30 fixed-seed
+samples at each of the four corners of the specification, 120 runs in all, to
+show the spread of the calibrated gain and how close the search comes to the
+ends of the code range. Its configuration, ``sweeps/sweep.toml``, sits outside
+``signoff/``, so CI never runs it, and you start it from make::
+
+   make sweep
+
+The target builds everything, runs ``signoff run sweeps/sweep.toml`` on four
+cores, and keeps the console output in ``build/sweep.log``. Each run takes
+about 25 s of ngspice time, and the whole sweep about 13 minutes. The figures
+are in ``build/signoff/sweep/report.json`` and, per run, in
+``build/signoff/sweep/spec/values.csv``.
+
+Corners and rows
+----------------
+
+======= ======= ====== =========== ============
+Corner  Process Supply Temperature Res and cap
+======= ======= ====== =========== ============
+tt      tt      1.2 V  27 °C       nominal
+ss_cold ss      1.08 V 0 °C        high
+ss_hot  ss      1.08 V 70 °C       high
+ff_hot  ff      1.32 V 70 °C       low
+======= ======= ====== =========== ============
+
+Every row covers the four corners and 30 samples, and every row but
+``logic_loaded`` is a stretch row. The gain rows come in pairs, one with a low
+bound and one with a high bound, so that the report holds both ends of each
+spread, and two goals record the spreads.
+
+================= ================== =================================
+Row               Figure             Bound
+================= ================== =================================
+logic_loaded      ``reset_code``     16 (binding)
+function          ``gain_db``        at least 10 dB
+gain_peak         ``gain_db``        at most 30 dB (picks the highest)
+uncal_floor       ``gain_uncal_db``  at least 0 dB (picks the lowest)
+uncal_peak        ``gain_uncal_db``  at most 30 dB (picks the highest)
+final_code        ``final_code``     2 to 29
+drop_error        ``drop_error_mv``  at most 15 mV
+cal_time          ``cal_time_us``    at most 10 µs
+================= ================== =================================
+
+A search that ends within two codes of either end counts as a miss.
+
+Results
+-------
+
+These figures come from ``make sweep``, which runs
+``signoff run sweeps/sweep.toml``, on the schematic with estimated wire loads.
+A spread is the highest minus the lowest value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated gain (dB)
+     - Spread (dB)
+     - Uncalibrated gain (dB)
+     - Spread (dB)
+     - Codes
+     - Worst drop error (mV)
+     - Worst cal time (µs)
+   * - tt
+     - 13.83 to 14.63
+     - 0.80
+     - 14.16 to 15.19
+     - 1.03
+     - 9 to 16
+     - 3.51
+     - 7.902
+   * - ss_cold
+     - 13.62 to 14.68
+     - 1.06
+     - 14.93 to 16.08
+     - 1.15
+     - 5 to 11
+     - 3.31
+     - 7.902
+   * - ss_hot
+     - 13.49 to 14.31
+     - 0.82
+     - 13.66 to 14.68
+     - 1.02
+     - 10 to 16
+     - 3.32
+     - 7.902
+   * - ff_hot
+     - 13.80 to 14.38
+     - 0.58
+     - 12.97 to 13.81
+     - 0.84
+     - 16 to 23
+     - 3.30
+     - 7.902
+   * - All
+     - 13.49 to 14.68
+     - 1.19
+     - 12.97 to 16.08
+     - 3.11
+     - 5 to 23
+     - 3.51
+     - 7.902
+
+Every run meets every row. The calibrated gain spreads by 1.19 dB over the 120
+runs, against 3.11 dB without calibration. The lowest calibrated gain is
+13.49 dB (ss_hot, sample 9) and the highest 14.68 dB (ss_cold, sample 8).
+
+The searches end on codes 5 to 23, and no search ends within two codes of
+either end. The lowest code is 5 (ss_cold, sample 2) and the highest 23
+(ff_hot, sample 6). Samples 2 and 6 give the lowest and highest code at every
+corner, so the mismatch of a sample moves the code by about the same amount
+at each corner, and the corner adds its own shift on top.
+
+The worst drop error is 3.51 mV (tt, sample 23). The search time is the same
+7.902 µs in every run, because the search takes a fixed number of CLK periods.
