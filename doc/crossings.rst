@@ -79,8 +79,8 @@ edge through 1 kΩ, and the run lasts 6 µs. The bench prints:
 Figure             Meaning
 ================== ============================================================
 ``settle_us``      time from PD falling until the main gate
-                   (``xcore.xamp.g``) last enters a band of 1 mV around its
-                   value at the end of the run
+                   (G, probed as ``xcore.g``) last enters a band of 1 mV
+                   around its value at the end of the run
 ``gate_offset_mv`` main gate minus V_B at the end of the run
 ``gate_drift_mv``  change of the main gate over the last microsecond, which
                    shows that the end of the run is settled
@@ -91,9 +91,10 @@ Results
 
 These figures come from ``make crossings``, which runs
 ``signoff run sweeps/crossings.toml``, on the schematic with estimated wire
-loads. The replica ratio is the range over codes 0, 12 and 31, the drain
-spread is the worst of those codes, and the carry and core match are the range
-over the 8 samples.
+loads. The core is simulated from its schematic, not from its drawn layout.
+The replica ratio is the range over codes 0, 12 and 31, the drain spread is
+the worst of those codes, and the carry and core match are the range over the
+8 samples.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +206,16 @@ over the 8 samples.
      - 1.37
 
 No figure misses its bound at any crossing. The closest approaches are the
-drain spread of 41.2 mV at ss_hot_low_rc (bound 50 mV) and the settling time
-of 1.55 µs at ff_cold_low_supply_high_rc (bound 2.0 µs). The searches end on
-codes 7 to 23, five or more codes from either end. The main gate ends within
-0.001 mV of V_B at every crossing, and it moves by less than 0.001 mV over the
-last microsecond of each filter_settle run.
+final code of 26 at ss_hot_low_rc (a miss from 30 up), the drain spread of
+41.0 mV at ss_hot_low_rc (bound 50 mV) and the settling time of 1.60 µs at
+tt_high_rc (bound 2.0 µs). The main gate ends within 0.001 mV of V_B at every
+crossing, and it moves by less than 0.001 mV over the last microsecond of each
+filter_settle run.
+
+The searches end on codes 8 to 26. Low passives and a high temperature both
+raise the code, because R_rep falls and the PTAT target rises, so the two hot
+crossings with low passives end highest (24 and 26). The specification's
+ss_hot corner pairs the high temperature with high passives, which cancel.
+Note that these runs are without mismatch. Over 30 samples at one corner the
+code spans 6 to 8 codes (see ``doc/sweep.rst``), so with mismatch a search
+at ss_hot_low_rc may end on code 30 or above.

@@ -14,7 +14,7 @@ ends of the code range. Its configuration, ``sweeps/sweep.toml``, sits outside
 
 The target builds everything, runs ``signoff run sweeps/sweep.toml`` on four
 cores, and keeps the console output in ``build/sweep.log``. Each run takes
-about 25 s of ngspice time, and the whole sweep about 13 minutes. The figures
+about 27 s of ngspice time, and the whole sweep about 14 minutes. The figures
 are in ``build/signoff/sweep/report.json`` and, per run, in
 ``build/signoff/sweep/spec/values.csv``.
 
@@ -55,6 +55,7 @@ Results
 
 These figures come from ``make sweep``, which runs
 ``signoff run sweeps/sweep.toml``, on the schematic with estimated wire loads.
+The core is simulated from its schematic, not from its drawn layout.
 A spread is the highest minus the lowest value.
 
 .. list-table::
@@ -69,55 +70,57 @@ A spread is the highest minus the lowest value.
      - Worst drop error (mV)
      - Worst cal time (µs)
    * - tt
-     - 13.83 to 14.63
-     - 0.80
-     - 14.16 to 15.19
-     - 1.03
-     - 9 to 16
-     - 3.51
+     - 14.07 to 14.88
+     - 0.81
+     - 14.05 to 15.14
+     - 1.08
+     - 10 to 18
+     - 2.95
      - 7.902
    * - ss_cold
-     - 13.62 to 14.68
-     - 1.06
-     - 14.93 to 16.08
-     - 1.15
-     - 5 to 11
-     - 3.31
+     - 13.68 to 14.84
+     - 1.17
+     - 14.93 to 16.09
+     - 1.16
+     - 6 to 12
+     - 3.87
      - 7.902
    * - ss_hot
-     - 13.49 to 14.31
-     - 0.82
-     - 13.66 to 14.68
-     - 1.02
-     - 10 to 16
-     - 3.32
+     - 13.78 to 14.55
+     - 0.77
+     - 13.71 to 14.75
+     - 1.04
+     - 11 to 18
+     - 2.34
      - 7.902
    * - ff_hot
-     - 13.80 to 14.38
-     - 0.58
-     - 12.97 to 13.81
-     - 0.84
-     - 16 to 23
-     - 3.30
+     - 13.96 to 14.60
+     - 0.64
+     - 12.78 to 13.74
+     - 0.96
+     - 18 to 25
+     - 3.42
      - 7.902
    * - All
-     - 13.49 to 14.68
-     - 1.19
-     - 12.97 to 16.08
-     - 3.11
-     - 5 to 23
-     - 3.51
+     - 13.68 to 14.88
+     - 1.20
+     - 12.78 to 16.09
+     - 3.30
+     - 6 to 25
+     - 3.87
      - 7.902
 
-Every run meets every row. The calibrated gain spreads by 1.19 dB over the 120
-runs, against 3.11 dB without calibration. The lowest calibrated gain is
-13.49 dB (ss_hot, sample 9) and the highest 14.68 dB (ss_cold, sample 8).
+Every run meets every row. The calibrated gain spreads by 1.20 dB over the 120
+runs, against 3.30 dB without calibration. The lowest calibrated gain is
+13.68 dB (ss_cold, sample 9) and the highest 14.88 dB (tt, sample 10).
 
-The searches end on codes 5 to 23, and no search ends within two codes of
-either end. The lowest code is 5 (ss_cold, sample 2) and the highest 23
-(ff_hot, sample 6). Samples 2 and 6 give the lowest and highest code at every
-corner, so the mismatch of a sample moves the code by about the same amount
-at each corner, and the corner adds its own shift on top.
+The searches end on codes 6 to 25, and no search ends within two codes of
+either end. The lowest code is 6 (ss_cold, sample 2) and the highest 25
+(ff_hot, sample 6). Sample 2 gives the lowest code at every corner, and
+samples 6 and 14 the highest, so the mismatch of a sample moves the code by
+about the same amount at each corner. Over the 30 samples of one corner the
+code spans 6 to 8 codes.
 
-The worst drop error is 3.51 mV (tt, sample 23). The search time is the same
-7.902 µs in every run, because the search takes a fixed number of CLK periods.
+The worst drop error is 3.87 mV (ss_cold, sample 20). The search time is the
+same 7.902 µs in every run, because the search takes a fixed number of CLK
+periods.
