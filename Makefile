@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_amp lna_replica bias_dac bias_filter strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all python-packages netlists cosim layout layout-picture test calib clean
+.PHONY: all python-packages netlists cosim layout layout-picture test calib noise-table clean
 
 all: python-packages netlists cosim layout
 
@@ -60,6 +60,11 @@ test: all
 calib: all
 	signoff sim signoff/emelna.toml calib --corner tt --samples 0
 	@python3 benches/calib_summary.py build/signoff/emelna.sim.calib/spec/calib/tt
+
+# Group the output noise at the slow hot corner by block
+noise-table: all
+	signoff sim signoff/emelna.toml rf --corner ss_hot --out build/noise-table
+	@python3 benches/noise_table.py build/noise-table/spec/rf/ss_hot
 
 clean:
 	rm -rf build

@@ -87,10 +87,10 @@ while k < 31
   let k = k + 1
 end
 
-* Compare the ends with the nominal 67 uA, 150 mV across R_rep at 27 C
+* Compare the ends with the nominal 75 uA, 150 mV across R_rep at 27 C
 let lsb_ua = 1e6*lsb
-let range_low = replica[0]/67e-6
-let range_high = replica[31]/67e-6
+let range_low = replica[0]/75e-6
+let range_high = replica[31]/75e-6
 print lsb_ua range_low range_high dnl_worst_lsb carry_worst_lsb
 .endc
 

@@ -4,14 +4,19 @@ Bias chain block benches
 The bias chain sets the current of the amplifier through three ratios. The DAC
 current flows into the cascoded diode M_b, the replica M1r copies M_b, and the
 main stage M1 copies eight replica units. Three DC testbenches check these
-ratios on the leaf schematics, one for each of findings R1, R4 and R8 of the
+ratios on lna_core, one for each of findings R1, R4 and R8 of the
 design review of the architecture. They are plain ngspice decks that signoff
 runs with its own models, corner, supply and mismatch seed.
 
-Every bench feeds the core from VDD, sinks 10 µA from IREF through 5 MΩ, and
-drives CODE, HALF and PD through 1 kΩ. Where lna_core is used, FILT is tied to
-VB through bias_filter, and the 50 Ω antenna and RFS reach ground through the
-off-core inductor model of the other benches (1.5 Ω at DC in Ls). You run a bench from the
+Every bench feeds lna_core from VDD, sinks 10 µA from IREF through 5 MΩ, and
+drives CODE, HALF and PD through 1 kΩ. FILT is tied to VB through bias_filter,
+and the 50 Ω antenna and RFS reach ground through the off-core inductor model
+of the other benches (1.5 Ω at DC in Ls). The currents are read through 0 V
+sources where the core's pins join one level up: IDAC to VB carries the DAC
+current, which is the current of M_b, and VDD to VREP carries the replica
+current through R_rep. The drains are read at the named nets NB, DR1 and DM of
+lna_core, which the layout labels, so the benches run alike on the schematic
+and on the extracted core. You run a bench from the
 project's root, for example::
 
    signoff sim signoff/emelna.toml replica_dc --at vdd=1.08,1.32
@@ -28,24 +33,18 @@ replica_dc (R1)
    and 1.32 V.
 
 dac_steps (R4)
-   bias_dac into lna_replica, with HALF low, stepped through all 32 codes by
-   alterparam. The replica current is read at the replica's own supply pin,
-   which carries only the R_rep current, and is printed as ``replica_ua`` at each
-   code. The LSB is the mean step from code 0 to code 31. ``carry_worst_lsb`` is
+   lna_core with bias_filter, with HALF low, stepped through all 32 codes by
+   alterparam. The replica current is read at VREP and printed as
+   ``replica_ua`` at each code. The LSB is the mean step from code 0 to code 31. ``carry_worst_lsb`` is
    the step farthest from 1 LSB among the carries (every step onto an even
    code), and ``dnl_worst_lsb`` is the largest deviation of a step from 1 LSB
    over every code. ``range_low`` and ``range_high`` are the currents at codes 0
-   and 31 over the nominal 67 µA.
+   and 31 over the nominal 75 µA (150 mV across R_rep of 2.0 kΩ).
 
 core_match (R8)
    lna_core with bias_filter at code 12 with HALF high. The main current
    ``main_ua`` is taken through a 0 V source in series with RFS, and
    ``main_ratio`` is that current over eight times the M1r current.
-
-Note that replica_dc and core_match read the currents of M_b and M1r from the
-kit's transistor instances inside lna_replica. These names exist only in the
-schematic netlist, so once lna_core is drawn you must run these two benches
-with ``--schematic`` or give them port probes.
 
 A run keeps its mismatch draw across alterparam and reset, so every code of a
 dac_steps sample sees the same units.
@@ -75,40 +74,41 @@ those of its section Budgets.
 Results
 -------
 
-All figures are from the schematic netlists with estimated wire loads, taken
-from ``signoff run signoff/emelna.toml`` as CI runs it on a clean clone. The
-replica_dc figures cover codes 0, 12 and 31 at each corner and supply.
+All figures are from ``signoff run signoff/emelna.toml``, with lna_core
+simulated from its extracted layout and the bias filter from its schematic.
+The replica_dc figures cover codes 0, 12 and 31 at each corner and supply.
 
 ================== ================================= ================ =============
 Figure             Run                               Value            Result
 ================== ================================= ================ =============
-ratio              tt, 1.08 and 1.32 V               0.945 to 0.998   met
-ratio              ss_cold and ss_hot, both supplies 0.945 to 0.985   met
-ratio              ff_hot, both supplies             0.951 to 1.046   met
-drain_spread_mv    tt, worst (1.08 V, code 31)       31.8             met
-drain_spread_mv    ss_cold, worst (1.08 V, code 31)  36.9             met
-drain_spread_mv    ss_hot, worst (1.08 V, code 31)   44.1             met
-drain_spread_mv    ff_hot, worst (1.08 V, code 31)   20.6             met
-carry_worst_lsb    tt, 8 samples                     0.864 to 1.220   met
-dnl_worst_lsb      tt, 8 samples                     0.069 to 0.220   met
-range_low          tt, 8 samples                     0.453 to 0.647   1 of 8 missed
-range_high         tt, 8 samples                     1.429 to 1.966   4 of 8 missed
-main_ratio         tt, 8 samples, σ/mean             0.048            met
-main_ratio         tt, 8 samples                     0.941 to 1.057   met
-main_ua            tt, 8 samples                     501 to 561 µA    printed
+ratio              tt, 1.08 and 1.32 V               0.947 to 0.996   met
+ratio              ss_cold and ss_hot, both supplies 0.945 to 0.984   met
+ratio              ff_hot, both supplies             0.957 to 1.034   met
+drain_spread_mv    tt, worst (1.08 V)                31.6             met
+drain_spread_mv    ss_cold, worst (1.08 V)           36.1             met
+drain_spread_mv    ss_hot, worst (1.08 V)            43.2             met
+drain_spread_mv    ff_hot, worst (1.08 V)            21.2             met
+carry_worst_lsb    tt, 8 samples                     0.874 to 1.068   met
+dnl_worst_lsb      tt, 8 samples                     0.064 to 0.126   met
+range_low          tt, 8 samples                     0.500 to 0.589   met
+range_high         tt, 8 samples                     1.436 to 1.649   8 of 8 missed
+main_ratio         tt, 8 samples, σ/mean             0.068            missed
+main_ratio         tt, 8 samples                     0.899 to 1.069   met
+main_ua            tt, 8 samples                     523 to 570 µA    printed
 ================== ================================= ================ =============
 
 The bias device M_b sits under M2b, three M2r units wide. M2b has VB on its
 drain, about 0.3 V where M2r and M2 have near 1 V, so drain-induced barrier
 lowering raises its threshold, and the extra width returns about 40 mV of gate
 voltage. An earlier M2b of one M2r unit left the drain of M_b 61 mV from the
-others at ff_hot and 1.32 V (see the design failures). The drains of M1r and M1
-agree within 3 mV in every run, so the main to replica ratio does not depend on
-the M_b drain.
+others at ff_hot and 1.32 V (see the design failures).
 
-The DAC range rows miss because the mismatch between M_b and M1r alone spreads
-the replica current by about 9% from sample to sample. The calib runs over
-every corner and sample still end on codes 5 to 25. The standard deviation of
-the carry over the 8 samples points to a unit σ near 2%, above the 1.5% that
-finding R4 asks for, while every carry stays within 1 ± 0.3 LSB. Eight samples
-estimate σ only to about ±30%.
+The top of the DAC range misses because the mismatch between M_b and M1r alone
+spreads the replica current by about 9% from sample to sample, and because the
+nominal current rose by 12% when R_D was lowered. The calib runs over every
+corner and sample still end on codes 6 to 26, at least five codes from either
+end. The σ/mean of main_ratio over 8 samples is 6.8% on the extracted core,
+against 4.8% on the schematic of the first cut. In the extraction every finger
+of M1 and M1r is a device with its own mismatch draw, which matches the area
+of one device, so the difference is within what 8 samples can estimate
+(about ±30%). Every sample stays inside the 0.85 to 1.15 band.

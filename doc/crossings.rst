@@ -12,7 +12,9 @@ start it from make::
    make crossings
 
 The target builds everything, runs ``signoff run sweeps/crossings.toml`` on
-four cores, and keeps the console output in ``build/crossings.log``. The
+four cores with lna_core simulated from its extracted layout, and keeps the
+console output in ``build/crossings.log``. ``make crossings CORE_LAYOUT=``
+simulates the core from its schematic instead. The
 figures of every run are in ``build/signoff/crossings/report.json`` and, per
 crossing, in ``build/signoff/crossings/spec/values.csv``.
 
@@ -86,12 +88,138 @@ Figure             Meaning
                    shows that the end of the run is settled
 ================== ============================================================
 
-Results
--------
+Results on the extracted core
+-----------------------------
 
-These figures come from ``make crossings``, which runs
-``signoff run sweeps/crossings.toml``, on the schematic with estimated wire
-loads. The core is simulated from its schematic, not from its drawn layout.
+These figures come from ``make crossings``, which runs ``signoff run
+sweeps/crossings.toml`` with lna_core simulated from its extracted layout and
+the bias filter and comparator from their schematics. The columns are as in
+the schematic table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - Uncalibrated gain (dB)
+     - Final code
+     - Drop error (mV)
+     - NF (dB)
+     - S11 (dB)
+     - K
+     - abs(delta)
+     - Replica ratio
+     - Drain spread (mV)
+     - Carry (LSB)
+     - Core match
+     - Settle time (µs)
+   * - ss_hot_low_rc
+     - 13.09
+     - 11.37
+     - 26
+     - 1.76
+     - 5.17
+     - −20.2
+     - 9.20
+     - 0.73
+     - 0.940 to 0.965
+     - 40.4
+     - 0.88 to 1.07
+     - 0.910 to 1.062
+     - 1.41
+   * - ff_hot_low_supply
+     - 13.07
+     - 11.76
+     - 24
+     - 0.35
+     - 4.97
+     - −18.6
+     - 5.56
+     - 0.71
+     - 0.957 to 0.998
+     - 21.2
+     - 0.88 to 1.07
+     - 0.912 to 1.058
+     - 1.37
+   * - ff_cold
+     - 13.25
+     - 13.52
+     - 14
+     - 1.56
+     - 4.09
+     - −19.5
+     - 5.97
+     - 0.71
+     - 1.005 to 1.049
+     - 22.2
+     - 0.86 to 1.08
+     - 0.892 to 1.071
+     - 1.48
+   * - ff_cold_low_supply_high_rc
+     - 12.77
+     - 14.40
+     - 8
+     - 0.33
+     - 4.58
+     - −17.0
+     - 4.93
+     - 0.76
+     - 0.957 to 1.003
+     - 20.5
+     - 0.87 to 1.09
+     - 0.893 to 1.072
+     - 1.34
+   * - tt_high_rc
+     - 13.13
+     - 14.14
+     - 11
+     - 2.36
+     - 4.93
+     - −18.0
+     - 6.67
+     - 0.77
+     - 0.958 to 0.985
+     - 26.8
+     - 0.87 to 1.07
+     - 0.899 to 1.069
+     - 1.77
+   * - tt_low_rc
+     - 13.50
+     - 12.74
+     - 20
+     - 1.51
+     - 4.47
+     - −20.3
+     - 7.84
+     - 0.72
+     - 0.958 to 0.985
+     - 23.6
+     - 0.87 to 1.07
+     - 0.899 to 1.069
+     - 1.47
+
+The search time is 7.90 µs at every crossing. No figure misses its bound.
+Against the schematic, the extracted core loses about 1 dB of gain and gains
+about 0.4 dB of noise figure, and its input match is centred in the band,
+because Lg was chosen again for the extracted gate capacitance (see
+``doc/layout.rst``). The settling time reaches 1.77 µs at tt_high_rc
+(bound 2.0 µs), and the final codes are the same as on the schematic.
+
+Because ss_hot_low_rc ends highest, calib was also run there over the 8 fixed
+seeds of CI, on the extracted core (``signoff sim sweeps/crossings.toml calib
+--corner ss_hot_low_rc --samples 8``). The searches ended on codes 22 to 28
+with calibrated gains of 12.67 to 13.57 dB, so none came within two codes of
+the top, but the margin there is the smallest of any run. A 30-sample run at
+this crossing was not made.
+
+Results on the schematic
+------------------------
+
+These figures come from ``make crossings CORE_LAYOUT=``, which runs
+``signoff run sweeps/crossings.toml`` with the core simulated from its
+schematic. Lg (8 nH) is chosen for the extracted gate capacitance, so on the
+schematic the input match is centred above the band and S11 is worse than on
+the extracted core.
 The replica ratio is the range over codes 0, 12 and 31, the drain spread is
 the worst of those codes, and the carry and core match are the range over the
 8 samples.

@@ -5,8 +5,10 @@ The architecture was reviewed before any circuit was drawn, and a second set of
 cases was raised later from the same documents. No simulator was used for
 either review. Each finding below names the run or test that covers it and
 what that run has shown so far. Figures are from ``signoff run signoff/emelna.toml``
-in CI on a clean clone, on the schematic with estimated wire loads. A finding whose run needs the corners, the
-layout or a later part stays open until that run exists.
+with lna_core simulated from its extracted layout and the bias filter and
+comparator from their schematics with estimated wire loads, unless a line says
+otherwise. A finding whose run needs a later part stays open until that run
+exists.
 
 First review
 ------------
@@ -29,16 +31,15 @@ First review
        M_b is cascoded too, because a V_C stack of two diodes left no
        headroom (see the design failures).
      - replica_dc bench at every corner, 1.08 V and 1.32 V (rows
-       replica_ratio and replica_drains). Met on the schematic: ratio 0.94
-       to 1.05, drains within 44 mV.
+       replica_ratio and replica_drains). Met: ratio 0.94 to 1.03, drains
+       within 43 mV.
    * - R2
      - Lg drawn between C_dc and the gate gives the gate a DC path to the
        antenna and turns M1 off.
      - serious
      - Antenna, Lg, RFIN, C_dc, gate, with R_iso on the gate side.
      - calib prints the gate offset from V_B before each tone (row
-       gate_settled, every corner and sample). Met on the schematic, 0.10 mV
-       at worst.
+       gate_settled, every corner and sample). Met, 0.14 mV at worst.
    * - R3
      - Kickback differs between D_rep and VTGT.
      - serious
@@ -53,17 +54,16 @@ First review
      - DNL at the DAC's MSB carry reaches 0.6 LSB.
      - serious
      - Unit sigma near 1.5%, every carry within 1 +- 0.3 LSB.
-     - dac_steps bench, 8 samples at tt (rows dac_carry and dac_dnl). Met
-       on the schematic: carries 0.86 to 1.22 LSB. The unit sigma inferred
-       from 8 samples is near 2%, above the 1.5% planned.
+     - dac_steps bench, 8 samples at tt (rows dac_carry and dac_dnl). Met:
+       carries 0.87 to 1.07 LSB, DNL at most 0.13 LSB.
    * - R5
      - The gain-spread budget added corner terms by root-sum-square.
      - serious
      - Corner terms added linearly, random terms at 2 sigma, a half-LSB cell
        turned on after the search.
      - calib over every corner and 8 samples, goal
-       calibrated_gain_spread_db. Met on the schematic (about 1.2 dB). Open
-       until the extracted core is run.
+       calibrated_gain_spread_db. Met: 1.77 dB, against 3.04 dB
+       uncalibrated. The 30-sample sweep is in the sweep notes.
    * - R6
      - A slow bias filter cannot settle twice in one calib run.
      - serious
@@ -81,7 +81,9 @@ First review
      - Units of 7.2 um2, chosen for gain (see the design failures), with the
        true mismatch carried into the spread.
      - core_match bench, 8 samples at tt (rows core_match and
-       core_match_band). Met on the schematic: sigma/mean 4.8%.
+       core_match_band). Band met (0.90 to 1.07), but sigma/mean is 6.8%
+       over 8 samples, above the 5.9% of the stretch row core_match, which
+       is listed as missed.
    * - R9
      - An lvt comparator pair of 10 um2 has 2.4 mV of offset sigma.
      - serious
@@ -92,18 +94,19 @@ First review
      - The DAC range had no margin for M_b to M1R mismatch.
      - serious
      - Replica current 0.59 to 1.74 of nominal, LSB 3.7%.
-     - calib prints final_code: 5 to 25 over every corner and sample, so
-       every search ended at least five codes from an end. dac_steps rows
-       dac_range_low and dac_range_high are missed (stretch) at 8 samples,
-       because the M_b to M1R mismatch alone spreads the replica current by
-       about 9%. Open.
+     - calib prints final_code: 6 to 26 over every corner and sample, so
+       every search ended at least five codes from an end. The dac_steps
+       row dac_range_high is missed (stretch, 1.44 of the nominal 75 uA at
+       worst over 8 samples), because the M_b to M1R mismatch alone spreads
+       the replica current by about 9%. Open.
    * - R11
      - CI time was budgeted on the schematic only.
      - serious
      - Each calib run under 40 s of CPU, faults on short rows.
-     - .ci/run prints the time of each part. The whole CI took 300 s on a
-       clean clone, each calib run about 30 s of CPU on the schematic.
-       Open for the extracted core.
+     - .ci/run prints the time of each part. Each calib run takes about
+       89 s of ngspice time on the extracted core, above the 40 s planned,
+       and the whole of signoff run signoff/emelna.toml 15.5 minutes on 8
+       cores (see the design failures).
    * - R12
      - Power averaged over the search was 3% high.
      - minor
@@ -165,3 +168,85 @@ Second review
        as S11 + S12 S21 / (1 - S22). The 50 ohm figure is printed beside it.
      - Fixed. rf bench, s11_db and s11_50ohm_db. The reader tests check
        both against a nodal analysis.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed before its core was drawn, by reading its
+netlists, benches and logs, with short rf runs at ss_hot with added gate
+resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - The noise figure has no margin for the layout's gate resistance and
+       capacitance, which the kit's models and a capacitance-only extraction
+       do not show.
+     - serious
+     - M1 fingers of 4 um with gate contacts at both ends and metal straps.
+       The input-loop resistance, 4.4 ohm as drawn, is estimated in the
+       layout notes and carried into rf and calib in series at RFIN. Lg
+       chosen again, and R_D lowered to 250 ohm when the margin fell short
+       (see the design failures).
+     - rf on the extracted core at every corner (row nf): 5.64 dB at worst
+       (ss_hot), a margin of 0.36 dB. The noise contributions at ss_hot are
+       in the layout notes. The added capacitance is 70 fF on G and 55 fF on
+       DM, above the 30 fF planned.
+   * - F2
+     - The circuit fault riso_to_ground patched a schematic that no
+       simulation reads once the core is extracted.
+     - serious
+     - The circuit fault filter_resistor_to_ground patches bias_filter, which
+       stays a schematic, and a layout fault vc_riser_on_ground patches the
+       layout script.
+     - signoff's faults item: filter_resistor_to_ground caught by
+       function_tt (-28.6 dB), vc_riser_on_ground caught by lvs of
+       signoff/lna_core.toml.
+   * - F3
+     - The logic is timed only with libraries above its supply.
+     - serious
+     - To come with the logic's flow, which times the slow corner with
+       ss_n40C_1v28 and runs the routed netlist as cell SPICE at 1.08 V.
+     - Open. The flow is not built yet.
+   * - F4
+     - S11 is centred below the band, and dropping the core's wire loads
+       would also drop the wiring outside the core.
+     - minor
+     - The wiring outside the core (10 fF on RFIN and RFOUT) stays at the
+       emelna_core level and in rf. Lg is 8 nH, chosen on the extracted
+       core.
+     - rf at every corner (row s11): -18.9 dB at worst. S11 at both band
+       edges is in the layout notes.
+   * - F5
+     - drop_error was read while VTGT recovered from the sampling switches.
+     - minor
+     - Both nodes are read at 12.49 us, 10 ns before the falling CLK edge
+       that opens the switches.
+     - calib (rows drop_error and drop_error_source_range): 2.73 mV at
+       worst, 0.78 to 1.55 mV at 100 ohm and 20 kohm of VTGT source.
+   * - F6
+     - Benches probed names that the extracted core does not have.
+     - minor
+     - G, DM, NB and DR1 are named nets of lna_core and labelled in the
+       layout. The DAC and replica currents are read through sources at the
+       pins IDAC and VREP.
+     - gate_settled, replica_dc and core_match run on the extracted core.
+   * - F7
+     - Eight samples hide the random spread of the calibrated gain.
+     - minor
+     - The M1 array is drawn with M1R and M_b in a cross-coupled quad at its
+       centre, and a 30-sample sweep runs outside CI.
+     - make sweep, recorded in the sweep notes.
+   * - F8
+     - An EN pulse shorter than the search aborts it.
+     - minor
+     - The README states that EN must stay high until DONE rises, 8 CLK
+       periods after EN.
+     - The logic bench's abort test (row logic_bench).

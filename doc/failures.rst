@@ -121,3 +121,57 @@ Comparator offset with an 80 um2 pair
 
 An 80 um2 input pair gave an offset sigma of 0.81 mV over 32 samples at tt.
 The pair is now 120 um2 per side, which gave 0.71 mV.
+
+Noise figure margin lost on the drawn core
+------------------------------------------
+
+The first extraction of lna_core, with R_D of 276 ohm and the Lg of 10 nH of
+the schematic, gave 12.42 dB of calibrated gain, a noise figure of 5.34 dB and
+an S11 of -8.2 dB at tt (signoff sim calib and rf). The layout adds about
+70 fF on the main gate and 54 fF on the cascode node (see the layout notes),
+which moved the input resonance from near 2.33 GHz to 2.12 GHz. The gate and
+wiring resistance estimated from the drawing is 4.4 ohm, more than the 3 ohm
+that the review allowed, because the poly of the fingers alone gives 2.2 ohm.
+The noise figure was then improved in three recorded steps.
+
+#. Lg was chosen again. rf runs at 7.5, 8 and 8.5 nH at every corner put the
+   best worst-case S11 at 8 nH (-17.7 to -18.2 dB), with a noise figure of
+   5.78 dB at ss_hot with the 3 ohm budget, which leaves 0.22 dB against the
+   6 dB limit and less with the 4.4 ohm estimate.
+#. A cascode M2 of half the width (with M2R, M2B and M2C scaled with it) was
+   tried on the schematic. It gained only 0.05 dB at ss_hot and lost 0.13 dB
+   at ff_hot, because in weak inversion the width barely moves gm, and the
+   capacitance on the cascode node is mostly M1's. It was not kept.
+#. R_D was lowered from 276 to 250 ohm (L from 3.6 to 3.1 um, with every
+   R_rep unit), which raises the main current from 535 to 600 uA at the same
+   150 mV drop. The base of the DAC grew from 14 to 16 units, on the two spare
+   corner sites of the array, so that the searches stay near mid-code. On the
+   extracted core the noise figure at ss_hot is now 5.64 dB with the 4.4 ohm
+   estimate in place, and the supply power at tt is 0.907 mW.
+
+The margin of 0.36 dB meets the 0.3 dB that the review asked for. The noise
+contributions at ss_hot are in the layout notes.
+
+Bench probes lost on the extracted core
+---------------------------------------
+
+The first calib run on the extracted core stopped with "no such vector
+v(xdut.xcore.xamp.g)", because the extraction flattens the leaf cells and
+names the gate net xamp_g. The nets that benches read (G, DM, NB and DR1) are
+now ports of the leaf cells and named nets of lna_core, labelled in the
+layout, so ``xcore.g`` reaches the same node on the schematic and on the
+extraction. The replica and DAC currents, which replica_dc and core_match had
+read by device name, are read through sources between the new pins IDAC and
+VREP and the nets that they join one level up.
+
+calib runs slower on the extracted core
+---------------------------------------
+
+Each calib run took about 30 s of ngspice time on the schematic and takes
+about 89 s on the extracted core (Total analysis time in the run log, tt),
+against the 40 s that the plan allowed. The extraction has 417 devices, where
+the schematic has about 150, because every finger of M1 and every DAC unit is
+a device of its own, and about 2 000 parasitic capacitors. The whole of
+``signoff run signoff/emelna.toml`` took 15.5 minutes on 8 cores, 105 minutes
+of CPU time, so CI still fits its 30 minutes. The calib deck was not loosened,
+because the default step control read the gain 2.7 dB high (see above).

@@ -13,8 +13,11 @@ ends of the code range. Its configuration, ``sweeps/sweep.toml``, sits outside
    make sweep
 
 The target builds everything, runs ``signoff run sweeps/sweep.toml`` on four
-cores, and keeps the console output in ``build/sweep.log``. Each run takes
-about 27 s of ngspice time, and the whole sweep about 14 minutes. The figures
+cores with lna_core simulated from its extracted layout, and keeps the console
+output in ``build/sweep.log``. ``make sweep CORE_LAYOUT=`` simulates the core
+from its schematic instead. Each run takes about 75 s of ngspice time on the
+extracted core and 27 s on the schematic, and the whole sweep on 8 cores about
+25 minutes on the extracted core. The figures
 are in ``build/signoff/sweep/report.json`` and, per run, in
 ``build/signoff/sweep/spec/values.csv``.
 
@@ -50,12 +53,81 @@ cal_time          ``cal_time_us``    at most 10 µs
 
 A search that ends within two codes of either end counts as a miss.
 
-Results
--------
+Results on the extracted core
+-----------------------------
 
-These figures come from ``make sweep``, which runs
-``signoff run sweeps/sweep.toml``, on the schematic with estimated wire loads.
-The core is simulated from its schematic, not from its drawn layout.
+These figures come from ``make sweep SWEEP_CORES=8``, with lna_core simulated
+from its extracted layout and the bias filter and comparator from their
+schematics. A spread is the highest minus the lowest value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated gain (dB)
+     - Spread (dB)
+     - Uncalibrated gain (dB)
+     - Spread (dB)
+     - Codes
+     - Worst drop error (mV)
+   * - tt
+     - 12.20 to 13.84
+     - 1.64
+     - 12.84 to 13.96
+     - 1.12
+     - 11 to 18
+     - 3.31
+   * - ss_cold
+     - 11.67 to 13.63
+     - 1.96
+     - 13.60 to 14.64
+     - 1.03
+     - 6 to 13
+     - 3.38
+   * - ss_hot
+     - 11.96 to 13.46
+     - 1.51
+     - 12.43 to 13.42
+     - 0.99
+     - 12 to 18
+     - 3.23
+   * - ff_hot
+     - 12.52 to 13.66
+     - 1.13
+     - 11.78 to 12.62
+     - 0.85
+     - 18 to 26
+     - 2.99
+   * - All
+     - 11.67 to 13.84
+     - 2.17
+     - 11.78 to 14.64
+     - 2.86
+     - 6 to 26
+     - 3.38
+
+Every run meets every row, and the search time is 7.902 µs in every run. The
+calibrated gain spreads by 2.17 dB over the 120 runs, against 2.86 dB without
+calibration. The 2.5 dB goal of the specification is judged in CI over 8
+samples, where it is 1.77 dB. The codes span 6 to 26, so no search ends within
+two codes of either end.
+
+Note that on the extracted core the random part of the spread is larger than
+on the schematic. Sample 28 gives the lowest calibrated gain at every corner
+(11.67 dB at ss_cold), about 1 dB below the median of its corner, and the lowest code of
+each corner. Its replica draws more current than an eighth of M1 would at the
+same gate voltage, so the search stops low and leaves the main stage biased
+low. That mismatch between M1 and the replica is what the search cannot see. The core_match row shows the same thing over 8 samples
+(σ/mean 6.8% on the extracted core against 4.8% on the first cut's schematic).
+In the extraction every finger is a device with its own mismatch draw, and
+this was not traced further.
+
+Results on the schematic
+------------------------
+
+These figures come from ``make sweep CORE_LAYOUT=``, which runs
+``signoff run sweeps/sweep.toml`` with the core simulated from its schematic.
+The schematic has the same R_D and DAC as the drawn core, and Lg of 8 nH.
 A spread is the highest minus the lowest value.
 
 .. list-table::
