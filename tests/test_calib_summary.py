@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "calib_summary.py"
-CASE = ROOT / "tests" / "cases" / "calib_summary" / "run.log"
+CASE = ROOT / "tests" / "cases" / "calib_summary" / "run_output.txt"
 
 
 def summarise(folder):

@@ -15,8 +15,8 @@ def table(folder):
 
 
 def copy_case(folder):
-    for name in ("noise.log", "cells.spice"):
-        shutil.copy(CASE / name, folder / name)
+    shutil.copy(CASE / "noise_output.txt", folder / "noise.log")
+    shutil.copy(CASE / "cells.spice", folder / "cells.spice")
 
 
 def shares(output):
@@ -67,5 +67,5 @@ def test_unknown_core_instance_fails(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    shutil.copy(CASE / "noise.log", tmp_path / "noise.log")
+    shutil.copy(CASE / "noise_output.txt", tmp_path / "noise.log")
     assert table(tmp_path).returncode != 0
