@@ -104,9 +104,9 @@ First review
      - serious
      - Each calib run under 40 s of CPU, faults on short rows.
      - .ci/run prints the time of each part. Each calib run takes about
-       89 s of ngspice time on the extracted core, above the 40 s planned,
-       and the whole of signoff run signoff/emelna.toml 15.5 minutes on 8
-       cores (see the design failures).
+       89 s of ngspice time on the extracted core, above the 40 s planned
+       (see the design failures). The whole CI took 725 s on a clean clone
+       on 8 cores.
    * - R12
      - Power averaged over the search was 3% high.
      - minor

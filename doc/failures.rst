@@ -172,6 +172,6 @@ about 89 s on the extracted core (Total analysis time in the run log, tt),
 against the 40 s that the plan allowed. The extraction has 417 devices, where
 the schematic has about 150, because every finger of M1 and every DAC unit is
 a device of its own, and about 2 000 parasitic capacitors. The whole of
-``signoff run signoff/emelna.toml`` took 15.5 minutes on 8 cores, 105 minutes
-of CPU time, so CI still fits its 30 minutes. The calib deck was not loosened,
+``signoff run signoff/emelna.toml`` took 105 minutes of CPU time, and the whole
+CI 725 s on a clean clone on 8 cores, so CI still fits its 30 minutes. The calib deck was not loosened,
 because the default step control read the gain 2.7 dB high (see above).
