@@ -37,7 +37,6 @@ def read_core(cells):
 
 def core_group(nets, device):
     """Name the block of one lna_core device from its nets."""
-    terminals = set(nets)
     if "nfet" in device and len(nets) == 4:
         drain, gate, source = nets[:3]
         if gate == "g" and {drain, source} == {"dm", "rfs"}:

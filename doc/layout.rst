@@ -182,7 +182,11 @@ Input match
 The added gate capacitance moved the input resonance from near 2.33 GHz to
 2.12 GHz at tt with the 10 nH Lg of the schematic. Lg is now 8 nH
 (``l_gate`` in ``benches/offcore.spice``), chosen by rf runs at 7.5, 8 and
-8.5 nH at every corner, which puts the minimum of S11 near 2.36 GHz.
+8.5 nH at every corner, which puts the minimum of S11 near 2.36 GHz. The rf
+bench takes ``l_gate`` and ``r_input_loop`` from a row or the command line,
+so you can repeat such a run, for example::
+
+   signoff sim signoff/emelna.toml rf --corner ss_hot --at l_gate=7.5n
 
 S11 at the band edges, with the real load on the output (rf bench, signoff run
 signoff/emelna.toml, extracted lna_core):
