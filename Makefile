@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all python-packages netlists cosim layout layout-picture test calib noise-table clean
 
-all: python-packages netlists cosim layout
+all: python-packages netlists cosim layout model flow
 
 # Install the pinned Python packages that the benches and tests import
 PYTHON_STAMP := build/python-packages.stamp
@@ -46,6 +46,9 @@ layout-picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/lna_core_layout.png
 
 include rtl/logic.mk
+include model/model.mk
+include flow/flow.mk
+include doc/plots.mk
 include sweeps/sweeps.mk
 
 # Run the reader tests, then every sign-off configuration

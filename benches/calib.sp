@@ -6,6 +6,9 @@ emelna calibration run, whole circuit with the search logic
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
 .param t_pd=0.5u t_en=3.1u t_tone1=2.7u t_tone2=14.2u t_tone=20n
+* The search transient is written only on request (--at write_search=1)
+.param write_search=0
+.csparam write_search={write_search}
 
 * Supply
 vdd vdd 0 {vdd}
@@ -103,6 +106,13 @@ let reset_code = floor(reset_level + 0.5)
 let supply_power = -v(vdd)*i(vdd)
 meas tran power_avg avg supply_power from=13u to=14u
 let power_mw = 1000*power_avg
+
+* Write the search transient for the datasheet's plot
+if write_search > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata search.txt v(en) v(done) code_sum v(vtgt) v(xdut.drep)
+end
 
 echo "gain_db = $&gain_db"
 echo "gain_uncal_db = $&gain_uncal_db"

@@ -62,7 +62,7 @@ First review
      - Corner terms added linearly, random terms at 2 sigma, a half-LSB cell
        turned on after the search.
      - calib over every corner and 8 samples, goal
-       calibrated_gain_spread_db. Met: 1.77 dB, against 3.04 dB
+       calibrated_gain_spread_db. Met: 1.67 dB, against 3.00 dB
        uncalibrated. The 30-sample sweep is in the sweep notes.
    * - R6
      - A slow bias filter cannot settle twice in one calib run.
@@ -195,8 +195,9 @@ resistance and capacitance.
        layout notes and carried into rf and calib in series at RFIN. Lg
        chosen again, and R_D lowered to 250 ohm when the margin fell short
        (see the design failures).
-     - rf on the extracted core at every corner (row nf): 5.64 dB at worst
-       (ss_hot), a margin of 0.36 dB. The noise contributions at ss_hot are
+     - rf on the extracted core at every corner (row nf): 5.68 dB at worst
+       (ss_hot), a margin of 0.32 dB, with Ls raised to 1.8 nH for the IIP3
+       (5.64 dB with Ls of 1.5 nH). The noise contributions at ss_hot are
        in the layout notes. The added capacitance is 70 fF on G and 55 fF on
        DM, above the 30 fF planned.
    * - F2
@@ -207,22 +208,28 @@ resistance and capacitance.
        stays a schematic, and a layout fault vc_riser_on_ground patches the
        layout script.
      - signoff's faults item: filter_resistor_to_ground caught by
-       function_tt (-28.6 dB), vc_riser_on_ground caught by lvs of
+       function_tt (-20.4 dB), vc_riser_on_ground caught by lvs of
        signoff/lna_core.toml.
    * - F3
      - The logic is timed only with libraries above its supply.
      - serious
-     - To come with the logic's flow, which times the slow corner with
-       ss_n40C_1v28 and runs the routed netlist as cell SPICE at 1.08 V.
-     - Open. The flow is not built yet.
+     - The stock flow times the slow corner with ss_n40C_1v28 and the fast
+       one with ff_n40C_1v95, with a 5% derate, and the routed netlist runs
+       as the kit's cell SPICE through one search at ss 1.08 V 0 C and at
+       ff 1.32 V 70 C. The gap is stated in the flow notes and the datasheet.
+     - Closed. logic_flow (rows logic_route, logic_setup, logic_hold): 0
+       violations, 88.8 ns of setup and 0.20 ns of hold slack. logic_gates
+       at ss_cold and ff_hot (row logic_gates): 0 failures in 30 checks at
+       each, 24 ns from CLK to CODE at ss_cold.
    * - F4
      - S11 is centred below the band, and dropping the core's wire loads
        would also drop the wiring outside the core.
      - minor
      - The wiring outside the core (10 fF on RFIN and RFOUT) stays at the
-       emelna_core level and in rf. Lg is 8 nH, chosen on the extracted
-       core.
-     - rf at every corner (row s11): -18.9 dB at worst. S11 at both band
+       emelna_core level and in rf. Lg is 7.7 nH, chosen on the extracted
+       core with the Ls of 1.8 nH that the IIP3 needs.
+     - rf at every corner (row s11): -23.6 dB at worst (-18.9 dB with Lg
+       of 8 nH and Ls of 1.5 nH). S11 at both band
        edges is in the layout notes.
    * - F5
      - drop_error was read while VTGT recovered from the sampling switches.

@@ -157,8 +157,19 @@ reset state with and without a clock, searches for targets 0, 31, 16, 15, 1, 30
 and 19 and eight targets drawn with seed 2404, the edge and time of DONE for EN
 at four phases of CLK, EN falling after edges 2 to 6 of a search, a second
 search after EN is low for exactly 3 periods, EN high when PD falls, and the
-hold of every output with CLK stopped low and high. The comparator is modelled
-as CMP = 1 when the trial code exceeds the target, sampled on the falling edge.
+hold of every output with CLK stopped low and high, and searches on the PTAT
+target of the model at 0, 17.5, 27, 35, 52.5 and 70 C with R_rep at 0.8, 1 and
+1.2 times its value.
+
+The analog side is a stand-in built on the Verilog-A model's calibration
+equations (model/equations.py), which read their parameters from the defaults
+of model/emelna.va, the values of the extracted core at tt. On each falling
+edge of CLK it gives CMP = 1 when the replica drop at the present code and HALF
+exceeds the target. For a target code the target sits halfway between the
+drops of that code and the next, and in the temperature test it is the model's
+own PTAT target, so the expected code comes from the model too. At 27 C and the
+nominal R_rep the model's search ends on code 14, the code that calib finds on
+the extracted core at tt.
 
 The reset test counts the output bits that are unknown at any of its sample
 points, with PD asserted while CLK, EN and CMP are still unknown and then
@@ -177,7 +188,7 @@ Results
 ============== ================================================ ===========
 Target         Figure                                           Result
 ============== ================================================ ===========
-logic-bench    ``failures``, over 1071 checks in 7 tests        0
+logic-bench    ``failures``, over 1743 checks in 8 tests        0
 logic-reset    ``unknown_outputs``                              0
 cosim-smoke    ``final_code``                                   19
 cosim-smoke    ``done_delay_us``, EN 100 ns after a CLK edge    7.90

@@ -18,6 +18,7 @@ TESTS = [
     "second_search",
     "enable_at_power_up",
     "hold_without_clock",
+    "search_over_temperature",
 ]
 RANDOM_SEED = 2404
 

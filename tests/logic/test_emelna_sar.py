@@ -1,8 +1,10 @@
 # emelna_sar testbench
 
+import importlib.util
 import json
 import os
 import random
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -10,18 +12,35 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 from cocotb.utils import get_sim_time
 
+# Load the calibration equations by their path: where the benches are
+# importable, benches/model.py shadows the name model
+EQUATIONS = Path(__file__).resolve().parents[2] / "model" / "equations.py"
+_spec = importlib.util.spec_from_file_location("emelna_equations", EQUATIONS)
+equations = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(equations)
+
 PERIOD_NS = 1000
 INPUT_PHASE_NS = 100
 RESET_CODE = 0b10000
 DONE_EDGE = 8
 SEED = 2404
 FIXED_TARGETS = [0, 31, 16, 15, 1, 30, 19]
+TEMPERATURES_C = [0, 17.5, 27, 35, 52.5, 70]
+LOAD_SPREAD = [0.8, 1.0, 1.2]
 
 
 def as_int(value):
     if isinstance(value, LogicArray):
         return value.to_unsigned()
     return int(value)
+
+
+def drop_between(code, parameters=equations.DEFAULTS):
+    """Target voltage on which the model's search ends exactly on a code."""
+    below = equations.replica_drop(code, parameters=parameters)
+    if code == 31:
+        return below + equations.replica_drop(1, parameters=parameters) - equations.replica_drop(0, parameters=parameters)
+    return (below + equations.replica_drop(code + 1, parameters=parameters)) / 2
 
 
 def reference_search(target):
@@ -84,7 +103,8 @@ class Bench:
     def __init__(self, dut, name):
         self.dut = dut
         self.name = name
-        self.target = 0
+        self.parameters = equations.DEFAULTS
+        self.target_volts = drop_between(0)
         self.checks = 0
         self.failed = []
         self.edges = 0
@@ -126,12 +146,27 @@ class Bench:
         self.dut.PD.value = 0
         await self.idle(4)
 
-    # Model the latch, which decides on the falling edge
+    # Aim the search at a code through the model's replica drop
+    @property
+    def target(self):
+        return self.target_code
+
+    @target.setter
+    def target(self, code):
+        self.target_code = code
+        self.target_volts = drop_between(code, self.parameters)
+
+    # Stand in for the replica and the latch, which decides on the falling edge
     async def _compare(self):
         while True:
             await FallingEdge(self.dut.CLK)
             code = self.dut.CODE.value
-            self.dut.CMP.value = int(code.is_resolvable and as_int(code) > self.target)
+            half = self.dut.HALF.value
+            if not (code.is_resolvable and half.is_resolvable):
+                self.dut.CMP.value = 0
+                continue
+            drop = equations.replica_drop(as_int(code), bool(as_int(half)), self.parameters)
+            self.dut.CMP.value = int(drop > self.target_volts)
 
     # Compare every rising edge with the model
     async def _follow_model(self):
@@ -164,7 +199,8 @@ class Bench:
 
     # Run one search from an EN edge and return the outputs at each edge
     async def search(self, target, edges=DONE_EDGE + 2, delay_ns=INPUT_PHASE_NS):
-        self.target = target
+        if target is not None:
+            self.target = target
         await self.after_edge(delay_ns)
         self.dut.EN.value = 1
         trace = []
@@ -425,5 +461,33 @@ async def hold_without_clock(dut):
         dut.CMP.value = int(step % 3 == 0)
         await Timer(700, unit="ns")
         bench.expect(f"held after a search, step {step}", bench.outputs(), frozen)
+
+    bench.finish()
+
+
+@cocotb.test()
+async def search_over_temperature(dut):
+    bench = Bench(dut, "search_over_temperature")
+    await bench.power_up()
+
+    # Search the PTAT target of the model at each temperature and load spread
+    for spread in LOAD_SPREAD:
+        parameters = dict(equations.DEFAULTS, r_rep=spread * equations.DEFAULTS["r_rep"])
+        for temperature_c in TEMPERATURES_C:
+            expected = equations.settled_code(temperature_c, parameters)
+            bench.parameters = parameters
+            bench.target_code = expected
+            bench.target_volts = equations.target(temperature_c, parameters)
+            dut._log.info("R_rep x %.1f at %.1f C: expect code %d", spread, temperature_c, expected)
+            trace = await bench.search(None)
+            label = f"R_rep x {spread} at {temperature_c} C"
+            bench.check_search(label, trace, expected)
+
+            # Half-LSB cell centres the final drop on the target
+            final = equations.replica_drop(expected, True, parameters)
+            step = equations.replica_drop(1, parameters=parameters) - equations.replica_drop(0, parameters=parameters)
+            if 0 < expected < 31:
+                bench.expect(f"{label}: drop within half a step", abs(final - bench.target_volts) <= step / 2, True)
+            await bench.release(4)
 
     bench.finish()

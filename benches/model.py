@@ -1,0 +1,498 @@
+#!/usr/bin/env python3
+"""Verilog-A model of the calibrated amplifier against the transistors."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rf  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "emelna.osdi"
+FREQUENCY = 2.4e9
+TONES = (2.40e9, 2.41e9)
+TONE_LEVELS_DBM = (-35.0, -30.0)
+RESET_CODE = 16
+# Refusals of the model, and the transient fallback of a failed operating point
+REFUSED = re.compile(r"out of bounds|errors occurred|unknown parameter|Error on line|Transient op started", re.I)
+
+BLOCKS = """
+.param b4=0 b3=0 b2=0 b1=0 b0=0 bh=0 bpd=0
+vdd vdd 0 {vdd}
+iref iref 0 10u
+rref iref 0 5meg
+vpd pd 0 {bpd*vdd}
+vcode4 code4 0 {b4*vdd}
+vcode3 code3 0 {b3*vdd}
+vcode2 code2 0 {b2*vdd}
+vcode1 code1 0 {b1*vdd}
+vcode0 code0 0 {b0*vdd}
+vhalf half 0 {bh*vdd}
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb idac vrep drep filt lna_core
+vreplica vdd vrep 0
+"""
+
+BOARD = """xboard{suffix} antenna{suffix} rfin{suffix} rfs{suffix} 0 offcore_inductors
+xwiring{suffix} 0 rfin{suffix} rfout{suffix} core_wiring
+cnext{suffix} rfout{suffix} 0 150f
+"""
+
+
+def fail(message):
+    print(f"model bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# Report the failures of the shared rf steps as this bench's own
+rf.fail = fail
+
+
+def simulate(folder, name, text):
+    output = rf.simulate(folder, name, text)
+    if REFUSED.search((folder / f"{name}.log").read_text()):
+        fail(f"ngspice refused {folder / name}.sp, see {folder / name}.log")
+    return output
+
+
+def read_values(text, label, count):
+    """Numbers of the one line that reads 'label = ...'."""
+    found = re.findall(rf"^{re.escape(label)} =((?:[ \t]+\S+)+)[ \t]*$", text, re.M)
+    if len(found) != 1:
+        fail(f"expected one line '{label} = ...', found {len(found)}")
+    try:
+        values = [float(word) for word in found[0].split()]
+    except ValueError:
+        fail(f"unreadable numbers in '{label} ={found[0]}'")
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        fail(f"expected {count} finite numbers in '{label} ={found[0]}'")
+    return values
+
+
+def read_table(path, columns, least_rows):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"unreadable {path}: {error}")
+    if table.shape[1] != columns or len(table) < least_rows or not np.all(np.isfinite(table)):
+        fail(f"{path} holds {table.shape[0]} rows of {table.shape[1]} columns, not {least_rows} or more of {columns}")
+    return table
+
+
+def bits(code, half=0):
+    lines = [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5)]
+    return "\n".join(lines + [f"alterparam bh={half}", "reset"]) + "\n"
+
+
+def fit_line(codes, currents):
+    """Least-squares DAC line: current at code 0 and step."""
+    step, base = np.polyfit(np.asarray(codes, float), np.asarray(currents, float), 1)
+    return float(base), float(step)
+
+
+def fit_exponential(voltages, currents, centre, thermal_voltage):
+    """Slope factor n and I0 of I = I0*exp(V/(n*U_T)) around a current."""
+    voltages, currents = np.asarray(voltages, float), np.asarray(currents, float)
+
+    # Fit within a factor of 1.5 of the calibrated current. The slope factor
+    # grows with current towards moderate inversion, and the amplifier sees
+    # only the local slope and a swing of a few U_T about it.
+    window = (currents > centre / 1.5) & (currents < centre * 1.5)
+    if window.sum() < 5:
+        fail(f"only {window.sum()} sweep points within a factor of 1.5 of {centre:.4g} A")
+    slope, intercept = np.polyfit(voltages[window], np.log(currents[window]), 1)
+    if slope <= 0:
+        fail("the replica current does not rise with its gate voltage")
+    return float(1 / (slope * thermal_voltage)), float(math.exp(intercept))
+
+
+def tone_amplitudes(times, values, frequencies):
+    """Amplitude of each frequency over a record of whole periods."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    values = values - values.mean()
+    return [float(2 * abs(np.mean(values * np.exp(-2j * math.pi * frequency * times))))
+            for frequency in frequencies]
+
+
+def iip3_dbm(pin_dbm, fundamentals, products):
+    """Input IP3 of the worse side, from the output amplitudes of both tones
+    (f1, f2) and both third-order products (2*f1 - f2, 2*f2 - f1)."""
+    if min(fundamentals) <= 0 or min(products) <= 0:
+        fail("a tone or a third-order product has no amplitude")
+    return min(pin_dbm + 10 * math.log10(fundamental / product)
+               for fundamental, product in zip(fundamentals, products))
+
+
+def emf_amplitude(pin_dbm):
+    """EMF amplitude whose available power into 50 ohm is pin_dbm."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def drop_at(folder, code):
+    """Replica drop of the transistors at a code with HALF low."""
+
+    # Terminate the antenna as the source does. With the antenna floating, the
+    # operating point falls back to a transient one, which can misread the drop
+    # by a millivolt and move the search by a code.
+    text = rf.deck_head(f"emelna model trim, code {code}") + rf.dut(code, 0) + """rantenna antenna 0 50
+.control
+op
+let drop = v(vdd) - v(drep)
+echo "trim_drop = $&drop"
+.endc
+.end
+"""
+    return read_values(simulate(folder, f"trim_{code}", text), "trim_drop", 1)[0]
+
+
+def search_code(folder, target):
+    """Code of the transistors' search with an ideal comparison, as rf runs it."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = code | bit
+        drop = drop_at(folder, trial)
+        print(f"trial {trial:2d}: drop {1000 * drop:.2f} mV against {1000 * target:.2f} mV", file=sys.stderr)
+        if drop <= target:
+            code = trial
+    return code
+
+
+def measure_codes(folder, code):
+    """DAC and replica currents at every code, then at the found code with HALF high."""
+    control = ""
+    for trial in range(32):
+        control += bits(trial) + f'op\necho "code_{trial} = $&i(vdac) $&i(vreplica)"\n'
+    control += bits(code, half=1) + 'op\necho "half = $&i(vdac) $&i(vreplica)"\n'
+    text = rf.deck_head("emelna model, DAC codes") + BLOCKS + """
+vdac idac vb 0
+xfilter 0 vb filt pd bias_filter
+vrfin rfin 0 0
+vrfs rfs 0 0
+.control
+""" + control + ".endc\n.end\n"
+    output = simulate(folder, "codes", text)
+    rows = [read_values(output, f"code_{trial}", 2) for trial in range(32)]
+    return [row[0] for row in rows], [row[1] for row in rows], read_values(output, "half", 2)
+
+
+def measure_resistors(folder, drop):
+    """R_D and R_rep at the calibrated drop, and R_iso, with PD high."""
+    text = rf.deck_head("emelna model, resistors") + BLOCKS + f"""
+vdac idac vb 0
+vfilt filt 0 0
+vrfin rfin 0 0
+vrfs rfs 0 0
+vforce_out rfout 0 {{vdd - {drop:.6g}}}
+vforce_replica drep 0 {{vdd - {drop:.6g}}}
+vforce_gate xcore.g 0 0.1
+.control
+alterparam bpd=1
+reset
+op
+echo "resistor_currents = $&i(vforce_out) $&i(vreplica) $&i(vforce_gate)"
+.endc
+.end
+"""
+    output = simulate(folder, "resistors", text)
+    load, replica, gate = read_values(output, "resistor_currents", 3)
+
+    # The forcing sources sink the load currents and drive the gate's
+    if load <= 0 or replica <= 0 or gate >= 0:
+        fail(f"resistor currents of the wrong sign: {load:.4g}, {replica:.4g}, {gate:.4g} A")
+    return drop / load, drop / replica, 0.1 / -gate
+
+
+def measure_sweep(folder):
+    """Replica current against a forced V_B."""
+    data = folder / "sweep.txt"
+    data.unlink(missing_ok=True)
+    text = rf.deck_head("emelna model, replica sweep") + BLOCKS + """
+vsink idac 0 {vdd/2}
+vbias vb 0 0.5
+xfilter 0 vb filt pd bias_filter
+vrfin rfin 0 0
+vrfs rfs 0 0
+.control
+dc vbias 0.3 0.8 1m
+set wr_singlescale
+wrdata sweep.txt i(vreplica)
+.endc
+.end
+"""
+    simulate(folder, "sweep", text)
+    sweep = read_table(data, 2, 100)
+    return sweep[:, 0], sweep[:, 1]
+
+
+def pair_drive(source, label):
+    """Control lines that drive one current source at 2.4 GHz and print the
+    gate and the cascode's source as label."""
+    return f"""alter {source} acmag=1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let gate_re = real(v(xcore.g))
+let gate_im = imag(v(xcore.g))
+let drain_re = real(v(xcore.dm))
+let drain_im = imag(v(xcore.dm))
+echo "{label} = $&gate_re $&gate_im $&drain_re $&drain_im"
+"""
+
+
+def measure_small_signal(folder, code):
+    """Operating point, and the voltages that each of four drives gives at 2.4 GHz."""
+    text = rf.deck_head("emelna model, small signal") + BLOCKS + f"""
+vdac idac vb 0
+xfilter 0 vb filt pd bias_filter
+vin rfin 0 dc 0 ac 0
+vrfs rfs 0 dc 0 ac 0
+igate 0 xcore.g dc 0 ac 0
+idrain 0 xcore.dm dc 0 ac 0
+vprobe probe 0 dc 0 ac 0
+cprobe probe rfout 1
+.control
+{bits(code, half=1)}op
+echo "bias = $&v(vdd) $&v(rfout) $&i(vreplica)"
+
+* Drive RFIN with the gate free
+alter vin acmag=1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let gate_re = real(v(xcore.g))
+let gate_im = imag(v(xcore.g))
+echo "drive_input = $&gate_re $&gate_im"
+
+* Drive the gate, then the cascode's source, with RFIN grounded
+alter vin acmag=0
+{pair_drive("igate", "drive_gate")}alter igate acmag=0
+{pair_drive("idrain", "drive_drain")}
+* Drive RFOUT with the input grounded
+alter idrain acmag=0
+alter vprobe acmag=1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let output_re = -real(i(vprobe))
+let output_im = -imag(i(vprobe))
+echo "drive_output = $&output_re $&output_im"
+.endc
+.end
+"""
+    output = simulate(folder, "small_signal", text)
+    values = {name: read_values(output, name, count) for name, count in
+              (("bias", 3), ("drive_input", 2), ("drive_gate", 4), ("drive_drain", 4), ("drive_output", 2))}
+    return values
+
+
+def small_signal_parameters(values, r_d, thermal_voltage):
+    """Stage ratio, capacitances and conductances of the model from the drives."""
+    supply, output_voltage, replica_current = values["bias"]
+    stage_current = (supply - output_voltage) / r_d
+    omega = 2 * math.pi * FREQUENCY
+
+    def phasor(name, index):
+        return complex(values[name][index], values[name][index + 1])
+
+    # Impedance matrix of the gate and the cascode's source with RFIN grounded
+    z = np.array([[phasor("drive_gate", 0), phasor("drive_drain", 0)],
+                  [phasor("drive_gate", 2), phasor("drive_drain", 2)]])
+    if abs(np.linalg.det(z)) == 0:
+        fail("the gate and the cascode's source did not answer their drives")
+    y = np.linalg.inv(z)
+
+    # RFIN drives the gate through C_dc alone, as a current j*w*C_dc into z
+    c_dc = (phasor("drive_input", 0) / z[0, 0]).imag / omega
+    return {
+        "ratio": stage_current / replica_current,
+        "c_dc": c_dc,
+        "c_gs": (y[0, 0] + y[0, 1]).imag / omega - c_dc,
+        "c_gd": -y[0, 1].imag / omega,
+        "n_cascode": stage_current / ((y[1, 1] + y[0, 1]).real * thermal_voltage),
+        "c_dm": (y[1, 1] + y[0, 1]).imag / omega,
+        "c_out": values["drive_output"][1] / omega,
+        "g_out": values["drive_output"][0] - 1 / r_d,
+    }
+
+
+def transistor_gain(folder, code):
+    """Gain of the transistors at 2.4 GHz from half the EMF, the found code and HALF high."""
+    text = rf.deck_head("emelna model, transistor gain") + rf.dut(code, 1) + f"""
+vsource emf 0 dc 0 ac 1
+rsource emf antenna 50
+.control
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let gain_db = 20*log10(2*abs(v(rfout)))
+echo "transistor_gain = $&gain_db"
+.endc
+.end
+"""
+    return read_values(simulate(folder, "transistor_gain", text), "transistor_gain", 1)[0]
+
+
+def model_head(title, header):
+    head = (f"{title}\n.include \"{header}\"\n"
+            f".include \"{ROOT}/spice/core_wiring.spice\"\n"
+            f".include \"{ROOT}/benches/offcore.spice\"\n")
+
+    # The model sits on the same board as the transistors, with any board
+    # parameter that a row or a sweep sets
+    for name in rf.BOARD_PARAMETERS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is not None:
+            head += f".param {name}={value}\n"
+    return head + ".model emelna emelna_lna\nvdd vdd 0 {vdd}\n"
+
+
+def instance(name, suffix, parameters):
+    """One model instance on its own board and load."""
+    values = " ".join(f"{key}={value:.7g}" for key, value in parameters.items())
+    return f"{name} rfin{suffix} rfs{suffix} rfout{suffix} vdd 0 emelna {values}\n" + BOARD.format(suffix=suffix)
+
+
+def model_gains(folder, header, parameters):
+    """Model gain calibrated and at the reset code, and the model's code."""
+    text = model_head("emelna model gain", header)
+    text += instance("ncal", "_cal", parameters)
+    text += instance("nreset", "_reset", dict(parameters, code=RESET_CODE))
+    text += f"""vsource_cal emf_cal 0 dc 0 ac 1
+rsource_cal emf_cal antenna_cal 50
+vsource_reset emf_reset 0 dc 0 ac 1
+rsource_reset emf_reset antenna_reset 50
+.control
+set num_threads=1
+pre_osdi {OSDI}
+op
+echo "model_code = $&@ncal[code_used] $&@nreset[code_used]"
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let gain_cal = 20*log10(2*abs(v(rfout_cal)))
+let gain_reset = 20*log10(2*abs(v(rfout_reset)))
+echo "model_gain = $&gain_cal $&gain_reset"
+.endc
+.end
+"""
+    output = simulate(folder, "model_gain", text)
+    codes = read_values(output, "model_code", 2)
+    gains = read_values(output, "model_gain", 2)
+    return gains[0], gains[1], int(round(codes[0]))
+
+
+def model_tones(folder, name, header, parameters, levels_dbm, tones, frequencies):
+    """Output amplitudes at the frequencies, one model instance for each input level."""
+    data = folder / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    text = model_head("emelna model tones", header)
+    outputs = []
+    for level, pin_dbm in enumerate(levels_dbm):
+        suffix = f"_{level}"
+        text += instance(f"nlevel{level}", suffix, parameters)
+        emf = emf_amplitude(pin_dbm)
+        nodes = [f"emf{suffix}"] + [f"tone{index}{suffix}" for index in range(1, len(tones))] + ["0"]
+        for index, tone in enumerate(tones):
+            text += f"vtone{index}{suffix} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {emf:.7g} {tone:.7g})\n"
+        text += f"rsource{suffix} emf{suffix} antenna{suffix} 50\n"
+        outputs.append(f"v(rfout{suffix})")
+
+    # Settle for 200 ns, several time constants of C_dc and the bias resistor,
+    # then keep 100 ns, a whole number of periods of every tone and product
+    text += f""".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
+.control
+set num_threads=1
+pre_osdi {OSDI}
+tran 2p 300n 200n 2p
+linearize {" ".join(outputs)}
+set wr_singlescale
+wrdata {data.name} {" ".join(outputs)}
+.endc
+.end
+"""
+    simulate(folder, name, text)
+    record = read_table(data, len(levels_dbm) + 1, 1000)
+
+    # Drop the repeated end point so that the record spans 100 ns exactly
+    times = record[:-1, 0]
+    return [tone_amplitudes(times, record[:-1, level + 1], frequencies) for level in range(len(levels_dbm))]
+
+
+def model_iip3(folder, header, parameters):
+    """IIP3 of the model from two tones at two small levels."""
+    products = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
+    found = model_tones(folder, "model_tones", header, parameters, TONE_LEVELS_DBM, TONES, TONES + products)
+    for pin_dbm, amplitudes in zip(TONE_LEVELS_DBM, found):
+        print(f"two tones at {pin_dbm:.0f} dBm: tones {amplitudes[0]:.4g} and {amplitudes[1]:.4g} V, "
+              f"products {amplitudes[2]:.4g} and {amplitudes[3]:.4g} V", file=sys.stderr)
+
+    # Check that the products rise three times as fast as the tones
+    (low, high), (low_pin, high_pin) = found, TONE_LEVELS_DBM
+    slope = 20 * math.log10(max(high[2:]) / max(low[2:])) / (high_pin - low_pin)
+    print(f"third-order products rise {slope:.2f} dB per dB", file=sys.stderr)
+    if not 2.7 <= slope <= 3.3:
+        fail(f"third-order products rise {slope:.2f} dB per dB, so the levels are not in the slope-3 region")
+    return iip3_dbm(low_pin, low[:2], low[2:]), slope
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ["SIGNOFF_HEADER"]
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    thermal_voltage = 1.380649e-23 * kelvin / 1.602176634e-19
+    target = rf.TARGET_AT_27C * kelvin / 300.15
+    if not OSDI.is_file():
+        fail(f"no {OSDI}; run make model")
+
+    # Search the code as the logic does
+    code = search_code(folder, target)
+    print(f"code_transistors = {code}")
+
+    # Take the DAC line and the half cell
+    dac, replica, (dac_half, replica_half) = measure_codes(folder, code)
+    i_base, i_lsb = fit_line(range(32), dac)
+    i_half = dac_half - dac[code]
+
+    # Take the resistors at the calibrated drop
+    r_d, r_rep, r_bias = measure_resistors(folder, target)
+
+    # Take the replica over the DAC current at the codes that straddle the target
+    above = next((trial for trial in range(1, 32) if replica[trial] > target / r_rep), 31)
+    mirror = (replica[above - 1] / dac[above - 1] + replica[above] / dac[above]) / 2
+
+    # Fit the weak-inversion law of the replica around the calibrated current
+    voltages, currents = measure_sweep(folder)
+    n, i0 = fit_exponential(voltages, currents, replica_half, thermal_voltage)
+
+    parameters = {"r_rep": r_rep, "i_base": i_base, "i_lsb": i_lsb, "i_half": i_half, "mirror": mirror,
+                  "n": n, "i0": i0, "r_bias": r_bias, "r_d": r_d}
+    parameters.update(small_signal_parameters(measure_small_signal(folder, code), r_d, thermal_voltage))
+    for key, value in parameters.items():
+        if not value > 0:
+            fail(f"the block simulations gave {key} = {value:.4g}, which the model refuses")
+
+    # Compare the gains and run the two tones
+    gain_transistors = transistor_gain(folder, code)
+    gain_model, gain_reset, code_model = model_gains(folder, header, parameters)
+    iip3, slope = model_iip3(folder, header, parameters)
+
+    print(f"code_model = {code_model}")
+    print(f"gain_transistors_db = {gain_transistors:.4f}")
+    print(f"gain_model_db = {gain_model:.4f}")
+    print(f"gain_model_reset_db = {gain_reset:.4f}")
+    print(f"gain_error_db = {abs(gain_model - gain_transistors):.4f}")
+    print(f"iip3_dbm = {iip3:.3f}")
+    print(f"im3_slope = {slope:.3f}")
+    print(f"n = {n:.5f}")
+    print(f"i0_pa = {1e12 * i0:.5g}")
+    print(f"ratio = {parameters['ratio']:.5f}")
+    print(f"mirror = {mirror:.5f}")
+    print(f"i_base_ua = {1e6 * i_base:.4f}")
+    print(f"i_lsb_ua = {1e6 * i_lsb:.4f}")
+    print(f"i_half_ua = {1e6 * i_half:.4f}")
+    print(f"r_d_ohm = {r_d:.2f}")
+    print(f"r_rep_ohm = {r_rep:.1f}")
+    print(f"r_bias_kohm = {r_bias / 1e3:.3f}")
+    print(f"n_cascode = {parameters['n_cascode']:.4f}")
+    print(f"c_dc_pf = {parameters['c_dc'] * 1e12:.4f}")
+    for key in ("c_gs", "c_gd", "c_dm", "c_out"):
+        print(f"{key}_ff = {parameters[key] * 1e15:.2f}")
+    print(f"g_out_us = {parameters['g_out'] * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,329 @@
+Verilog-A model of the calibrated amplifier
+===========================================
+
+The module ``emelna_lna`` in ``model/emelna.va`` stands for lna_core with its
+bias filter once a search has settled. It holds the steady state of the
+calibration, the weak-inversion law of M1, the cascode, the input loop up to
+RFIN and RFS, and the load. It is continuous-time only, so OpenVAF compiles it
+for ngspice, and it has no clock, comparator or search logic. The model bench
+takes every parameter from block simulations of the transistors at the corner
+that it runs, and compares the gain of the model with that of the transistors
+on the same board.
+
+Using the model
+---------------
+
+``make model`` compiles the model into ``build/model/emelna.osdi``, and
+``make`` does so as part of ``all``. You load it in the control block of a deck
+and give the instance a name that starts with N::
+
+   .model emelna emelna_lna
+   nlna rfin rfs rfout vdd 0 emelna code=16
+   .control
+   pre_osdi build/model/emelna.osdi
+   ...
+
+Give parameters on the instance line. Every parameter is an instance
+parameter, because ngspice refuses a misspelt name there but ignores it on a
+``.model`` line. A value outside a parameter's range stops the run with
+"Parameter ... is out of bounds". The off-core Lg and Ls, the input-loop
+resistance, the 10 fF wire loads and the 150 fF next stage are not in the
+model, so you place them in the deck as for the transistors
+(``offcore_inductors`` of ``benches/offcore.spice`` and ``core_wiring``).
+
+===== ========= ===================================================
+Port  Direction Function
+===== ========= ===================================================
+rfin  in        RF input after the off-core Lg, ahead of C_dc
+rfs   inout     source of M1, to the off-core Ls
+rfout out       drain of the cascode and bottom of R_D
+vdd   supply    top of R_D
+vss   supply    ground of the bias, C_dm, C_out and the output conductance
+===== ========= ===================================================
+
+The instance reports ``code_used``, ``i_replica``, ``v_bias`` and ``gm`` as
+operating-point values, for example ``@nlna[code_used]``.
+
+Equations
+---------
+
+The search settles on the largest code whose replica current does not exceed
+the PTAT target over R_rep, and the half-LSB cell then adds half a step::
+
+   I_target  = target * T / t_target / r_rep
+   code      = floor((I_target / mirror - i_base) / i_lsb), held to 0 to 31
+   I_replica = mirror * (i_base + code * i_lsb + i_half)
+
+``mirror`` is the replica current over the DAC current. A ``code`` of 0 to 31
+forces that code with HALF low, which models the reset code 16, and the
+default of -1 runs the search. T is the simulator's temperature.
+
+The gate is biased through ``r_bias`` at the voltage that gives the calibrated
+current through the same law as the signal, so the transconductance and the
+third-order term come from one equation::
+
+   V_bias = n * U_T * ln(I_replica / i0)
+   I_M1   = ratio * i0 * exp(V(g, rfs) / (n * U_T))
+   gm     = ratio * I_replica / (n * U_T)
+
+The cascode takes the current of M1 at its source node, whose DC voltage is
+0 V in the model. Its source conductance is I/(n_cascode * U_T), and ``c_dm``
+loads that node::
+
+   I_M2 = ratio * I_replica * exp(-V(dm) / (n_cascode * U_T))
+
+``c_dc`` joins RFIN to the gate, ``c_gs`` joins the gate to RFS and ``c_gd``
+the gate to the cascode's source. R_D runs from VDD to RFOUT, ``c_out`` loads
+RFOUT, and ``g_out`` is the cascode's output conductance about its bias, which
+carries no DC current. Because the replica's load drop equals the target, the
+stage gain gm * R_D equals target * T / t_target / (n * U_T) and holds against
+resistor spread and temperature.
+
+Parameters
+----------
+
+The defaults are the tt values of one run of
+``signoff sim signoff/emelna.toml model --corner tt`` on the extracted core,
+except ``ratio``, which is the drawn 8 where that run measured 8.002. The bench
+measures every parameter at its own corner from the blocks below, with the
+found code and HALF high unless the table says otherwise.
+
+========= =========== =============================================================
+Parameter tt default  Source in the model bench
+========= =========== =============================================================
+target    150 mV      specification, the replica drop at t_target
+t_target  300.15 K    specification
+r_rep     1986.8 Ω    operating point with PD high and DREP forced to the target drop
+i_base    40.357 µA   straight line through the DAC current at all 32 codes, HALF low
+i_lsb     2.5116 µA   the same line
+i_half    1.3265 µA   DAC current with HALF high less HALF low, at the found code
+mirror    0.97215     replica over DAC current, mean of the two codes that straddle the target current
+ratio     8           stage current (drop on R_D over R_D) over the replica current
+n         1.9927      fit of the replica current against a forced V_B, within a factor 1.5 of the calibrated current
+i0        628.2 pA    the same fit
+r_bias    11.908 kΩ   operating point with PD high and the gate forced, which reads R_iso
+c_dc      3.7998 pF   .ac at 2.4 GHz, RFIN driven with the gate free, against the gate driven
+c_gs      396.53 fF   .ac at 2.4 GHz, gate and cascode source driven in turn, RFIN, RFS and RFOUT grounded
+c_gd      109.49 fF   the same two drives
+n_cascode 1.6572      the same two drives, real part at the cascode's source
+c_dm      287.18 fF   the same two drives
+r_d       248.35 Ω    operating point with PD high and RFOUT forced to the target drop
+c_out     96.76 fF    .ac at 2.4 GHz, RFOUT driven with the input grounded
+g_out     185.12 µS   the same drive, less 1/R_D
+========= =========== =============================================================
+
+The fit of n and i0 stays near the calibrated current because the slope factor
+grows with current towards moderate inversion, and the amplifier sees only the
+local slope. In the replica sweep of the tt run it is 1.84 at 20 µA, 1.99 at
+75 µA and 2.10 at 110 µA. The
+capacitances and n_cascode come from the 2 by 2 admittance matrix of the gate
+and the cascode's source, which the bench solves from two current drives at
+2.4 GHz. C_gs holds everything from the gate to an AC ground but the gate-drain
+capacitance and C_dc, Miller part and wiring included.
+
+The model bench
+---------------
+
+The bench ``model`` of ``signoff/emelna.toml`` (``benches/model.py``) runs at
+each corner with lna_core from its extracted layout and bias_filter from its
+schematic. It
+
+1. searches the code of the transistors by operating points with an ideal
+   comparison, as the rf bench does,
+2. runs the block simulations of the table above,
+3. simulates the transistors at the found code with HALF high, with the 50 Ω
+   source through ``offcore_inductors`` and the 150 fF load, and takes the gain
+   at 2.4 GHz as 20 log10(|V(RFOUT)| / (EMF/2)), the definition of calib,
+4. simulates the model with the measured parameters on the same board and
+   load, calibrated and at the reset code, and
+5. runs two tones at 2.40 and 2.41 GHz on the model at −35 and −30 dBm per
+   tone, available from the 50 Ω source, and takes the IIP3 of the worse side
+   from the −35 dBm run after it checks that the products rise by 2.7 to 3.3 dB
+   per dB.
+
+It prints ``gain_error_db`` and ``iip3_dbm``, which the rows model_gain and
+iip3 read, the two gains, the two codes and the measured parameters. A failed
+simulation, a missing or unreadable number, a parameter that is not positive,
+a parameter that the model refuses or an operating point that falls back to a
+transient one fails the bench. Its operating points terminate the antenna in
+50 Ω, because with the antenna floating in DC ngspice falls back to a
+transient operating point. In the first run of ``make model-temperature``
+that fallback read 144.91 mV where the drop is 145.36 mV at tt and 17.5 °C,
+against a target of 145.25 mV, and moved the search by one code. Each run
+takes about 36 s.
+
+Comparison with the transistors
+-------------------------------
+
+These figures come from the model bench in ``signoff run
+signoff/emelna.toml``, with lna_core simulated from its extracted layout and
+bias_filter from its schematic, on the board of Lg 7.7 nH and Ls 1.8 nH. Gains
+are at 2.4 GHz after the search.
+
+======= ============ ============ ================ ========== ========== ===========
+Corner  Code of the  Code of the  Transistors (dB) Model (dB) Error (dB) IIP3 of the
+        transistors  model                                               model (dBm)
+======= ============ ============ ================ ========== ========== ===========
+tt      14           14           12.908           12.816     0.093      −12.97
+ss_cold 9            9            12.672           12.536     0.136      −14.79
+ss_hot  15           15           12.630           12.496     0.134      −13.03
+ff_hot  22           22           12.949           12.885     0.064      −10.45
+======= ============ ============ ================ ========== ========== ===========
+
+The model is within 0.136 dB of the transistors at every corner against the
+1 dB of model_gain, and its IIP3 meets the stretch bound of −15 dBm at every
+corner, with the least margin at ss_cold. There n·U_T is smallest (46 mV
+against 52 mV at tt), so the exponential bends at the smallest gate swing.
+On the earlier board, with Lg of 8 nH and Ls of 1.5 nH, the errors were 0.008
+to 0.061 dB and the IIP3 at ss_cold was −15.30 dBm, which missed the stretch
+bound; the design failures give the three runs that led to the new board.
+With the larger Ls the error grew by up to 0.075 dB, always with the model
+low; where that comes from was not traced.
+
+A slip that the model shows
+---------------------------
+
+The planted fault ``tests/faults/rrep_unit_short.patch`` is a deliberate test
+bug: it shorts one of the eight units of the replica's resistor string, in the
+layout and in the schematic together, so that LVS still matches. signoff
+catches it in its faults check by the row power (1.042 mW at tt against 1.0).
+The same patch, applied to a clone and built with ``make netlists layout
+model``, moves the model bench at tt (``signoff sim signoff/emelna.toml model
+--corner tt``) as follows:
+
+===================== ============ ============
+Figure                Design       With the fault
+===================== ============ ============
+r_rep_ohm             1986.8       1738.4
+code_transistors      14           19
+gain_transistors_db   12.908       13.756
+gain_model_db         12.816       13.690
+gain_error_db         0.093        0.066
+iip3_dbm              −12.97       −12.01
+===================== ============ ============
+
+The search drives the shorter string to the same drop with more current, so the
+gain rises by about 0.85 dB, and the model follows it within 0.07 dB.
+
+How the model was built up
+--------------------------
+
+Each attempt was run by the model bench at the corners shown, on the
+extracted core and the earlier board (Lg 8 nH, Ls 1.5 nH). The first five searched the code with the transistors'
+operating points of the rf bench, which gave the same four codes as the final
+bench.
+
+======= ============================================ ======== ======== ======== ======== ==========
+Attempt Model                                        tt       ss_cold  ss_hot   ff_hot   Kept
+======= ============================================ ======== ======== ======== ======== ==========
+1       ideal cascode, C_gs of 582 fF with the       +0.574   +0.898   +0.962   +0.288   no
+        Miller part
+2       cascode source node with n_cascode and       −0.136   −0.071   −0.054   −0.193   no
+        C_dm, C_gd still inside C_gs
+3       C_gd from gate to the cascode's source       +0.199                              no
+4       output conductance g_out                     −0.008   −0.060   −0.061   +0.035   yes
+5       36 fF from RFIN to ground, as extracted      −0.229                              no
+6       C_gs split into 294 fF to RFS and 103 fF to  +0.251                              no
+        ground, 140 fF at RFS, body effect of M1
+======= ============================================ ======== ======== ======== ======== ==========
+
+The errors are model less transistors, in dB. Attempt 1 is high by up to
+0.96 dB because it lacks the pole of the cascode's source node, where C_dm
+meets a source conductance of about 14 mS. That pole costs 0.71 dB at tt from
+attempt 1 to attempt 2. With it in, the model is low, and the gate-drain
+capacitance and the output conductance of the cascode (185 µS at tt, 294 µS
+at ff_hot) bring it within 0.07 dB. Attempt 6 was run by hand on the tt deck
+of attempt 5 from the 3 by 3 admittance matrix of the gate, the cascode's source
+and RFS. It shows that the lumped C_gs to RFS stands for capacitance to RFS and
+to ground and for the body effect of M1 together, so those terms and the RFIN
+capacitance are left out as a group.
+
+Gain against temperature
+------------------------
+
+``make model-temperature`` runs the model bench at each process at its own
+supply from 0 to 70 °C, 15 corners, through ``signoff run
+model/temperature.toml`` with three simulations at once, keeps the console
+output in ``build/model/temperature.log`` and writes
+``build/model/temperature.csv``. The passives follow the specification's
+corners (high with ss, low with ff). The run below, on the board of Lg 7.7 nH
+and Ls 1.8 nH, ended SIGNOFF PASS: every corner met model_gain, with the
+largest error 0.151 dB at ss and 17.5 °C, and the IIP3 of the model met its
+stretch bound at every corner. It took about 20 minutes while other runs shared
+the cores; alone, an earlier run took 2 min 56 s.
+
+====== ====== ===== =================== ==================== ======================== ====
+Corner Supply Temp  Model, calibrated   Model, reset code    Transistors, calibrated  Code
+====== ====== ===== =================== ==================== ======================== ====
+tt     1.2 V  0     12.93               13.74                13.03                    12
+tt     1.2 V  17.5  12.80               13.38                12.89                    13
+tt     1.2 V  35    12.85               12.96                12.95                    15
+tt     1.2 V  52.5  12.91               12.56                12.99                    17
+tt     1.2 V  70    12.75               12.17                12.85                    18
+ss     1.08 V 0     12.54               14.21                12.67                    9
+ss     1.08 V 17.5  12.64               13.76                12.79                    11
+ss     1.08 V 35    12.52               13.40                12.66                    12
+ss     1.08 V 52.5  12.62               12.98                12.75                    14
+ss     1.08 V 70    12.50               12.61                12.63                    15
+ff     1.32 V 0     12.88               13.19                12.95                    14
+ff     1.32 V 17.5  12.90               12.79                12.96                    16
+ff     1.32 V 35    12.89               12.37                12.96                    18
+ff     1.32 V 52.5  12.89               11.96                12.96                    20
+ff     1.32 V 70    12.88               11.56                12.95                    22
+====== ====== ===== =================== ==================== ======================== ====
+
+Gains are in dB at 2.4 GHz and temperatures in °C, and the code is the
+model's, which equals the transistors' at every corner. Over the 15 corners the
+calibrated gain of the model spans 12.50 to 12.93 dB (0.43 dB), and within one
+process it moves by 0.18 dB at most (tt). The reset code spans 11.56 to
+14.21 dB (2.65 dB), and within one process it falls by 1.57 to 1.64 dB from 0
+to 70 °C. The IIP3 of the model rises with temperature, from −14.79 dBm at ss
+and 0 °C to −10.45 dBm at ff and 70 °C.
+
+Linearity
+---------
+
+``make model-linearity`` runs the model bench at the four corners of
+``signoff/emelna.toml`` for their parameters, then sweeps the model alone.
+Two tones at 2.40 and 2.41 GHz go from −40 to 0 dBm per tone in 2.5 dB steps,
+and one tone at 2.40 GHz from −40 to 0 dBm in 1 dB steps. It writes
+``build/model/linearity.csv`` with the weaker tone and the stronger
+third-order product of each two-tone level, as the power that the output
+amplitude would give in 50 Ω, and prints the 1 dB points and the IIP3 taken at
+−40 dBm.
+
+LINEARITY_TABLE
+
+The model has no compression within the sweep. Its gate bias is held by
+r_bias, so the average current grows with the swing, and it has no headroom
+limit at RFOUT, so the exponential keeps expanding the gain. The
+transistors would leave weak inversion and meet the supply before such
+levels, and they were not swept, so the record above the 1 dB expansion point
+describes the model alone.
+
+Calibration equations in Python
+-------------------------------
+
+``model/equations.py`` gives the steady-state calibration for the cocotb bench
+of the logic: the DAC current at a code, the replica drop at a code, the PTAT
+target at a temperature, the settled code, and the comparator, which gives 1
+when the replica drop exceeds the target. It reads its parameter values from
+the defaults in ``model/emelna.va``, so the two cannot drift apart. Load it by
+its path, because ``benches/model.py`` shadows the name ``model`` where the
+benches are importable.
+
+Tests
+-----
+
+``python3 -m pytest tests/model``, which ``make test`` runs after ``make all``,
+checks the compiled model in ngspice and the bench's readers:
+
+- the gain at 2.4 GHz of 8 × 65 µA at n = 1.5 into 250 Ω and 150 fF with the
+  gate driven directly, against gm times the load,
+- the IIP3 of the bare exponential against sqrt(8)·n·U_T, within 0.2 dB,
+- parameters out of range, unknown or unreadable, which must fail the bench,
+- the fit of n and I0 on synthetic exponentials, the DAC line, the tone
+  amplitudes of a known signal, the IIP3 with unequal tones and products in
+  both orders, and readers given missing or garbled ngspice output,
+- the Python equations against known values and against a search with the
+  comparator at six temperatures.
