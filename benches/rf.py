@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_AT_27C = 0.150
-BOARD_PARAMETERS = ("l_gate", "r_input_loop")
+BOARD_PARAMETERS = ("l_gate", "l_source", "r_input_loop")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                         r"Undefined parameter|Unable to open|could not find a valid modelname", re.I | re.M)
 

@@ -175,3 +175,35 @@ a device of its own, and about 2 000 parasitic capacitors. The whole of
 ``signoff run signoff/emelna.toml`` took 105 minutes of CPU time, and the whole
 CI 725 s on a clean clone on 8 cores, so CI still fits its 30 minutes. The calib deck was not loosened,
 because the default step control read the gain 2.7 dB high (see above).
+
+IIP3 of the model below the stretch goal at ss_cold
+---------------------------------------------------
+
+With Lg of 8 nH and Ls of 1.5 nH the model's IIP3 was -15.30 dBm at ss_cold
+(model bench on the extracted core, every corner), against the stretch goal of
+-15 dBm. In weak inversion the gate sees its intercept at sqrt(8)*n*U_T, about
+130 mV at ss_cold, where n*U_T is smallest, and the input network ahead of the
+gate raised the available source voltage about 2.4 times. The calibration fixes
+gm*R_D, so only that input gain is free. Three runs, recorded in the order
+made (model at ss_cold, rf at every corner, both on the extracted core):
+
+#. Lg alone from 7.4 to 8.6 nH with Ls at 1.5 nH (``signoff sim
+   signoff/emelna.toml model --corner ss_cold --at l_gate=7.4n,7.7n,8.3n,8.6n``)
+   moved IIP3 only from -15.26 to -15.29 dBm. The series input loop has a low Q,
+   so detuning it barely lowers the gate swing at 2.4 GHz. The first such run
+   read the same IIP3 at every Lg, because the model bench put the model on a
+   board that ignored the swept Lg; the bench now takes the board parameters of
+   a row or sweep for the model's board as for the transistors'.
+#. Ls of 1.8 nH with Lg of 7.7 nH (``--at l_source=1.8n --at l_gate=7.7n``)
+   raises the real part of the input, gm*Ls/Cgs, which had sat below 50 ohm.
+   IIP3 rose to -14.79 dBm at ss_cold, the transistors' calibrated gain fell
+   0.25 dB to 12.67 dB, the noise figure at ss_hot rose only from 5.64 to
+   5.68 dB, and the worst S11 in band improved from -18.9 to -23.6 dB (rf at the
+   four corners, no mismatch). Lg of 7.3, 7.5 and 8 nH with the same Ls gave a
+   worse S11 at ss_cold or ff_hot.
+#. Ls of 2.1 nH gave -14.32 dBm at a further 0.3 dB of gain at ss_cold, more
+   than the stretch goal needs.
+
+The board is now Lg 7.7 nH and Ls 1.8 nH (``l_gate`` and ``l_source`` in
+``benches/offcore.spice``). The crossings, the 30-sample sweep and the noise
+table were recorded before, with Lg of 8 nH and Ls of 1.5 nH, and say so.

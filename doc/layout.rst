@@ -180,46 +180,49 @@ Input match
 -----------
 
 The added gate capacitance moved the input resonance from near 2.33 GHz to
-2.12 GHz at tt with the 10 nH Lg of the schematic. Lg is now 8 nH
-(``l_gate`` in ``benches/offcore.spice``), chosen by rf runs at 7.5, 8 and
-8.5 nH at every corner, which puts the minimum of S11 near 2.36 GHz. The rf
-bench takes ``l_gate`` and ``r_input_loop`` from a row or the command line,
+2.12 GHz at tt with the 10 nH Lg of the schematic. Lg was then set to 8 nH by
+rf runs at 7.5, 8 and 8.5 nH at every corner, which put the minimum of S11
+near 2.36 GHz, with Ls at 1.5 nH. To meet the stretch IIP3, Ls is now 1.8 nH
+and Lg 7.7 nH (``l_source`` and ``l_gate`` in ``benches/offcore.spice``, see
+the design failures). The larger Ls brings the real part of the input up to
+about 50 ohm, and the minimum of S11 now sits near 2.41 GHz. The rf bench takes
+``l_gate``, ``l_source`` and ``r_input_loop`` from a row or the command line,
 so you can repeat such a run, for example::
 
-   signoff sim signoff/emelna.toml rf --corner ss_hot --at l_gate=7.5n
+   signoff sim signoff/emelna.toml rf --corner ss_hot --at l_gate=7.5n --at l_source=1.8n
 
-S11 at the band edges, with the real load on the output (rf bench, signoff run
-signoff/emelna.toml, extracted lna_core):
+Worst S11 from 2.35 to 2.45 GHz with the real load on the output (rf bench,
+``signoff run signoff/emelna.toml``, extracted lna_core):
 
-======== ========== ==========
-Corner   2.35 GHz   2.45 GHz
-======== ========== ==========
-tt       -24.1 dB   -19.0 dB
-ss_cold  -23.0 dB   -18.9 dB
-ss_hot   -23.5 dB   -19.0 dB
-ff_hot   -26.5 dB   -19.2 dB
-======== ========== ==========
+======== ======================== ========================
+Corner   Lg 8 nH, Ls 1.5 nH       Lg 7.7 nH, Ls 1.8 nH
+======== ======================== ========================
+tt       -19.0 dB                 -24.4 dB
+ss_cold  -18.9 dB                 -23.6 dB
+ss_hot   -19.0 dB                 -24.0 dB
+ff_hot   -19.2 dB                 -25.8 dB
+======== ======================== ========================
 
 Noise contributions
 -------------------
 
 ``make noise-table`` runs rf at ss_hot and groups the output noise at 2.4 GHz
 by block (``benches/noise_table.py``). On the extracted core, with the 4.4 ohm
-estimate in place:
+estimate in place, on both boards:
 
-======================== ======================
-Block                    Share of output noise
-======================== ======================
-source (50 ohm)          30.8%
-Lg loss                  4.9%
-Ls loss                  0.4%
-input-loop estimate      2.7%
-M1                       19.0%
-M2                       26.4%
-R_D                      15.1%
-R_iso                    0.7%
-the rest                 0.1%
-======================== ======================
+======================== ===================== =====================
+Block                    Lg 8 nH, Ls 1.5 nH    Lg 7.7 nH, Ls 1.8 nH
+======================== ===================== =====================
+source (50 ohm)          30.8%                 30.5%
+Lg loss                  4.9%                  4.7%
+Ls loss                  0.4%                  0.5%
+input-loop estimate      2.7%                  2.7%
+M1                       19.0%                 18.1%
+M2                       26.4%                 27.0%
+R_D                      15.1%                 15.8%
+R_iso                    0.7%                  0.6%
+the rest                 0.1%                  0.1%
+======================== ===================== =====================
 
 The cascode M2 adds more noise than M1, because the capacitance on DM lets its
 channel noise through at 2.4 GHz. The same split on the schematic gives M2
@@ -230,8 +233,9 @@ layout. A cascode of half the width was tried on the schematic and gained only
 From schematic to extracted
 ---------------------------
 
-Both columns come from the same sources, with Lg of 8 nH and the 4.4 ohm
-estimate. The schematic runs are ``signoff sim signoff/emelna.toml rf
+Both columns come from the same sources, with the earlier board (Lg of 8 nH,
+Ls of 1.5 nH) and the 4.4 ohm estimate, and were not run again on the new
+board. The schematic runs are ``signoff sim signoff/emelna.toml rf
 --schematic`` and ``calib --samples 0 --schematic`` at each corner, and the
 extracted ones are from ``signoff run signoff/emelna.toml``.
 

@@ -1,6 +1,15 @@
 Calibration sweep over 30 samples
 =================================
 
+.. note::
+
+   The figures below were run with the earlier board, Lg of 8 nH and Ls of
+   1.5 nH. The board is now Lg 7.7 nH and Ls 1.8 nH, chosen to meet the
+   stretch IIP3 (see the design failures). That change moves the gain, noise
+   figure and S11 at 2.4 GHz by a few tenths of a dB and leaves the DC and
+   calibration figures as they are. These records were not run again on the
+   new board.
+
 The search sets the bias code so that the replica's load drop equals the PTAT
 target, and the code that it must reach moves with the mismatch between M_b,
 M1r and M1 and with the DAC units. CI judges the calibration over 8 fixed-seed
