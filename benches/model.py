@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "emelna.osdi"
 FREQUENCY = 2.4e9
 TONES = (2.40e9, 2.41e9)
-TONE_LEVELS_DBM = (-35.0, -30.0)
+# Two-tone levels per tone, low enough that the third-order products rise
+# 3 dB per dB: at -35 dBm the intercept read 0.25 dB above its small-signal
+# value at ss_cold
+TONE_LEVELS_DBM = (-50.0, -45.0)
+IM3_SLOPE = (2.9, 3.1)
 RESET_CODE = 16
 # Refusals of the model, and the transient fallback of a failed operating point
 REFUSED = re.compile(r"out of bounds|errors occurred|unknown parameter|Error on line|Transient op started", re.I)
@@ -375,41 +380,53 @@ echo "model_gain = $&gain_cal $&gain_reset"
     return gains[0], gains[1], int(round(codes[0]))
 
 
-def model_tones(folder, name, header, parameters, levels_dbm, tones, frequencies):
-    """Output amplitudes at the frequencies, one model instance for each input level."""
+def model_tones(folder, name, header, parameters, levels_dbm, tones, frequencies, cores=1):
+    """Output amplitudes at the frequencies, one deck for each input level.
+
+    Each level runs alone: with a 0 dBm instance in the same deck, the
+    products of a -50 dBm instance read 0.26 dB higher (IIP3 -15.13 against
+    -14.87 dBm alone at ss_cold), because the shared time steps follow the
+    strong instance."""
+    def one_level(level):
+        return model_tone(folder, f"{name}_{level}", header, parameters, levels_dbm[level], tones, frequencies)
+
+    if cores > 1:
+        with ThreadPoolExecutor(max_workers=cores) as pool:
+            return list(pool.map(one_level, range(len(levels_dbm))))
+    return [one_level(level) for level in range(len(levels_dbm))]
+
+
+def model_tone(folder, name, header, parameters, pin_dbm, tones, frequencies):
+    """Output amplitudes at the frequencies of one model instance driven at one level."""
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    text = model_head("emelna model tones", header)
-    outputs = []
-    for level, pin_dbm in enumerate(levels_dbm):
-        suffix = f"_{level}"
-        text += instance(f"nlevel{level}", suffix, parameters)
-        emf = emf_amplitude(pin_dbm)
-        nodes = [f"emf{suffix}"] + [f"tone{index}{suffix}" for index in range(1, len(tones))] + ["0"]
-        for index, tone in enumerate(tones):
-            text += f"vtone{index}{suffix} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {emf:.7g} {tone:.7g})\n"
-        text += f"rsource{suffix} emf{suffix} antenna{suffix} 50\n"
-        outputs.append(f"v(rfout{suffix})")
+    text = model_head("emelna model tones", header) + instance("nlevel", "", parameters)
+    emf = emf_amplitude(pin_dbm)
+    nodes = ["emf"] + [f"tone{index}" for index in range(1, len(tones))] + ["0"]
+    for index, tone in enumerate(tones):
+        text += f"vtone{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {emf:.7g} {tone:.7g})\n"
+    text += "rsource emf antenna 50\n"
 
-    # Settle for 200 ns, several time constants of C_dc and the bias resistor,
-    # then keep 100 ns, a whole number of periods of every tone and product
-    text += f""".options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
+    # Settle for 500 ns, nine time constants of C_dc and the bias resistor at
+    # ss_cold, then keep 100 ns, a whole number of periods of every tone and
+    # product. A 1 ps step and reltol of 1e-7 read IIP3 within 0.01 dB of a
+    # 0.5 ps step at -50 dBm, where 2 ps and 1e-6 read it 0.05 dB low.
+    text += f""".options reltol=1e-7 abstol=1e-16 vntol=1e-10 method=gear
 .control
 set num_threads=1
 pre_osdi {OSDI}
-tran 2p 300n 200n 2p
-linearize {" ".join(outputs)}
+tran 1p 600n 500n 1p
+linearize v(rfout)
 set wr_singlescale
-wrdata {data.name} {" ".join(outputs)}
+wrdata {data.name} v(rfout)
 .endc
 .end
 """
     simulate(folder, name, text)
-    record = read_table(data, len(levels_dbm) + 1, 1000)
+    record = read_table(data, 2, 1000)
 
     # Drop the repeated end point so that the record spans 100 ns exactly
-    times = record[:-1, 0]
-    return [tone_amplitudes(times, record[:-1, level + 1], frequencies) for level in range(len(levels_dbm))]
+    return tone_amplitudes(record[:-1, 0], record[:-1, 1], frequencies)
 
 
 def model_iip3(folder, header, parameters):
@@ -424,7 +441,7 @@ def model_iip3(folder, header, parameters):
     (low, high), (low_pin, high_pin) = found, TONE_LEVELS_DBM
     slope = 20 * math.log10(max(high[2:]) / max(low[2:])) / (high_pin - low_pin)
     print(f"third-order products rise {slope:.2f} dB per dB", file=sys.stderr)
-    if not 2.7 <= slope <= 3.3:
+    if not IM3_SLOPE[0] <= slope <= IM3_SLOPE[1]:
         fail(f"third-order products rise {slope:.2f} dB per dB, so the levels are not in the slope-3 region")
     return iip3_dbm(low_pin, low[:2], low[2:]), slope
 

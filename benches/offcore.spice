@@ -8,7 +8,7 @@
 * Each inductor has a Q of 15 at 2.4 GHz. Lg centres the input match in the band,
 * and Ls sets the real part of the input, gm*Ls/Cgs, near 50 ohm.
 .param l_gate=7.7n
-.param l_source=1.8n
+.param l_source=1.9n
 .subckt offcore_inductors ANTENNA RFIN RFS VSS
 rlg ANTENNA lg_mid {2*3.14159265*2.4e9*l_gate/15}
 llg lg_mid lg_end {l_gate}

@@ -196,7 +196,7 @@ resistance and capacitance.
        chosen again, and R_D lowered to 250 ohm when the margin fell short
        (see the design failures).
      - rf on the extracted core at every corner (row nf): 5.68 dB at worst
-       (ss_hot), a margin of 0.32 dB, with Ls raised to 1.8 nH for the IIP3
+       (ss_hot), a margin of 0.32 dB, with Ls raised to 1.9 nH for the IIP3
        (5.64 dB with Ls of 1.5 nH). The noise contributions at ss_hot are
        in the layout notes. The added capacitance is 70 fF on G and 55 fF on
        DM, above the 30 fF planned.
@@ -227,7 +227,7 @@ resistance and capacitance.
      - minor
      - The wiring outside the core (10 fF on RFIN and RFOUT) stays at the
        emelna_core level and in rf. Lg is 7.7 nH, chosen on the extracted
-       core with the Ls of 1.8 nH that the IIP3 needs.
+       core with the Ls of 1.9 nH that the IIP3 needs.
      - rf at every corner (row s11): -23.6 dB at worst (-18.9 dB with Lg
        of 8 nH and Ls of 1.5 nH). S11 at both band
        edges is in the layout notes.

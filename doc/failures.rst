@@ -184,8 +184,8 @@ With Lg of 8 nH and Ls of 1.5 nH the model's IIP3 was -15.30 dBm at ss_cold
 -15 dBm. In weak inversion the gate sees its intercept at sqrt(8)*n*U_T, about
 130 mV at ss_cold, where n*U_T is smallest, and the input network ahead of the
 gate raised the available source voltage about 2.4 times. The calibration fixes
-gm*R_D, so only that input gain is free. Three runs, recorded in the order
-made (model at ss_cold, rf at every corner, both on the extracted core):
+gm*R_D, so only that input gain is free. The runs, in the order made (model at
+ss_cold, rf at every corner without mismatch, both on the extracted core):
 
 #. Lg alone from 7.4 to 8.6 nH with Ls at 1.5 nH (``signoff sim
    signoff/emelna.toml model --corner ss_cold --at l_gate=7.4n,7.7n,8.3n,8.6n``)
@@ -196,14 +196,32 @@ made (model at ss_cold, rf at every corner, both on the extracted core):
    a row or sweep for the model's board as for the transistors'.
 #. Ls of 1.8 nH with Lg of 7.7 nH (``--at l_source=1.8n --at l_gate=7.7n``)
    raises the real part of the input, gm*Ls/Cgs, which had sat below 50 ohm.
-   IIP3 rose to -14.79 dBm at ss_cold, the transistors' calibrated gain fell
+   The bench read -14.79 dBm at ss_cold, the transistors' calibrated gain fell
    0.25 dB to 12.67 dB, the noise figure at ss_hot rose only from 5.64 to
-   5.68 dB, and the worst S11 in band improved from -18.9 to -23.6 dB (rf at the
-   four corners, no mismatch). Lg of 7.3, 7.5 and 8 nH with the same Ls gave a
-   worse S11 at ss_cold or ff_hot.
-#. Ls of 2.1 nH gave -14.32 dBm at a further 0.3 dB of gain at ss_cold, more
-   than the stretch goal needs.
+   5.68 dB, and the worst S11 in band improved from -18.9 to -23.6 dB. Lg of
+   7.3, 7.5 and 8 nH with the same Ls gave a worse S11 at ss_cold or ff_hot.
+   A whole ``signoff run`` passed on this board.
+#. A sweep of the model's input power then showed that the bench read the
+   intercept too high. At -35 dBm per tone the products rose only 2.90 dB per
+   dB. Run one level to a deck, with a 1 ps step and reltol of 1e-7, the
+   intercept at ss_cold with Ls of 1.9 nH read -14.63, -14.76, -14.81, -14.82
+   and -14.82 dBm at -35, -40, -45, -50 and -55 dBm, so it settles below
+   -45 dBm. Two traps showed up on the way: with a 0 dBm instance in the same
+   deck a -50 dBm instance read -15.13 dBm instead of -14.87 dBm, and a 2 ps
+   step with reltol of 1e-6 read 0.05 dB low at -50 dBm and 0.3 dB low at
+   -55 dBm. The bench now runs -50 and -45 dBm each in a deck of its own with
+   the finer step, checks that the products rise 2.9 to 3.1 dB per dB, takes
+   the intercept at -50 dBm and settles for 500 ns, nine time constants of
+   C_dc and the gate's bias resistor at ss_cold. With it, Ls of 1.8 nH reads
+   -14.985 dBm, which meets the goal by less than the read can be trusted to.
+#. Ls of 2.0 nH read -14.70 dBm (two levels in one deck with the 2 ps step),
+   with a noise figure of 5.72 dB at ss_hot, a margin under the 0.3 dB that the
+   review asked for. Ls of 1.9 nH with Lg of 7.7 nH reads -14.83 dBm on the
+   final bench, with 5.70 dB of noise figure at ss_hot, a worst S11 in band of
+   -24.1 dB and 12.58 dB of calibrated gain at ss_cold. Lg of 7.6 and 7.8 nH
+   gave a worse S11 at one corner or more.
 
-The board is now Lg 7.7 nH and Ls 1.8 nH (``l_gate`` and ``l_source`` in
-``benches/offcore.spice``). The crossings, the 30-sample sweep and the noise
-table were recorded before, with Lg of 8 nH and Ls of 1.5 nH, and say so.
+The board is now Lg 7.7 nH and Ls 1.9 nH (``l_gate`` and ``l_source`` in
+``benches/offcore.spice``). The crossings, the 30-sample sweep and the
+schematic-to-extracted comparison of the layout notes were recorded before,
+with Lg of 8 nH and Ls of 1.5 nH, and say so.

@@ -182,25 +182,25 @@ Input match
 The added gate capacitance moved the input resonance from near 2.33 GHz to
 2.12 GHz at tt with the 10 nH Lg of the schematic. Lg was then set to 8 nH by
 rf runs at 7.5, 8 and 8.5 nH at every corner, which put the minimum of S11
-near 2.36 GHz, with Ls at 1.5 nH. To meet the stretch IIP3, Ls is now 1.8 nH
+near 2.36 GHz, with Ls at 1.5 nH. To meet the stretch IIP3, Ls is now 1.9 nH
 and Lg 7.7 nH (``l_source`` and ``l_gate`` in ``benches/offcore.spice``, see
 the design failures). The larger Ls brings the real part of the input up to
 about 50 ohm, and the minimum of S11 now sits near 2.41 GHz. The rf bench takes
 ``l_gate``, ``l_source`` and ``r_input_loop`` from a row or the command line,
 so you can repeat such a run, for example::
 
-   signoff sim signoff/emelna.toml rf --corner ss_hot --at l_gate=7.5n --at l_source=1.8n
+   signoff sim signoff/emelna.toml rf --corner ss_hot --at l_gate=7.5n --at l_source=1.9n
 
 Worst S11 from 2.35 to 2.45 GHz with the real load on the output (rf bench,
 ``signoff run signoff/emelna.toml``, extracted lna_core):
 
 ======== ======================== ========================
-Corner   Lg 8 nH, Ls 1.5 nH       Lg 7.7 nH, Ls 1.8 nH
+Corner   Lg 8 nH, Ls 1.5 nH       Lg 7.7 nH, Ls 1.9 nH
 ======== ======================== ========================
-tt       -19.0 dB                 -24.4 dB
-ss_cold  -18.9 dB                 -23.6 dB
-ss_hot   -19.0 dB                 -24.0 dB
-ff_hot   -19.2 dB                 -25.8 dB
+tt       -19.0 dB                 -24.7 dB
+ss_cold  -18.9 dB                 -24.1 dB
+ss_hot   -19.0 dB                 -24.5 dB
+ff_hot   -19.2 dB                 -25.3 dB
 ======== ======================== ========================
 
 Noise contributions
@@ -211,15 +211,15 @@ by block (``benches/noise_table.py``). On the extracted core, with the 4.4 ohm
 estimate in place, on both boards:
 
 ======================== ===================== =====================
-Block                    Lg 8 nH, Ls 1.5 nH    Lg 7.7 nH, Ls 1.8 nH
+Block                    Lg 8 nH, Ls 1.5 nH    Lg 7.7 nH, Ls 1.9 nH
 ======================== ===================== =====================
-source (50 ohm)          30.8%                 30.5%
+source (50 ohm)          30.8%                 30.3%
 Lg loss                  4.9%                  4.7%
 Ls loss                  0.4%                  0.5%
 input-loop estimate      2.7%                  2.7%
-M1                       19.0%                 18.1%
-M2                       26.4%                 27.0%
-R_D                      15.1%                 15.8%
+M1                       19.0%                 17.8%
+M2                       26.4%                 27.2%
+R_D                      15.1%                 16.1%
 R_iso                    0.7%                  0.6%
 the rest                 0.1%                  0.1%
 ======================== ===================== =====================

@@ -136,10 +136,14 @@ schematic. It
    at 2.4 GHz as 20 log10(|V(RFOUT)| / (EMF/2)), the definition of calib,
 4. simulates the model with the measured parameters on the same board and
    load, calibrated and at the reset code, and
-5. runs two tones at 2.40 and 2.41 GHz on the model at −35 and −30 dBm per
-   tone, available from the 50 Ω source, and takes the IIP3 of the worse side
-   from the −35 dBm run after it checks that the products rise by 2.7 to 3.3 dB
-   per dB.
+5. runs two tones at 2.40 and 2.41 GHz on the model at −50 and −45 dBm per
+   tone, available from the 50 Ω source, each level in a deck of its own with
+   a 1 ps step, reltol of 1e-7 and 500 ns of settling, and takes the IIP3 of
+   the worse side from the −50 dBm run after it checks that the products rise
+   by 2.9 to 3.1 dB per dB. At −35 dBm the products rose only 2.90 dB per dB
+   at ss_cold and the intercept read 0.2 dB high, and a strong level in the
+   same deck or a coarser step moved the weak level's products (see the
+   design failures).
 
 It prints ``gain_error_db`` and ``iip3_dbm``, which the rows model_gain and
 iip3 read, the two gains, the two codes and the measured parameters. A failed
@@ -150,35 +154,36 @@ transient one fails the bench. Its operating points terminate the antenna in
 transient operating point. In the first run of ``make model-temperature``
 that fallback read 144.91 mV where the drop is 145.36 mV at tt and 17.5 °C,
 against a target of 145.25 mV, and moved the search by one code. Each run
-takes about 36 s.
+takes about a minute (66 s at tt in ``signoff run signoff/emelna.toml`` with
+every core busy).
 
 Comparison with the transistors
 -------------------------------
 
 These figures come from the model bench in ``signoff run
 signoff/emelna.toml``, with lna_core simulated from its extracted layout and
-bias_filter from its schematic, on the board of Lg 7.7 nH and Ls 1.8 nH. Gains
+bias_filter from its schematic, on the board of Lg 7.7 nH and Ls 1.9 nH. Gains
 are at 2.4 GHz after the search.
 
 ======= ============ ============ ================ ========== ========== ===========
 Corner  Code of the  Code of the  Transistors (dB) Model (dB) Error (dB) IIP3 of the
         transistors  model                                               model (dBm)
 ======= ============ ============ ================ ========== ========== ===========
-tt      14           14           12.908           12.816     0.093      −12.97
-ss_cold 9            9            12.672           12.536     0.136      −14.79
-ss_hot  15           15           12.630           12.496     0.134      −13.03
-ff_hot  22           22           12.949           12.885     0.064      −10.45
+tt      14           14           12.808           12.691     0.117      −12.94
+ss_cold 9            9            12.579           12.420     0.159      −14.83
+ss_hot  15           15           12.538           12.382     0.156      −13.02
+ff_hot  22           22           12.841           12.751     0.091      −10.37
 ======= ============ ============ ================ ========== ========== ===========
 
-The model is within 0.136 dB of the transistors at every corner against the
+The model is within 0.159 dB of the transistors at every corner against the
 1 dB of model_gain, and its IIP3 meets the stretch bound of −15 dBm at every
-corner, with the least margin at ss_cold. There n·U_T is smallest (46 mV
+corner, with the least margin, 0.17 dB, at ss_cold. There n·U_T is smallest (46 mV
 against 52 mV at tt), so the exponential bends at the smallest gate swing.
 On the earlier board, with Lg of 8 nH and Ls of 1.5 nH, the errors were 0.008
-to 0.061 dB and the IIP3 at ss_cold was −15.30 dBm, which missed the stretch
-bound; the design failures give the three runs that led to the new board.
-With the larger Ls the error grew by up to 0.075 dB, always with the model
-low; where that comes from was not traced.
+to 0.061 dB and the IIP3 at ss_cold, read then at −35 dBm per tone, was
+−15.30 dBm, which missed the stretch bound; the design failures give the runs
+that led to the new board. With the larger Ls the error grew by up to 0.1 dB,
+always with the model low; where that comes from was not traced.
 
 A slip that the model shows
 ---------------------------
@@ -186,7 +191,7 @@ A slip that the model shows
 The planted fault ``tests/faults/rrep_unit_short.patch`` is a deliberate test
 bug: it shorts one of the eight units of the replica's resistor string, in the
 layout and in the schematic together, so that LVS still matches. signoff
-catches it in its faults check by the row power (1.042 mW at tt against 1.0).
+catches it in its faults check by the row power (1.041 mW at tt against 1.0).
 The same patch, applied to a clone and built with ``make netlists layout
 model``, moves the model bench at tt (``signoff sim signoff/emelna.toml model
 --corner tt``) as follows:
@@ -196,20 +201,21 @@ Figure                Design       With the fault
 ===================== ============ ============
 r_rep_ohm             1986.8       1738.4
 code_transistors      14           19
-gain_transistors_db   12.908       13.756
-gain_model_db         12.816       13.690
-gain_error_db         0.093        0.066
-iip3_dbm              −12.97       −12.01
+gain_transistors_db   12.808       13.641
+gain_model_db         12.691       13.551
+gain_error_db         0.117        0.090
+iip3_dbm              −12.94       −11.94
 ===================== ============ ============
 
 The search drives the shorter string to the same drop with more current, so the
-gain rises by about 0.85 dB, and the model follows it within 0.07 dB.
+gain rises by about 0.83 dB, and the model follows it within 0.09 dB.
 
 How the model was built up
 --------------------------
 
 Each attempt was run by the model bench at the corners shown, on the
-extracted core and the earlier board (Lg 8 nH, Ls 1.5 nH). The first five searched the code with the transistors'
+extracted core and the earlier board (Lg 8 nH, Ls 1.5 nH). The first five
+searched the code with the transistors'
 operating points of the rf bench, which gave the same four codes as the final
 bench.
 
@@ -247,52 +253,64 @@ model/temperature.toml`` with three simulations at once, keeps the console
 output in ``build/model/temperature.log`` and writes
 ``build/model/temperature.csv``. The passives follow the specification's
 corners (high with ss, low with ff). The run below, on the board of Lg 7.7 nH
-and Ls 1.8 nH, ended SIGNOFF PASS: every corner met model_gain, with the
-largest error 0.151 dB at ss and 17.5 °C, and the IIP3 of the model met its
-stretch bound at every corner. It took about 20 minutes while other runs shared
-the cores; alone, an earlier run took 2 min 56 s.
+and Ls 1.9 nH, ended SIGNOFF PASS: every corner met model_gain, with the
+largest error 0.174 dB at ss and 17.5 °C, and the IIP3 of the model met its
+stretch bound at every corner. It took about 5 minutes, with the linearity
+record running beside it.
 
 ====== ====== ===== =================== ==================== ======================== ====
 Corner Supply Temp  Model, calibrated   Model, reset code    Transistors, calibrated  Code
 ====== ====== ===== =================== ==================== ======================== ====
-tt     1.2 V  0     12.93               13.74                13.03                    12
-tt     1.2 V  17.5  12.80               13.38                12.89                    13
-tt     1.2 V  35    12.85               12.96                12.95                    15
-tt     1.2 V  52.5  12.91               12.56                12.99                    17
-tt     1.2 V  70    12.75               12.17                12.85                    18
-ss     1.08 V 0     12.54               14.21                12.67                    9
-ss     1.08 V 17.5  12.64               13.76                12.79                    11
-ss     1.08 V 35    12.52               13.40                12.66                    12
-ss     1.08 V 52.5  12.62               12.98                12.75                    14
-ss     1.08 V 70    12.50               12.61                12.63                    15
-ff     1.32 V 0     12.88               13.19                12.95                    14
-ff     1.32 V 17.5  12.90               12.79                12.96                    16
-ff     1.32 V 35    12.89               12.37                12.96                    18
-ff     1.32 V 52.5  12.89               11.96                12.96                    20
-ff     1.32 V 70    12.88               11.56                12.95                    22
+tt     1.2 V  0     12.80               13.60                12.93                    12
+tt     1.2 V  17.5  12.67               13.25                12.79                    13
+tt     1.2 V  35    12.73               12.84                12.85                    15
+tt     1.2 V  52.5  12.78               12.44                12.89                    17
+tt     1.2 V  70    12.63               12.06                12.75                    18
+ss     1.08 V 0     12.42               14.07                12.58                    9
+ss     1.08 V 17.5  12.52               13.63                12.69                    11
+ss     1.08 V 35    12.40               13.27                12.57                    12
+ss     1.08 V 52.5  12.50               12.86                12.66                    14
+ss     1.08 V 70    12.38               12.50                12.54                    15
+ff     1.32 V 0     12.74               13.05                12.84                    14
+ff     1.32 V 17.5  12.76               12.66                12.85                    16
+ff     1.32 V 35    12.76               12.24                12.86                    18
+ff     1.32 V 52.5  12.76               11.84                12.85                    20
+ff     1.32 V 70    12.75               11.44                12.84                    22
 ====== ====== ===== =================== ==================== ======================== ====
 
 Gains are in dB at 2.4 GHz and temperatures in °C, and the code is the
 model's, which equals the transistors' at every corner. Over the 15 corners the
-calibrated gain of the model spans 12.50 to 12.93 dB (0.43 dB), and within one
-process it moves by 0.18 dB at most (tt). The reset code spans 11.56 to
-14.21 dB (2.65 dB), and within one process it falls by 1.57 to 1.64 dB from 0
-to 70 °C. The IIP3 of the model rises with temperature, from −14.79 dBm at ss
-and 0 °C to −10.45 dBm at ff and 70 °C.
+calibrated gain of the model spans 12.38 to 12.80 dB (0.42 dB), and within one
+process it moves by 0.18 dB at most (tt). The reset code spans 11.44 to
+14.07 dB (2.63 dB), and within one process it falls by 1.55 to 1.61 dB from 0
+to 70 °C. The IIP3 of the model rises with temperature, from −14.83 dBm at ss
+and 0 °C to −10.37 dBm at ff and 70 °C.
 
 Linearity
 ---------
 
 ``make model-linearity`` runs the model bench at the four corners of
 ``signoff/emelna.toml`` for their parameters, then sweeps the model alone.
-Two tones at 2.40 and 2.41 GHz go from −40 to 0 dBm per tone in 2.5 dB steps,
+Two tones at 2.40 and 2.41 GHz go from −50 to 0 dBm per tone in 2.5 dB steps,
 and one tone at 2.40 GHz from −40 to 0 dBm in 1 dB steps. It writes
 ``build/model/linearity.csv`` with the weaker tone and the stronger
 third-order product of each two-tone level, as the power that the output
 amplitude would give in 50 Ω, and prints the 1 dB points and the IIP3 taken at
-−40 dBm.
+−50 dBm.
 
-LINEARITY_TABLE
+The figures below come from one run of ``make model-linearity`` on the board
+of Lg 7.7 nH and Ls 1.9 nH, with each level in a deck of its own and two
+levels at once. Gains are from the one-tone sweep at −40 dBm, and the IIP3 is
+taken at −50 dBm per tone as in the bench.
+
+======= ================= ====================== ============= ==============
+Corner  Gain at −40 dBm   Gain 1 dB higher at    P1dB          IIP3 (dBm)
+======= ================= ====================== ============= ==============
+tt      12.70 dB          −20.06 dBm             none to 0 dBm −12.94
+ss_cold 12.43 dB          −21.84 dBm             none to 0 dBm −14.83
+ss_hot  12.39 dB          −20.03 dBm             none to 0 dBm −13.02
+ff_hot  12.76 dB          −17.67 dBm             none to 0 dBm −10.37
+======= ================= ====================== ============= ==============
 
 The model has no compression within the sweep. Its gate bias is held by
 r_bias, so the average current grows with the swing, and it has no headroom

@@ -4,7 +4,7 @@ Calibration sweep over 30 samples
 .. note::
 
    The figures below were run with the earlier board, Lg of 8 nH and Ls of
-   1.5 nH. The board is now Lg 7.7 nH and Ls 1.8 nH, chosen to meet the
+   1.5 nH. The board is now Lg 7.7 nH and Ls 1.9 nH, chosen to meet the
    stretch IIP3 (see the design failures). That change moves the gain, noise
    figure and S11 at 2.4 GHz by a few tenths of a dB and leaves the DC and
    calibration figures as they are. These records were not run again on the

@@ -16,7 +16,7 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-TWO_TONE_LEVELS_DBM = [-40 + 2.5 * step for step in range(17)]
+TWO_TONE_LEVELS_DBM = [-50 + 2.5 * step for step in range(21)]
 ONE_TONE_LEVELS_DBM = [-40 + 1.0 * step for step in range(41)]
 PRODUCTS = (2 * bench.TONES[0] - bench.TONES[1], 2 * bench.TONES[1] - bench.TONES[0])
 
@@ -85,7 +85,7 @@ def main():
         print(f"{corner}: two tones from {TWO_TONE_LEVELS_DBM[0]:.0f} to {TWO_TONE_LEVELS_DBM[-1]:.1f} dBm per tone",
               flush=True)
         found = bench.model_tones(work, "two_tones", header, parameters, TWO_TONE_LEVELS_DBM, bench.TONES,
-                                  bench.TONES + PRODUCTS)
+                                  bench.TONES + PRODUCTS, cores=int(arguments.cores))
         for pin_dbm, amplitudes in zip(TWO_TONE_LEVELS_DBM, found):
             rows.append([corner, f"{pin_dbm:.1f}", f"{output_dbm(min(amplitudes[:2])):.3f}",
                          f"{output_dbm(max(amplitudes[2:])):.3f}"])
@@ -94,7 +94,7 @@ def main():
         # Sweep one tone for the compression point
         print(f"{corner}: one tone from {ONE_TONE_LEVELS_DBM[0]:.0f} to {ONE_TONE_LEVELS_DBM[-1]:.0f} dBm", flush=True)
         single = bench.model_tones(work, "one_tone", header, parameters, ONE_TONE_LEVELS_DBM, bench.TONES[:1],
-                                   bench.TONES[:1])
+                                   bench.TONES[:1], cores=int(arguments.cores))
         gains = [output_dbm(amplitudes[0]) - pin_dbm for pin_dbm, amplitudes in zip(ONE_TONE_LEVELS_DBM, single)]
         point = one_db_point(ONE_TONE_LEVELS_DBM, gains)
         top = f"{ONE_TONE_LEVELS_DBM[-1]:.0f} dBm"
