@@ -1,0 +1,378 @@
+emelna datasheet
+================
+
+emelna is a 2.4 GHz low-noise amplifier for the IEEE 802.15.4 receiver of a
+low-power radio SoC, built in SKY130. It keeps its gain against process,
+supply, temperature and mismatch by trimming its own bias. One inductively
+degenerated cascode stage amplifies, with an nfet_01v8_lvt input at the edge of
+weak inversion and a res_high_po load. A 1:8 replica of the stage carries the
+current of a 5-bit DAC, and a successive-approximation search sets the code so
+that the replica's load drop matches a PTAT target that you supply. In weak
+inversion gm·R_D = I·R_D/(n·U_T), so a load drop proportional to absolute
+temperature holds the gain while resistors, thresholds and temperature move.
+
+The search runs once for each rising edge of EN, takes eight clock periods at
+1 MHz, and then holds the code. Nothing is clocked while the amplifier runs.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    antenna 50 ohm -- Lg -- RFIN -- C_dc --+-- G                 VDD -- R_D --+-- RFOUT -- next stage
+    (off-core, Q 15)                       |                                  M2 (gate V_C)
+                                         R_iso                                |
+                                           |                      G -------- M1 (8 units)
+                V_B -- R_f --+-------------+                                  |
+                            C_f                                              RFS -- Ls -- VSS
+
+    IREF -- bias_dac --+-- I_DAC -- M2B / M_b -- V_B -- M1R -- M2R -- D_rep -- R_rep (8 R_D) -- VDD
+      CODE, HALF ------+
+                       +-- I_C ---- M2C on R_C -------- V_C -- gates of M2, M2R and M2B
+
+    VTGT --+
+    D_rep -+-- strongarm (CLK) -- CMP -- emelna_sar (CLK, EN, PD) -- CODE[4:0], DONE, HALF
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Block
+     - Source
+     - Contents
+   * - lna_core
+     - drawn in Magic
+     - amplifier (M1, M2, R_D, C_dc, R_iso), replica (M1R, M2R, M_b, M2B,
+       R_rep, V_C stack) and the bias DAC
+   * - bias_filter
+     - xschem schematic
+     - R_f, C_f on cap_mim_m3_1, power-down pull-down
+   * - strongarm
+     - xschem schematic
+     - StrongARM latch with sampled inputs and a held output
+   * - emelna_core
+     - SPICE
+     - the three blocks above with their wiring
+   * - emelna_sar
+     - SystemVerilog
+     - EN synchroniser, search, CODE, DONE and HALF registers
+
+Only lna_core is drawn. The bias filter and the comparator are schematics, and
+emelna_sar has been placed and routed as a block of its own by the kit's stock
+flow (see the flow notes, doc/flow.rst). Joining them into one macro is the
+next step of the layout.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for the amplifier, the bias, the comparator and the logic
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - RFIN
+     - in
+     - RF
+     - input after the off-core Lg, ahead of the on-core C_dc
+   * - RFS
+     - inout
+     - RF
+     - source of M1, to the off-core Ls and then VSS
+   * - RFOUT
+     - out
+     - RF, DC near VDD − 0.15 V
+     - cascode drain, drives the next stage (150 fF)
+   * - IREF
+     - in
+     - 10 µA
+     - reference current, drawn out of the pin by a diode-connected PMOS
+   * - VTGT
+     - in
+     - VDD − 150 mV·T/300.15 K
+     - PTAT load-drop target, referred to VDD
+   * - CLK
+     - in
+     - CMOS, 1 MHz
+     - search clock and comparator strobe
+   * - EN
+     - in
+     - CMOS
+     - a rising edge starts one search
+   * - PD
+     - in
+     - CMOS
+     - high turns every branch off and resets the logic
+   * - CODE[4:0]
+     - out
+     - CMOS
+     - bias code, 10000 after reset
+   * - DONE
+     - out
+     - CMOS
+     - high when CODE is the result of a finished search
+
+HALF runs from the logic to the DAC inside the block and turns on the half-LSB
+cell after a finished search.
+
+Operation
+---------
+
+Power-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+While PD is high every branch is off, C_f is emptied, and the logic holds
+CODE = 10000 with DONE and HALF low. When PD falls, every bias starts from IREF,
+so no block needs a start-up circuit, and the amplifier runs at the reset code.
+In the calib bench the main gate is within 1 mV of V_B 2.2 µs after PD falls,
+at every corner and sample (row gate_settled). You should therefore wait at
+least 2.5 µs after PD falls before the amplifier is used or a search starts.
+The calib bench raises EN 2.6 µs after PD falls.
+
+Search
+~~~~~~
+
+A rising edge of EN starts one search. EN passes through a two-stage
+synchroniser, so the search starts on the third rising edge of CLK after EN
+rises. The code changes on the rising edge of CLK, the comparator decides on
+the falling edge, and the logic takes the decision on the next rising edge. One
+bit is decided in each period, MSB first, and the search ends on the largest
+code whose replica drop does not exceed the target. On the eighth rising edge
+after EN, DONE and HALF rise. HALF adds half a DAC step, which turns the
+truncation of the search into rounding.
+
+.. image:: datasheet/search.png
+
+The code then holds until PD rises or EN rises again. Without CLK every output
+holds, so you can stop the clock after DONE. EN may stay high.
+
+Timing
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - CLK frequency
+     -
+     - 1
+     - MHz
+   * - CLK duty cycle, as run
+     - 50
+     - 50
+     - %
+   * - PD low to the rising edge of EN
+     - 2.5
+     -
+     - µs
+   * - EN high time for a finished search
+     - 9
+     -
+     - µs
+   * - EN low time between searches
+     - 3
+     -
+     - CLK periods
+   * - EN rising edge to DONE
+     - 7
+     - 9
+     - µs
+
+If EN falls during a search, the logic loads the reset code and leaves DONE
+low, so the amplifier stays biased and DONE shows that it is not calibrated.
+DONE also clears when EN falls after a finished search, and the code and HALF
+hold. A high EN when PD falls starts one search. The logic notes
+(doc/logic.rst) give every sequence edge by edge.
+
+Electrical characteristics
+--------------------------
+
+The table gives the least, typical and greatest value of each figure over the
+corners tt (1.2 V, 27 °C), ss_cold (1.08 V, 0 °C), ss_hot (1.08 V, 70 °C) and
+ff_hot (1.32 V, 70 °C), with 8 fixed-seed mismatch samples at each corner where
+the row asks for them and the tt and ff_hot samples again at 1.08 V. Typical
+is the tt corner without mismatch, or the mean of the tt samples where no such
+run exists. The gain is the voltage gain from the available source voltage
+(half the EMF of the 50 Ω source) to RFOUT at 2.4 GHz with the 150 fF load.
+"Extracted" means lna_core simulated from its extracted layout (capacitance
+only), with the bias filter and the comparator from their schematics; "model"
+means the Verilog-A model with its parameters from block simulations of the
+extracted core at the same corner.
+
+.. include:: datasheet/characteristics.rst
+
+The figures come from one ``signoff run signoff/emelna.toml`` on the commit
+that carries this document, and the logic's from ``make flow``. Each row, its
+corners and its samples are listed in signoff/emelna.limits.toml.
+
+Gain and match
+~~~~~~~~~~~~~~
+
+.. image:: datasheet/gain_s11.png
+
+The S11 minimum sits near 2.41 GHz, and S11 stays below −24 dB from 2.35 to
+2.45 GHz at every corner with the real load on the output.
+
+.. image:: datasheet/calibrated_gain.png
+
+The search removes most of the corner spread that the reset code leaves. The
+remaining spread comes mainly from the threshold mismatch between M1R and M1,
+which the search cannot see.
+
+Noise
+~~~~~
+
+.. image:: datasheet/noise_figure.png
+
+The noise figure comes from .noise at 2.4 GHz with T0 = 290 K. It includes the
+estimated input-loop resistance (see below). ngspice has no periodic noise
+analysis, and the amplifier is not clocked after the search, so .noise covers
+its operation.
+
+Temperature
+~~~~~~~~~~~
+
+.. image:: datasheet/gain_temperature.png
+
+The model, with its parameters taken again from the extracted core at each
+temperature, holds the calibrated gain within 0.2 dB from 0 to 70 °C at each
+process corner, where the reset code lets it fall by 1.6 dB (``make
+model-temperature``, see the model notes, doc/model.rst). The plot comes from
+the model; the transistors' calibrated gain at the same points, in the same
+record, stays within 0.18 dB of it.
+
+Linearity
+~~~~~~~~~
+
+IIP3 comes from a two-tone run on the model at 2.40 and 2.41 GHz, referred to
+the available power of the 50 Ω source per tone, taken at −50 dBm per tone,
+where the third-order products rise 3 dB per dB. The model's only nonlinearity
+is the exponential law of M1 and of its cascode, so IIP3 is set by the
+weak-inversion law (an intercept of √8·n·U_T at the gate) and by the voltage
+gain of the input network ahead of the gate. It is least at ss_cold, where U_T
+is smallest, and meets the stretch goal of −15 dBm there by 0.17 dB. Ls
+of 1.9 nH was chosen for it: with 1.5 nH the IIP3 missed the goal, and with
+1.8 nH it met it at ss_cold by only 0.015 dB (see the design failures,
+doc/failures.rst).
+
+The model does not compress up to 0 dBm of one tone: its gain rises by 1 dB at
+−21.8 dBm at ss_cold and at −17.7 dBm at ff_hot (``make model-linearity``),
+because its gate bias is held through a resistor and it has no headroom limit
+at RFOUT. The transistors would leave weak inversion and meet the supply
+before such levels, and they were not swept at large signal, so this document
+gives no P1dB. On the model, the gain stays within 1 dB of its small-signal
+value for one tone of up to −21.8 dBm at the antenna, at every corner.
+
+Supply power
+~~~~~~~~~~~~
+
+The analog power comes from the calib bench, averaged over one clock period
+after the search at 1.2 V, 27 °C and the tt corner. The co-simulated logic draws
+nothing from VDD in that bench. The routed logic draws under a microwatt at
+1 MHz (flow power report at the slow library and 1.28 V, and 0.35 µA during a
+search at 1.08 V in the gate-level SPICE run at ss_cold). Add it to the analog figure for
+the block's total, which stays under 1.0 mW.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Size
+     - Area
+   * - lna_core, drawn
+     - 118.5 × 152 µm
+     - 18 012 µm²
+   * - emelna_sar, routed
+     - 80 × 80 µm die
+     - 6400 µm² (790 µm² of cells)
+   * - bias_filter, strongarm
+     - not drawn
+     -
+
+.. image:: lna_core_layout.png
+
+Integration
+-----------
+
+Supply
+   The logic and the analog core share VDD from 1.08 to 1.32 V, below every
+   standard-cell library of the kit. The flow times the logic with the
+   lowest-voltage library (ss at 1.28 V, −40 °C) and the fastest (ff at 1.95 V,
+   −40 °C) with a 5% derate, and a gate-level SPICE run of the routed netlist
+   checks one search at ss 1.08 V 0 °C and ff 1.32 V 70 °C. At 1.08 V a clock
+   edge reaches CODE after about 24 ns, three times the slow library's figure,
+   which leaves a wide margin at 1 MHz. The kit's cell netlists carry no
+   junction areas, so that run reads the delays somewhat low.
+
+IREF
+   Sink 10 µA out of the pin to VSS. The pin sits at 0.26 V at ss_cold and
+   0.59 V at ff_hot (operating point of the rf bench's trim deck at code 16 on
+   the extracted core), so the sink must work with 0.25 V across it. Every
+   current of the block scales with IREF, and the search trims out its error
+   within the DAC's range.
+
+VTGT
+   Supply a voltage VDD − 150 mV·T/300.15 K, with T the die temperature. The
+   block samples VTGT on a 2.3 pF capacitor once per clock period, so the pin
+   draws a small charge at each rising CLK edge. Its source resistance must lie
+   between 100 Ω and 20 kΩ, the range over which the drop error was run (row
+   drop_error_source_range and the comparator's kickback row).
+
+RF input and the off-core inductors
+   Place Lg = 7.7 nH between the antenna and RFIN, and Ls = 1.9 nH between RFS
+   and VSS, each with a Q of at least 15 at 2.4 GHz. Lg was chosen on the
+   extracted core to centre the input match, and Ls sets both the real part
+   of the input and the IIP3; a smaller Ls raises the gain and lowers the
+   IIP3. Keep the RFS loop short. RFIN
+   carries no DC current and needs no DC path.
+
+Input-loop resistance
+   The extraction gives capacitance only. The gate and wiring resistance of the
+   input loop is estimated from the drawing at 4.4 Ω (2.2 Ω of gate poly,
+   1.0 Ω of gate wiring, 0.67 Ω of RFS wiring and 0.55 Ω of source contacts, see
+   the layout notes, doc/layout.rst), and every bench that judges gain, noise or
+   S11 places it in series at RFIN. Wiring that you add between the pads and
+   RFIN or RFS adds to it at about 0.075 dB of noise figure per ohm.
+
+RF output
+   After the search RFOUT sits about 150 mV·T/300.15 K below VDD. The figures hold for a load of 150 fF;
+   a larger load lowers the gain at 2.4 GHz, because R_D is chosen near the
+   load's reactance.
+
+Clock and logic
+   CLK may stop after DONE. The search logic can also be placed with the SoC's
+   own logic, as long as its outputs reach the DAC within 100 ns of the rising
+   CLK edge and CMP is taken on the rising edge after the comparator's falling
+   edge (flow/emelna_sar.sdc).
+
+Verification status
+-------------------
+
+Every row of the specification, the stretch IIP3 included, is met on the run
+above, which ended SIGNOFF PASS, and ``signoff run signoff/lna_core.toml`` ends
+SIGNOFF PASS on the drawn core's DRC, LVS and core_gain. Two of the project's
+own stretch rows are missed and listed in signoff/pending: the DAC's range at
+code 31 (1.44 of the nominal 75 µA at worst, against at least 1.65) and the
+spread of the main stage current against the replica (σ/mean 6.8% against at
+most 5.9%). Every search still ends at least five codes from an end of the
+range. The layout covers lna_core only. The bias filter and the comparator are
+simulated from their schematics with estimated wire loads, and the search logic
+co-simulates from its RTL in the whole-circuit bench.

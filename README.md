@@ -18,44 +18,46 @@ emelna is a self-calibrating sub-threshold low-noise amplifier for the 2.4 GHz I
  D_rep -+-- strongarm (CLK) -- CMP -- emelna_sar (CLK, EN, PD) -- CODE[4:0], DONE, HALF
 ```
 
-The core (amplifier, replica and DAC) is drawn in Magic, passes both DRC decks and netgen LVS, and every row below is simulated on its extraction. The Verilog-A model and the logic's flow are the next steps, and everything that is not met or not built yet stands in `signoff/pending`.
+The core (amplifier, replica and DAC) is drawn in Magic, passes both DRC decks and netgen LVS, and every row below is simulated on its extraction. A Verilog-A model of the calibrated amplifier takes its parameters from block simulations of the extracted core, and the search logic is placed and routed by the kit's stock OpenROAD flow. Both `signoff run` configurations end SIGNOFF PASS; the project's own stretch rows that are still missed stand in `signoff/pending`.
+
+The user guide for an SoC team is the [datasheet](doc/datasheet.rst).
 
 ![Layout of lna_core](doc/lna_core_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/emelna.toml`, run whole as CI runs it, with lna_core simulated from its extracted layout (capacitance only) and the bias filter and comparator from their schematics with estimated wire loads. The extraction cannot show gate and wiring resistance, so an estimate of 4.4 ohm, taken from the drawing, sits in series at RFIN in every bench that judges gain, noise or S11 (see [the layout notes](doc/layout.rst)). The off-core Lg is 8 nH and Ls 1.5 nH, each with a Q of 15. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with 8 fixed-seed mismatch samples where a row asks for them.
+The figures below come from `signoff run signoff/emelna.toml`, run whole as CI runs it, with lna_core simulated from its extracted layout (capacitance only) and the bias filter and comparator from their schematics with estimated wire loads. The extraction cannot show gate and wiring resistance, so an estimate of 4.4 ohm, taken from the drawing, sits in series at RFIN in every bench that judges gain, noise or S11 (see [the layout notes](doc/layout.rst)). The off-core Lg is 7.7 nH and Ls 1.9 nH, each with a Q of 15. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with 8 fixed-seed mismatch samples where a row asks for them.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| Calibrated gain at the typical corner (function_tt) | at least 10 dB | 13.13 dB | tt |
-| Calibrated gain, every corner and sample (function) | at least 10 dB | 12.07 dB | ss_cold, sample 7 |
-| Calibrated gain at 1.08 V (gain) | at least 10 dB | 12.44 dB | ff_hot at 1.08 V, sample 7 |
-| Calibrated gain spread over 48 runs | at most 2.5 dB | 1.77 dB | 12.07 to 13.84 dB |
-| Uncalibrated gain spread, printed beside it | none | 3.04 dB | 11.49 to 14.53 dB |
+| Calibrated gain at the typical corner (function_tt) | at least 10 dB | 12.71 dB | tt |
+| Calibrated gain, every corner and sample (function) | at least 10 dB | 11.92 dB | ss_hot, sample 7 |
+| Calibrated gain at 1.08 V (gain) | at least 10 dB | 12.13 dB | ff_hot at 1.08 V, sample 7 |
+| Calibrated gain spread over 48 runs | at most 2.5 dB | 1.48 dB | 11.92 to 13.39 dB |
+| Uncalibrated gain spread, printed beside it | none | 2.95 dB | 11.18 to 14.14 dB |
 | Code final after enable (cal_time) | at most 10 us | 7.90 us | every run |
 | Replica drop against its target (drop_error) | at most 15 mV | 2.73 mV | ss_hot, sample 8 |
-| Noise figure at 2.4 GHz (nf) | at most 6 dB | 5.64 dB | ss_hot |
-| S11 from 2.35 to 2.45 GHz, real load on the output (s11) | at most -7 dB | -18.88 dB | ss_cold |
-| Rollett K from 0.1 to 10 GHz (stability_k) | above 1 | 5.67 | ff_hot |
+| Noise figure at 2.4 GHz (nf) | at most 6 dB | 5.70 dB | ss_hot |
+| S11 from 2.35 to 2.45 GHz, real load on the output (s11) | at most -7 dB | -24.14 dB | ss_cold |
+| Rollett K from 0.1 to 10 GHz (stability_k) | above 1 | 6.00 | ff_hot |
 | abs(delta) from 0.1 to 10 GHz (stability_delta) | below 1 | 0.78 | ss_hot |
-| Supply power (power) | at most 1.0 mW | 0.907 mW | tt |
-| IIP3 of the model (stretch) | at least -15 dBm | not built yet | |
-| Model against the extracted gain (model_gain) | within 1 dB | not built yet | |
+| Supply power (power) | at most 1.0 mW | 0.903 mW | tt |
+| IIP3 of the model, per tone from the 50 ohm source (iip3, stretch) | at least -15 dBm | -14.83 dBm | ss_cold, model |
+| Model gain against the extracted transistors (model_gain) | within 1 dB | 0.159 dB | ss_cold, model |
 | Logic bench failures and reset unknowns | 0 | 0 and 0 | Icarus |
-| Logic flow: route, setup and hold | none, 0 ns, 0 ns | not built yet | |
+| Logic flow: route violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 88.83 ns, 0.205 ns | slow and fast libraries, 5% derate |
 
-`signoff run signoff/lna_core.toml` judges the drawn core alone: zero errors in KLayout's and Magic's DRC, an LVS match by netgen, 18 012 um² of area, and a small-signal gain at the reset code (row core_gain, at least 10 dB) of 11.98 dB at worst (ff_hot).
+`signoff run signoff/lna_core.toml` judges the drawn core alone: zero errors in KLayout's and Magic's DRC, an LVS match by netgen, 18 012 um² of area, and a small-signal gain at the reset code (row core_gain, at least 10 dB) of 12.03 dB at worst (ff_hot).
 
 The calib bench at tt, which is also what `make calib` prints last:
 
 | Figure | Reset code | After the search |
 |---|---|---|
 | Code | 16 | 14 |
-| Gain at 2.4 GHz | 13.56 dB | 13.13 dB |
+| Gain at 2.4 GHz | 13.06 dB | 12.71 dB |
 | Drop error | | 1.55 mV |
 | Time from EN to DONE | | 7.90 us |
-| Supply power at 1.2 V | | 0.907 mW |
+| Supply power at 1.2 V | | 0.903 mW |
 
 Each calib run takes about 89 s of ngspice time on the extracted core. Over every corner and sample the search ended on codes 6 to 26.
 
@@ -64,7 +66,8 @@ The project's own rows, from the same run:
 | Row | Bound | Worst figure | Where |
 |---|---|---|---|
 | Drop error at 100 ohm and 20 kohm of VTGT source (drop_error_source_range) | at most 15 mV | 1.55 mV | tt, 100 ohm |
-| Search started by EN high as PD falls (function_en_at_release, cal_time_en_at_release) | at least 10 dB, at most 10 us | 13.21 dB, 7.90 us | tt |
+| Search started by EN high as PD falls (function_en_at_release, cal_time_en_at_release) | at least 10 dB, at most 10 us | 12.80 dB, 7.90 us | tt |
+| Failed output checks of the routed logic as the kit's cell SPICE, one search (logic_gates) | 0 | 0 | ss_cold at 1.08 V and ff_hot at 1.32 V |
 | Main gate against V_B before each tone (gate_settled, stretch) | at most 1 mV | 0.14 mV | tt, sample 8 |
 | I(M1R)/I(M_b) at codes 0, 12 and 31 (replica_ratio, stretch) | 0.85 to 1.15 | 0.94 to 1.03 | every corner, 1.08 and 1.32 V |
 | Drains of M_b, M1R and M1 (replica_drains, stretch) | within 50 mV | 43 mV | ss_hot, 1.08 V |
@@ -76,7 +79,20 @@ The project's own rows, from the same run:
 | Comparator decision time (strongarm_decision, stretch) | at most 400 ns | 151 ns | ss_cold |
 | Comparator supply current at 1 MHz (strongarm_supply, stretch) | at most 5 uA | 1.94 uA | ff_hot |
 
-Longer records run outside CI from make targets: `make crossings` runs each block's shortest bench at six crossings of process, supply, temperature and passives ([doc/crossings.rst](doc/crossings.rst)), and `make sweep` runs calib over 30 samples at each corner ([doc/sweep.rst](doc/sweep.rst)). Each takes `CORE_LAYOUT=` to simulate the core from its schematic instead.
+The model bench compares the Verilog-A model with the extracted transistors at each corner ([doc/model.rst](doc/model.rst)). From the same run, with the gains at 2.4 GHz after the search:
+
+| Corner | Code | Transistors | Model | Difference | IIP3 of the model |
+|---|---|---|---|---|---|
+| tt | 14 | 12.81 dB | 12.69 dB | 0.117 dB | -12.94 dBm |
+| ss_cold | 9 | 12.58 dB | 12.42 dB | 0.159 dB | -14.83 dBm |
+| ss_hot | 15 | 12.54 dB | 12.38 dB | 0.156 dB | -13.02 dBm |
+| ff_hot | 22 | 12.84 dB | 12.75 dB | 0.091 dB | -10.37 dBm |
+
+The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)): 63 cells on 790 um², no route violation, and 88.83 ns of setup slack and 0.205 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. Its power at 1 MHz is 0.70 uW at the slow library and 2.04 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search at 1.08 V and 1.32 V (row logic_gates), because the supply lies below every library of the kit.
+
+Four planted faults, each a patch that signoff applies to a copy, are caught: filter_resistor_to_ground (a circuit slip in the bias filter, caught by function_tt), rrep_unit_short (one unit of the replica's resistor string shorted in the layout and the schematic, caught by power, and moving the model bench's figures), done_held_on_fall (a logic slip, caught by logic_bench) and vc_riser_on_ground (a layout slip, caught by LVS in `signoff/lna_core.toml`).
+
+Longer records run outside CI from make targets: `make crossings` runs each block's shortest bench at six crossings of process, supply, temperature and passives ([doc/crossings.rst](doc/crossings.rst)), and `make sweep` runs calib over 30 samples at each corner ([doc/sweep.rst](doc/sweep.rst)). Each takes `CORE_LAYOUT=` to simulate the core from its schematic instead. Both were recorded on the earlier board (Lg 8 nH, Ls 1.5 nH) and were not run again after Lg and Ls were changed for the IIP3. `make model-temperature` runs the model bench from 0 to 70 C at each process, and `make model-linearity` sweeps the model's input power for P1dB and IIP3 ([doc/model.rst](doc/model.rst)).
 
 ## Ports
 
@@ -101,7 +117,7 @@ EN already high when PD falls starts one search. EN falling during a search, les
 
 The project needs the `signoff` command, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-You need ngspice, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). `make` installs the pinned Python packages of `requirements.txt` (numpy, scikit-rf, pytest and cocotb) with `python3 -m pip`.
+You need ngspice, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). `make` installs the pinned Python packages of `requirements.txt` (numpy, scikit-rf, pytest, cocotb and matplotlib) with `python3 -m pip`.
 
 Build everything (netlists, the d_cosim library and the layout) and run the calibration bench once at the typical corner. It prints every measure of the run, and then the code, gain, drop error, search time and power before and after the search, and the run folder:
 
@@ -113,7 +129,7 @@ Run the tests and then `signoff run` on every configuration in `signoff/`:
 
 CI runs `.ci/run`, which installs the system packages that it uses, builds from source and runs `make test`.
 
-Other targets: `make layout` draws `build/layout/lna_core.gds`, `make layout-picture` redraws the picture above, `make noise-table` groups the output noise at ss_hot by block, and `make crossings` and `make sweep` run the long records.
+Other targets: `make layout` draws `build/layout/lna_core.gds`, `make layout-picture` redraws the picture above, `make model` compiles the Verilog-A model, `make flow` runs the stock flow on the search logic, `make noise-table` groups the output noise at ss_hot by block, `make search-transient` writes the search waveforms of one calib run, `make datasheet-plots` redraws the datasheet's plots and its table of characteristics from the last `make test`, and `make crossings`, `make sweep`, `make model-temperature` and `make model-linearity` run the long records.
 
 ## Layout of the repository
 
@@ -123,8 +139,10 @@ Other targets: `make layout` draws `build/layout/lna_core.gds`, `make layout-pic
 | spice | lna_core, emelna_core and the wiring outside the core, hand-written above the leaves |
 | layout | Magic scripts of lna_core and the script of its picture |
 | rtl | emelna_sar and its d_cosim wrapper |
-| benches | calib, rf, the block benches, the off-core inductors and input-loop estimate, and the summary and noise-table scripts |
+| model | the Verilog-A model, its calibration equations in Python and its long records |
+| flow | the configuration, SDC and scripts that run the kit's stock OpenROAD flow on emelna_sar |
+| benches | calib, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, and the summary and noise-table scripts |
 | sweeps | configurations of the crossings and the 30-sample sweep, outside CI |
 | emelna_rf | reader of ngspice S-parameters and noise |
 | tests | reader and script tests, logic benches, planted faults and test inputs |
-| doc | design review, design failures, layout notes, crossings, sweep and block notes |
+| doc | datasheet with its plots and their scripts, design review, design failures, layout, model and flow notes, crossings, sweep and block notes |
