@@ -173,7 +173,9 @@ against the 40 s that the plan allowed. The extraction has 417 devices, where
 the schematic has about 150, because every finger of M1 and every DAC unit is
 a device of its own, and about 2 000 parasitic capacitors. The whole of
 ``signoff run signoff/emelna.toml`` took 105 minutes of CPU time, and the whole
-CI 725 s on a clean clone on 8 cores, so CI still fits its 30 minutes. The calib deck was not loosened,
+CI 725 s on a clean clone on 8 cores, so CI still fits its 30 minutes. With the
+model bench, the logic's flow and the gate-level run added, the whole CI took
+900 s on a clean clone on 8 cores (95 minutes of CPU time). The calib deck was not loosened,
 because the default step control read the gain 2.7 dB high (see above).
 
 IIP3 of the model below the stretch goal at ss_cold
