@@ -18,7 +18,7 @@ OSDI = ROOT / "build" / "model" / "emelna.osdi"
 FREQUENCY = 2.4e9
 TONES = (2.40e9, 2.41e9)
 # Two-tone levels per tone, low enough that the third-order products rise
-# 3 dB per dB: at -35 dBm the intercept read 0.25 dB above its small-signal
+# 3 dB per dB: at -35 dBm the intercept read 0.2 dB above its small-signal
 # value at ss_cold
 TONE_LEVELS_DBM = (-50.0, -45.0)
 IM3_SLOPE = (2.9, 3.1)
@@ -135,35 +135,6 @@ def iip3_dbm(pin_dbm, fundamentals, products):
 def emf_amplitude(pin_dbm):
     """EMF amplitude whose available power into 50 ohm is pin_dbm."""
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-
-
-def drop_at(folder, code):
-    """Replica drop of the transistors at a code with HALF low."""
-
-    # Terminate the antenna as the source does. With the antenna floating, the
-    # operating point falls back to a transient one, which can misread the drop
-    # by a millivolt and move the search by a code.
-    text = rf.deck_head(f"emelna model trim, code {code}") + rf.dut(code, 0) + """rantenna antenna 0 50
-.control
-op
-let drop = v(vdd) - v(drep)
-echo "trim_drop = $&drop"
-.endc
-.end
-"""
-    return read_values(simulate(folder, f"trim_{code}", text), "trim_drop", 1)[0]
-
-
-def search_code(folder, target):
-    """Code of the transistors' search with an ideal comparison, as rf runs it."""
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        trial = code | bit
-        drop = drop_at(folder, trial)
-        print(f"trial {trial:2d}: drop {1000 * drop:.2f} mV against {1000 * target:.2f} mV", file=sys.stderr)
-        if drop <= target:
-            code = trial
-    return code
 
 
 def measure_codes(folder, code):
@@ -456,7 +427,7 @@ def main():
         fail(f"no {OSDI}; run make model")
 
     # Search the code as the logic does
-    code = search_code(folder, target)
+    code = rf.search_code(folder, target)
     print(f"code_transistors = {code}")
 
     # Take the DAC line and the half cell

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_AT_27C = 0.150
 BOARD_PARAMETERS = ("l_gate", "l_source", "r_input_loop")
+TRANSIENT_OP = re.compile(r"Transient op started", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                         r"Undefined parameter|Unable to open|could not find a valid modelname", re.I | re.M)
 
@@ -68,7 +69,12 @@ def simulate(folder, name, text):
 
 
 def drop_at(folder, code, half):
-    text = deck_head(f"emelna rf trim, code {code}") + dut(code, half) + """
+    """Replica drop of the transistors at a code."""
+
+    # Terminate the antenna as the source does. With the antenna floating
+    # behind C_dc, ngspice falls back to a transient operating point, which
+    # misread the drop by up to a millivolt and could move the search by a code.
+    text = deck_head(f"emelna rf trim, code {code}") + dut(code, half) + """rantenna antenna 0 50
 .control
 op
 let drop = v(vdd) - v(drep)
@@ -76,10 +82,26 @@ echo "trim_drop = $&drop"
 .endc
 .end
 """
-    found = re.findall(r"^trim_drop = (\S+)", simulate(folder, f"trim_{code}_{half}", text), re.M)
+    name = f"trim_{code}_{half}"
+    output = simulate(folder, name, text)
+    if TRANSIENT_OP.search((folder / f"{name}.log").read_text()):
+        fail(f"the operating point of {folder / name}.sp fell back to a transient one")
+    found = re.findall(r"^trim_drop = (\S+)", output, re.M)
     if len(found) != 1:
         fail(f"no drop printed for code {code}")
     return float(found[0])
+
+
+def search_code(folder, target):
+    """Code that the logic's search ends on, with an ideal comparison and HALF low."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = code | bit
+        drop = drop_at(folder, trial, 0)
+        print(f"trial {trial:2d}: drop {1000 * drop:.2f} mV against {1000 * target:.2f} mV", file=sys.stderr)
+        if drop <= target:
+            code = trial
+    return code
 
 
 def main():
@@ -88,13 +110,7 @@ def main():
     target = TARGET_AT_27C * (temperature + 273.15) / 300.15
 
     # Search the code as the logic does, with an ideal comparison
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        trial = code | bit
-        drop = drop_at(folder, trial, 0)
-        print(f"trial {trial:2d}: drop {1000 * drop:.2f} mV against {1000 * target:.2f} mV", file=sys.stderr)
-        if drop <= target:
-            code = trial
+    code = search_code(folder, target)
     drop = drop_at(folder, code, 1)
     print(f"rf_code = {code}")
     print(f"rf_drop_error_mv = {1000 * abs(drop - target):.4f}")

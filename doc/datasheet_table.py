@@ -32,9 +32,12 @@ CHARACTERISTICS = [
     ("Comparator decision at 0.1 mV", ["strongarm_decision"], "ns", "none (own row at most 400)",
      "schematic", 0),
 ]
+# Label, goal, unit, limit, and the rows over whose runs the goal spans
 GOALS = [
-    ("Spread of the gain after the search", "calibrated_gain_spread_db", "dB", "at most 2.5"),
-    ("Spread of the gain at the reset code", "uncalibrated_gain_spread_db", "dB", "none, printed beside it"),
+    ("Spread of the gain after the search", "calibrated_gain_spread_db", "dB", "at most 2.5",
+     ["gain_peak", "gain_peak_low_supply"]),
+    ("Spread of the gain at the reset code", "uncalibrated_gain_spread_db", "dB", "none, printed beside it",
+     ["uncal_floor", "uncal_floor_low_supply"]),
 ]
 TYPICAL = "tt"
 
@@ -91,6 +94,10 @@ def read_flow(path):
     return figures
 
 
+def runs(count):
+    return f"{count} run" if count == 1 else f"{count} runs"
+
+
 def number(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
@@ -120,13 +127,14 @@ def render(values, goals, flow, run):
     for label, rows, unit, limit, source, digits in CHARACTERISTICS:
         low, typical, high, count = summarise(values, rows)
         add(label, number(low, digits), number(typical, digits), number(high, digits), unit, limit,
-            f"{source}, {count} run{'' if count == 1 else 's'}")
+            f"{source}, {runs(count)}")
 
     # Spreads over every corner and sample
-    for label, name, unit, limit in GOALS:
+    for label, name, unit, limit, rows in GOALS:
         if name not in goals:
             raise TableInputError(f"the run's report has no {name}")
-        add(label, "", "", number(goals[name], 2), unit, limit, "extracted, 48 runs")
+        count = summarise(values, rows)[3]
+        add(label, "", "", number(goals[name], 2), unit, limit, f"extracted, {runs(count)}")
 
     # Logic through the flow
     add("Logic setup slack, slow and fast", number(min(flow["slow_setup_slack_ns"], flow["fast_setup_slack_ns"]), 2),

@@ -227,3 +227,21 @@ The board is now Lg 7.7 nH and Ls 1.9 nH (``l_gate`` and ``l_source`` in
 ``benches/offcore.spice``). The crossings, the 30-sample sweep and the
 schematic-to-extracted comparison of the layout notes were recorded before,
 with Lg of 8 nH and Ls of 1.5 nH, and say so.
+
+Operating points of the search fell back to a transient one
+------------------------------------------------------------
+
+In the first run of ``make model-temperature`` the model bench's search, which
+then had its own operating points, read a replica drop of 144.91 mV at tt and
+17.5 °C where the drop is 145.36 mV, against a target of 145.25 mV, and moved
+the search by one code. The antenna, the only DC path of RFIN, floated behind
+C_dc, so ngspice's operating point failed and fell back to a transient one
+("Transient op started" in the log). The rf bench had the same decks: in
+``signoff run signoff/emelna.toml`` every one of its trim runs fell back, and
+it printed a drop error of 0.25 to 1.53 mV over the four corners, where calib
+reads 1.55 mV at tt. The rf bench's trim runs now terminate the
+antenna in 50 ohm, as the source does, and fail when the log shows a transient
+fallback; the model bench uses that same search. The rf bench then reads 0.78
+to 1.56 mV, 1.56 mV at tt, and the codes and every row stay as they were
+(``signoff sim signoff/emelna.toml rf model --samples 0`` at the four corners).
+

@@ -149,11 +149,10 @@ It prints ``gain_error_db`` and ``iip3_dbm``, which the rows model_gain and
 iip3 read, the two gains, the two codes and the measured parameters. A failed
 simulation, a missing or unreadable number, a parameter that is not positive,
 a parameter that the model refuses or an operating point that falls back to a
-transient one fails the bench. Its operating points terminate the antenna in
-50 Ω, because with the antenna floating in DC ngspice falls back to a
-transient operating point. In the first run of ``make model-temperature``
-that fallback read 144.91 mV where the drop is 145.36 mV at tt and 17.5 °C,
-against a target of 145.25 mV, and moved the search by one code. Each run
+transient one fails the bench. The search of step 1 is the rf bench's own
+(``search_code`` in ``benches/rf.py``), whose operating points terminate the
+antenna in 50 Ω, because with the antenna floating in DC ngspice falls back to
+a transient operating point (see the design failures). Each run
 takes about a minute (66 s at tt in ``signoff run signoff/emelna.toml`` with
 every core busy).
 

@@ -61,3 +61,17 @@ def test_command_fails_without_a_report(tmp_path, capsys):
     assert table.main([str(tmp_path / "run"), "--out", str(tmp_path / "out.rst")]) == 1
     assert "error" in capsys.readouterr().err
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_goal_rows_give_the_count_of_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(table, "CHARACTERISTICS", [])
+    rows = ["gain_peak,tt sample 1,13.0,dB,schematic", "gain_peak,ss_cold sample 1,12.5,dB,schematic",
+            "gain_peak_low_supply,tt vdd=1.08 sample 1,12.9,dB,schematic",
+            "uncal_floor,tt sample 1,12.0,dB,schematic"]
+    values = table.read_values(write_values(tmp_path / "values.csv", rows))
+    flow = {"slow_setup_slack_ns": 88.0, "fast_setup_slack_ns": 99.0, "slow_hold_slack_ns": 2.0,
+            "fast_hold_slack_ns": 0.2, "slow_power_uw": 0.7, "route_violations": 0}
+    goals = {"calibrated_gain_spread_db": 1.5, "uncalibrated_gain_spread_db": 3.0}
+    text = table.render(values, goals, flow, "a run")
+    assert "extracted, 3 runs" in text
+    assert "extracted, 1 run\n" in text

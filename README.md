@@ -88,7 +88,7 @@ The model bench compares the Verilog-A model with the extracted transistors at e
 | ss_hot | 15 | 12.54 dB | 12.38 dB | 0.156 dB | -13.02 dBm |
 | ff_hot | 22 | 12.84 dB | 12.75 dB | 0.091 dB | -10.37 dBm |
 
-The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)): 63 cells on 790 um², no route violation, and 88.83 ns of setup slack and 0.205 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. Its power at 1 MHz is 0.70 uW at the slow library and 2.04 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search at 1.08 V and 1.32 V (row logic_gates), because the supply lies below every library of the kit.
+The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)). From `make flow` on 2 cores with OR_SEED 1, as `make test` builds it for the same signoff run: 63 cells on 790 um², no route violation, and 88.83 ns of setup slack and 0.205 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. Its power at 1 MHz is 0.70 uW at the slow library and 2.04 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search at 1.08 V and 1.32 V (row logic_gates in the same signoff run: 0 failures of 30 checks at each, 24.1 ns from CLK to CODE at ss_cold), because the supply lies below every library of the kit.
 
 Four planted faults, each a patch that signoff applies to a copy, are caught: filter_resistor_to_ground (a circuit slip in the bias filter, caught by function_tt), rrep_unit_short (one unit of the replica's resistor string shorted in the layout and the schematic, caught by power, and moving the model bench's figures), done_held_on_fall (a logic slip, caught by logic_bench) and vc_riser_on_ground (a layout slip, caught by LVS in `signoff/lna_core.toml`).
 
