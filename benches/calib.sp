@@ -2,6 +2,7 @@ emelna calibration run, whole circuit with the search logic
 
 .include ../spice/emelna_core.spice
 .include offcore.spice
+.include iref_sink.spice
 
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
@@ -9,6 +10,9 @@ emelna calibration run, whole circuit with the search logic
 * The search transient is written only on request (--at write_search=1)
 .param write_search=0
 .csparam write_search={write_search}
+* Only the 2.4 GHz setting is built, so the deck stops on any other band
+.param band=0
+.csparam band={band}
 
 * Supply
 vdd vdd 0 {vdd}
@@ -23,9 +27,7 @@ xboard antenna rfin rfs 0 offcore_inductors
 cnext rfout 0 150f
 
 * Reference current and PTAT target, through their source impedances
-iref iref 0 10u
-rref iref 0 5meg
-cref iref 0 0.5p
+xiref iref 0 iref_sink
 btarget target_source 0 v = v(vdd) - 0.15*(temper + 273.15)/300.15
 rtarget target_source vtgt {rtgt}
 
@@ -57,6 +59,10 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
+if band <> 0
+  echo "error: calib: band = $&band is refused, because only the 2.4 GHz setting (band = 0) is built"
+  quit 2
+end
 save vdd i(vdd) emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
 tran 1n 14.3u
 

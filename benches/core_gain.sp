@@ -2,12 +2,12 @@ emelna core small-signal gain at the reset code
 
 .include ../spice/lna_core.spice
 .include offcore.spice
+.include iref_sink.spice
 .param vdd=1.2 frf=2.4e9
 
 * Supply, reference sink and the reset code 10000 with the half cell off
 vdd vdd 0 {vdd}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 vpd pd 0 0
 vcode4 code4 0 {vdd}
 vcode3 code3 0 0

@@ -2,12 +2,12 @@ emelna main to replica current match
 
 .include ../spice/lna_core.spice
 .include offcore.spice
+.include iref_sink.spice
 .param mc_mm_switch=1
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 
 * Code 12 with the half cell on, through the drivers
 vcode4 code4_source 0 0

@@ -2,13 +2,13 @@ emelna bias DAC steps into the replica
 
 .include ../spice/lna_core.spice
 .include offcore.spice
+.include iref_sink.spice
 .param mc_mm_switch=1
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 
 * Code, half cell and power-down through their drivers
 vcode4 code4_source 0 {vdd*b4}

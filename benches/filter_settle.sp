@@ -3,11 +3,11 @@ emelna main gate settling through the bias filter
 .include ../spice/lna_core.spice
 .include ../spice/core_wiring.spice
 .include offcore.spice
+.include iref_sink.spice
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 
 * Hold the reset code 10000 with the half cell off, through the drivers
 vcode4 code4_source 0 {vdd}

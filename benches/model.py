@@ -29,8 +29,7 @@ REFUSED = re.compile(r"out of bounds|errors occurred|unknown parameter|Error on 
 BLOCKS = """
 .param b4=0 b3=0 b2=0 b1=0 b0=0 bh=0 bpd=0
 vdd vdd 0 {vdd}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 vpd pd 0 {bpd*vdd}
 vcode4 code4 0 {b4*vdd}
 vcode3 code3 0 {b3*vdd}
@@ -418,6 +417,7 @@ def model_iip3(folder, header, parameters):
 
 
 def main():
+    rf.refuse_other_bands("model")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15

@@ -2,13 +2,13 @@ emelna replica current ratio and stack drain voltages
 
 .include ../spice/lna_core.spice
 .include offcore.spice
+.include iref_sink.spice
 
 .param b4=0 b3=1 b2=1 b1=0 b0=0 bh=1
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 
 * Code, half cell and power-down through their drivers
 vcode4 code4_source 0 {vdd*b4}

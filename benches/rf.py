@@ -16,8 +16,7 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep t
 
 DUT = """
 vdd vdd 0 {{vdd}}
-iref iref 0 10u
-rref iref 0 5meg
+xiref iref 0 iref_sink
 vpd pd 0 0
 vcode4 code4 0 {{{b4}*vdd}}
 vcode3 code3 0 {{{b3}*vdd}}
@@ -38,11 +37,21 @@ def fail(message):
     sys.exit(1)
 
 
+def refuse_other_bands(bench):
+    """Stop on any setting but 2.4 GHz, which is the only one built."""
+    band = os.environ.get("SIGNOFF_BAND", "0").strip()
+    if band not in ("0", "0.0"):
+        print(f"{bench} bench: band = {band} is refused, because only the 2.4 GHz setting (band = 0) is built",
+              file=sys.stderr, flush=True)
+        sys.exit(2)
+
+
 def deck_head(title):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     head = (f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n"
             f".include \"{ROOT}/spice/core_wiring.spice\"\n"
-            f".include \"{ROOT}/benches/offcore.spice\"\n")
+            f".include \"{ROOT}/benches/offcore.spice\"\n"
+            f".include \"{ROOT}/benches/iref_sink.spice\"\n")
 
     # Take the board parameters that a row or a sweep sets
     for name in BOARD_PARAMETERS:
@@ -105,6 +114,7 @@ def search_code(folder, target):
 
 
 def main():
+    refuse_other_bands("rf")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temperature = float(os.environ["SIGNOFF_TEMP"])
     target = TARGET_AT_27C * (temperature + 273.15) / 300.15
