@@ -12,11 +12,13 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 from test_emelna_sar import SearchModel  # noqa: E402
 
 WAVEFORMS = "logic_gates.txt"
-INPUTS = ["v(en)", "v(pd)", "v(cmp)"]
+INPUTS = ["v(en)", "v(pd)", "v(cmp)", "v(track)"]
 CODE = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+FLAGS = ["v(done)", "v(half)", "v(probe_low)", "v(probe_high)", "v(strobe)"]
 
 # Inputs are read just ahead of each rising edge. Outputs are read 100 ns
-# after it, the budget that the SDC gives them, and again before the next edge.
+# after it, the budget that the SDC gives them, and again before the next edge,
+# where CLK is low and STROBE shows the strobe enable.
 INPUT_LEAD = 50e-9
 OUTPUT_DELAY = 100e-9
 OUTPUT_LEAD = 50e-9
@@ -51,8 +53,7 @@ def rising_edges(time, clock, threshold):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     waves = read_waveforms(folder / WAVEFORMS)
-    missing = [name for name in ["time", "v(vdd)", "v(clk)"] + INPUTS + CODE + ["v(done)", "v(half)"]
-               if name not in waves]
+    missing = [name for name in ["time", "v(vdd)", "v(clk)"] + INPUTS + CODE + FLAGS if name not in waves]
     if missing:
         fail(f"{folder / WAVEFORMS} has no {', '.join(missing)}")
     time = waves["time"]
@@ -70,30 +71,31 @@ def main():
 
     def outputs(at):
         bits = [level(name, at, True) for name in CODE]
-        done, half = level("v(done)", at, True), level("v(half)", at, True)
-        if None in bits or done is None or half is None:
+        flags = [level(name, at, True) for name in FLAGS]
+        if None in bits or None in flags:
             return None
-        return (int("".join(str(bit) for bit in bits), 2), done, half)
+        return (int("".join(str(bit) for bit in bits), 2), *flags)
 
     # Follow the model through every rising edge of CLK
     edges = rising_edges(time, waves["v(clk)"], supply / 2)
-    if len(edges) < 14:
+    if len(edges) < 35:
         fail(f"only {len(edges)} rising edges of CLK")
     model = SearchModel()
     checks = failures = 0
     finished = False
     print(f"logic gates: {len(edges)} rising edges at {supply:.3f} V", flush=True)
     for index, edge in enumerate(edges):
-        enable, power_down, compare = (level(name, edge - INPUT_LEAD, False) for name in INPUTS)
+        enable, power_down, compare, track = (level(name, edge - INPUT_LEAD, False) for name in INPUTS)
         if power_down:
             model.reset()
         else:
-            model.clock(enable, compare)
-        expected = model.outputs()
-        finished = finished or expected[1] == 1
+            model.clock(enable, compare, track)
+        finished = finished or model.done == 1
 
+        # STROBE is high with CLK and low in a low half that takes a decision
         end = edges[index + 1] if index + 1 < len(edges) else time[-1]
-        for at in (edge + OUTPUT_DELAY, end - OUTPUT_LEAD):
+        for at, strobe in ((edge + OUTPUT_DELAY, 1), (end - OUTPUT_LEAD, 1 - model.strobe)):
+            expected = model.levels() + (strobe,)
             checks += 1
             actual = outputs(at)
             if actual != expected:
@@ -104,6 +106,9 @@ def main():
     if not finished:
         failures += 1
         print("logic gates: the stimulus never finished a search", flush=True)
+    if model.moves == 0:
+        failures += 1
+        print("logic gates: the stimulus never moved the code in a check", flush=True)
 
     print(f"checks = {checks}", flush=True)
     print(f"failures = {failures}", flush=True)

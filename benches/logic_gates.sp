@@ -1,4 +1,4 @@
-emelna_sar routed netlist on the kit's cells, one search
+emelna_sar routed netlist on the kit's cells, one search and one check
 
 .include ../build/flow/emelna_sar.spice
 
@@ -12,17 +12,24 @@ vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_source clk 200
 vpd pd_source 0 pwl(0 {vdd} 0.3u {vdd} 0.302u 0)
 rpd pd_source pd 1k
-ven en_source 0 pwl(0 0 2.1u 0 2.102u {vdd} 11.1u {vdd} 11.102u 0)
+ven en_source 0 pwl(0 0 2.1u 0 2.102u {vdd} 32.1u {vdd} 32.102u 0)
 ren en_source en 1k
+
+* TRACK rises before DONE, so tracking starts with DONE at 10 us
+vtrack track_source 0 pwl(0 0 3.1u 0 3.102u {vdd})
+rtrack track_source track 1k
 
 * Comparator decisions 0 1 1 0 1 for bits 4 to 0, taken at 6 to 10 us
 * CMP changes 300 ns before each rising edge, as after a falling-edge strobe.
 * It is also high at the edges of 4 and 5 us, where no search takes it.
+* The first check takes 1 and 1 at 27 and 28 us and steps the code down, and
+* its repeat takes 1 and 0 at 30 and 31 us and holds it.
 vcmp cmp_source 0 pwl(0 0 3.7u 0 3.702u {vdd} 5.7u {vdd} 5.702u 0 6.7u 0 6.702u {vdd}
-+ 8.7u {vdd} 8.702u 0 9.7u 0 9.702u {vdd} 10.7u {vdd} 10.702u 0)
++ 8.7u {vdd} 8.702u 0 9.7u 0 9.702u {vdd} 10.7u {vdd} 10.702u 0
++ 26.7u 0 26.702u {vdd} 30.7u {vdd} 30.702u 0)
 rcmp cmp_source cmp 1k
 
-xlogic vdd 0 clk en pd cmp code4 code3 code2 code1 code0 done half emelna_sar
+xlogic vdd 0 clk en pd track cmp code4 code3 code2 code1 code0 done half strobe probe_low probe_high emelna_sar
 
 * DAC switch inverters
 cload4 code4 0 10f
@@ -32,6 +39,9 @@ cload1 code1 0 10f
 cload0 code0 0 10f
 cload_done done 0 10f
 cload_half half 0 10f
+cload_strobe strobe 0 10f
+cload_low probe_low 0 10f
+cload_high probe_high 0 10f
 
 * Tighten the truncation error to avoid a false race in the flip-flops.
 * With the default trtol, one ff_hot run let a slave latch take the master's
@@ -40,8 +50,8 @@ cload_half half 0 10f
 
 .control
 set num_threads=1
-save vdd clk en pd cmp code4 code3 code2 code1 code0 done half vdd#branch
-tran 5n 14.6u
+save vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe probe_low probe_high vdd#branch
+tran 5n 35.6u
 
 * Rising CLK edge at 6 us to CODE[3], the first bit that the search sets
 meas tran supply find v(vdd) at=1u
@@ -58,7 +68,7 @@ let supply_search_ua = -1e6*search_current
 * Write the levels that the check reads
 set wr_singlescale
 set wr_vecnames
-wrdata logic_gates.txt v(vdd) v(clk) v(en) v(pd) v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(half)
+wrdata logic_gates.txt v(vdd) v(clk) v(en) v(pd) v(track) v(cmp) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(half) v(strobe) v(probe_low) v(probe_high)
 
 echo "clock_to_code_ns = $&clock_to_code_ns"
 echo "supply_idle_ua = $&supply_idle_ua"

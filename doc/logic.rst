@@ -7,32 +7,62 @@ deciding one bit of CODE in each period of the 1 MHz CLK, MSB first. The
 StrongARM comparator tells it whether the replica's load drop is above or below
 the target, and the search ends on the largest code whose drop does not exceed
 the target. DONE and HALF then rise, and HALF switches in the half-LSB cell of
-the DAC so that the truncation of the search becomes rounding.
+the DAC so that the truncation of the search becomes rounding. With TRACK high,
+the logic then keeps the code on the target as the temperature moves, by a
+check every 16 periods that steps the code by one at most. The comparator is
+strobed only in the periods whose decision the logic takes.
 
-Every output is a register. The design holds 15 flip-flops: two for the EN
-synchroniser, one edge register, CODE, a one-hot trial register, DONE and HALF.
+Every output except STROBE is a register, and STROBE is CLK through one OR gate.
+The design holds 27 flip-flops:
+
+=============== ===== ========================================================
+Register        Bits  Function
+=============== ===== ========================================================
+enable_meta,    3     EN synchroniser and edge register
+enable_sync,
+enable_last
+searching       1     set by a rising edge of EN, cleared after the LSB
+trial           5     one-hot bit under trial
+CODE            5     bias code
+DONE, HALF      2     outputs
+strobe_enable   1     strobe gate
+track_meta,     2     TRACK synchroniser
+track_sync
+period          4     period counter of the checks
+PROBE_LOW,      2     probe outputs
+PROBE_HIGH
+lower           1     result of the lower probe
+settle          1     high in the idle period after a step
+=============== ===== ========================================================
 
 Ports
 -----
 
-========= ========= ==========================================================
-Port      Direction Function
-========= ========= ==========================================================
-CLK       in        1 MHz search clock, also the comparator strobe
-EN        in        a rising edge starts one search, asynchronous to CLK
-PD        in        high resets the logic asynchronously
-CMP       in        comparator decision, 1 when the replica draws more current
-                    than its target
-CODE[4:0] out       bias code to the DAC switches, 10000 after reset
-DONE      out       high when the code is the result of a finished search
-HALF      out       half-LSB cell of the DAC, high after a finished search
-========= ========= ==========================================================
+========== ========= =========================================================
+Port       Direction Function
+========== ========= =========================================================
+CLK        in        1 MHz clock, which must run while TRACK is high
+EN         in        a rising edge starts one search, asynchronous to CLK
+PD         in        high resets the logic asynchronously, and must be high
+                     until VDD is valid
+TRACK      in        high keeps the code on the target after a search,
+                     asynchronous to CLK
+CMP        in        comparator decision, 1 when the drop that the comparator
+                     sees exceeds the target
+CODE[4:0]  out       bias code to the DAC switches, 10000 after reset
+DONE       out       high when the code is the result of a finished search
+HALF       out       half-LSB cell of the DAC, high after a finished search
+STROBE     out       comparator clock, CLK in the periods that take a
+                     decision and high otherwise
+PROBE_LOW  out       lower probe current on, from a flip-flop
+PROBE_HIGH out       upper probe current on, from a flip-flop
+========== ========= =========================================================
 
 Normal operation
 ----------------
 
 CODE changes on the rising edge of CLK, the comparator decides on the falling
-edge, and the logic takes CMP on the next rising edge. CMP = 1 clears the bit
+edge of STROBE, and the logic takes CMP on the next rising edge. CMP = 1 clears the bit
 under trial. EN passes through two flip-flops and an edge register, so a search
 starts on the third rising edge after EN rises. The table counts rising edges of
 CLK from the first one that sees EN high.
@@ -56,13 +86,97 @@ flip-flop, the synchroniser can resolve it one period later, so you must allow
 9 µs. The specification's table of rows asks for a final code within 10 µs.
 
 After the search the code, DONE and HALF hold for as long as EN stays high.
-Without CLK every output holds, whatever EN and CMP do.
+Without CLK every output holds, whatever EN and CMP do. A search is only ever
+started by a rising edge of the synchronised EN, which sets the register
+``searching``, and DONE and HALF can rise only at the end of such a search.
+
+Comparator strobe
+-----------------
+
+STROBE is the comparator's clock, ``CLK | ~strobe_enable``. The comparator
+tracks its inputs while STROBE is high and decides on its falling edge, so
+STROBE idles high and the comparator neither kicks VTGT nor loads the supply
+between decisions. ``strobe_enable`` is a flip-flop that is set on the rising
+edge that opens a period whose decision the logic will take: the five trial
+periods of a search and the two probe periods of a check. Because it changes
+only just after a rising edge, while CLK is high, STROBE has no edge except at
+the edges of CLK. PD clears ``strobe_enable`` at once, so STROBE follows CLK
+high. A search therefore gives exactly 5 falling edges of STROBE and a check
+exactly 2.
+
+Tracking
+--------
+
+After a search the target still moves with temperature by 0.5 mV/K. With TRACK
+high, the logic checks the held code every 16 periods. A check never changes
+the main bias. It only turns on a probe current in the replica, which shifts
+the drop that the comparator sees:
+
+=========== ================ ===================================================
+Probe       Drop compared    Meaning of CMP = 1
+=========== ================ ===================================================
+PROBE_LOW   drop(c)          the drop at the code itself exceeds the target
+PROBE_HIGH  drop(c + 1.5)    the drop one and a half steps up exceeds the target
+=========== ================ ===================================================
+
+Here c is CODE, and drop(c + 0.5) is the operating point with HALF on. The code
+steps down when both results are 1 and up when both are 0. A mixed pair leaves
+the code where it is, so a contradictory pair caused by comparator noise never
+moves it. The window is 1.5 steps wide, from half a step below the operating
+point to one step above it, so after a step the target lies at least half a
+step inside the new window and noise near an edge cannot make the code toggle.
+The code never steps below 0 or above 31.
+
+TRACK passes through two flip-flops that are cleared at once while TRACK is low
+or PD is high, so its rise takes effect on the second rising edge and its fall
+at once. Tracking is active while the synchronised TRACK and DONE are high and
+no search runs. The 4-bit period counter counts rising edges while tracking is
+active and is cleared otherwise, and a check starts on every edge at which it
+wraps. The first check therefore starts 16 periods after tracking becomes
+active, normally on the 16th rising edge after the one that sets DONE.
+
+The table counts rising edges from the one that starts a check.
+
+==== ============================================ ========== ========== =====
+Edge Action                                       PROBE_LOW  PROBE_HIGH CODE
+==== ============================================ ========== ========== =====
+0    check starts, strobe enabled                 1          0          c
+1    CMP taken as the lower result                0          1          c
+2    CMP taken as the upper result, step or hold  0          0          c ± 1
+3    after a step, the repeated check starts      1          0
+==== ============================================ ========== ========== =====
+
+A check that steps the code is repeated after one idle period, which lets the
+replica settle on the new code, so the code follows a large change at 3 periods
+a step. A check that holds the code, or that asks for a step past 0 or 31,
+waits for the next wrap of the counter, which keeps counting through checks.
+DONE and HALF stay high through every check. CLK must run while TRACK is high.
+A clock that stops in a check leaves a probe current on in the replica only,
+never in the amplifier, and lowering TRACK then turns it off.
+
+======================== ===================================================
+Event during a check     Response
+======================== ===================================================
+PD rises                 everything resets at once, probes off
+TRACK falls              check and probes cleared at once, CODE and DONE held
+EN falls                 at the synchronised fall: DONE clears, check
+                         abandoned, probes off, CODE held
+EN rises                 check abandoned, probes off, the search starts
+CLK stops                every output holds
+======================== ===================================================
+
+Through the synchroniser a rising edge of EN always follows its fall, so in
+practice a short low pulse of EN ends the check at the synchronised fall and
+starts a search one edge later. When TRACK falls while CLK is low in a probe
+period, STROBE stays low until the next rising edge of CLK.
 
 Reset and EN changes
 --------------------
 
-PD resets CODE to 10000, clears DONE and HALF, and clears both synchroniser
-flip-flops and the edge register. Verilator starts every flip-flop at zero, so a
+PD resets every register: CODE to 10000, and every other flip-flop to 0.
+You must hold PD high until VDD is valid. Without PD, flip-flops that power up
+in a random state could run part of a check or show an old DONE. After PD has
+been high once, DONE never rises without a search started by EN. Verilator starts every flip-flop at zero, so a
 co-simulated run reads CODE = 00000 until you assert PD. You can release PD at
 any time relative to CLK, because on the first edge after reset every register
 except the first synchroniser flip-flop loads its reset value again.
@@ -101,22 +215,26 @@ input vector and one output vector, because vlnggen reorders separate ports.
 ``d_cosim`` maps the most significant bit of each vector to the first pin in
 its list.
 
-==== ===== =========
+==== ===== ==========
 Pin  Input Output
-==== ===== =========
+==== ===== ==========
 1    CLK   CODE[4]
 2    EN    CODE[3]
 3    PD    CODE[2]
-4    CMP   CODE[1]
-5          CODE[0]
+4    TRACK CODE[1]
+5    CMP   CODE[0]
 6          DONE
 7          HALF
-==== ===== =========
+8          STROBE
+9          PROBE_LOW
+10         PROBE_HIGH
+==== ===== ==========
 
 An instance therefore reads as follows, with the model path taken from
 ``$ROOT`` in a deck that signoff runs::
 
-   asearch [clk_d en_d pd_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d] search_logic
+   asearch [clk_d en_d pd_d track_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d
+   + strobe_d probe_low_d probe_high_d] search_logic
    .model search_logic d_cosim(simulation="$ROOT/build/cosim/emelna_sar_cosim.so" delay=1n)
 
 XSPICE bridges and gates default to 1 ns delays and edges, so every deck sets
@@ -127,7 +245,7 @@ Model            Parameters                                 Reason
 ================ ========================================== ==================
 d_cosim          delay=1n                                   clock to output
 adc_bridge       in_low=in_high=VDD/2, delays 10 ps         logic inputs
-dac_bridge       t_rise=t_fall=2n                           CODE, DONE, HALF
+dac_bridge       t_rise=t_fall=2n                           logic outputs   
 ================ ========================================== ==================
 
 Verilator is a two-state simulator and ``d_cosim`` drops unknown inputs, so an
@@ -148,7 +266,8 @@ logic-bench    ``failures``                     cocotb bench on Icarus against a
 logic-reset    ``unknown_outputs``              Icarus reset test from an
                                                 all-X start
 cosim-smoke    ``final_code``, ``final_done``,  one search through ``d_cosim``
-               ``done_delay_us``
+               ``done_delay_us``,
+               ``strobe_falls``
 logic-synth    cell count                       Yosys ``synth`` of the RTL
 ============== ================================ =================================
 
@@ -159,28 +278,59 @@ at four phases of CLK, EN falling after edges 2 to 6 of a search, a second
 search after EN is low for exactly 3 periods, EN high when PD falls, and the
 hold of every output with CLK stopped low and high, and searches on the PTAT
 target of the model at 0, 17.5, 27, 35, 52.5 and 70 C with R_rep at 0.8, 1 and
-1.2 times its value.
+1.2 times its value. Every test compares each rising edge with the cycle model
+``SearchModel``, and STROBE with it in each low half of CLK.
+
+The tests of tracking and of the strobe are these:
+
+======================= =======================================================
+Test                    Checks
+======================= =======================================================
+track_temperature_ramp  search at 0 C, then the model's PTAT target from 0 to
+                        70 C and back in steps of 2.5 C, one slot of 16
+                        periods a step, with the code within one step of the
+                        search's code at each temperature
+track_code_limits       walks down to code 0 and up to code 31 at 3 periods a
+                        step, and holds both ends with one check a slot
+check_interrupted       PD, TRACK falling, EN falling and CLK stopping in each
+                        probe of a check that would step the code, then TRACK
+                        released with CLK stopped
+enable_rise_in_check    a one-period low pulse of EN whose fall and rise land
+                        in each probe, followed by a whole search
+track_before_done       TRACK high before the search starts nothing, and the
+                        first check comes 16 periods after DONE
+noisy_comparator        target on each edge of the window at codes 4, 14 and
+                        25, with a latch that decides at random within 0.3 mV
+                        of its threshold (seed 2404), counting the steps
+power_on_states         12 random states of every register, then a PD pulse,
+                        32 periods without EN, and a search
+strobe_gating           5 falling strobes a search, 2 a check, none while idle,
+                        and no strobe edge away from a CLK edge
+======================= =======================================================
 
 The analog side is a stand-in built on the Verilog-A model's calibration
 equations (model/equations.py), which read their parameters from the defaults
 of model/emelna.va, the values of the extracted core at tt. On each falling
-edge of CLK it gives CMP = 1 when the replica drop at the present code and HALF
-exceeds the target. For a target code the target sits halfway between the
+edge of STROBE it gives CMP = 1 when the drop at the present code, HALF and
+probe exceeds the target. PROBE_LOW gives drop(c), and PROBE_HIGH gives the
+drop with HALF on plus one step. For a target code the target sits halfway between the
 drops of that code and the next, and in the temperature test it is the model's
 own PTAT target, so the expected code comes from the model too. At 27 C and the
 nominal R_rep the model's search ends on code 14, the code that calib finds on
 the extracted core at tt.
 
 The reset test counts the output bits that are unknown at any of its sample
-points, with PD asserted while CLK, EN and CMP are still unknown and then
-through one search. The next-state logic is written with ``?:`` rather than
+points, after each edge of CLK, with PD asserted while CLK, EN, TRACK and CMP
+are still unknown, then through one search and 40 periods of tracking that step
+the code. A run in which no check starts counts 10 unknown bits. The next-state logic is written with ``?:`` rather than
 ``if``, so that a register that misses its reset makes an output unknown in
 Icarus.
 
 The smoke deck (tests/cases/cosim_smoke.sp) feeds a piecewise-linear drop of
 the code, 60 mV at code 0, 130 mV at 16 and 210 mV at 31, against a fixed
-150 mV target. The search must end on code 19, whose drop is 146 mV, because
-code 20 gives 151 mV.
+150 mV target, with TRACK low and the latch clocked by STROBE. The search must
+end on code 19, whose drop is 146 mV, because code 20 gives 151 mV, and STROBE
+must fall exactly 5 times.
 
 Results
 -------
@@ -188,10 +338,16 @@ Results
 ============== ================================================ ===========
 Target         Figure                                           Result
 ============== ================================================ ===========
-logic-bench    ``failures``, over 1743 checks in 8 tests        0
-logic-reset    ``unknown_outputs``                              0
+logic-bench    ``failures``, over 10083 checks in 16 tests      0
+logic-reset    ``unknown_outputs``, 119 samples                 0
 cosim-smoke    ``final_code``                                   19
 cosim-smoke    ``done_delay_us``, EN 100 ns after a CLK edge    7.90
-logic-synth    cells, generic Yosys library                     54
+cosim-smoke    ``strobe_falls``                                 5
 ============== ================================================ ===========
+
+These come from ``signoff sim signoff/emelna.toml logic_bench`` and
+``logic_reset`` and from ``make cosim-smoke`` on the RTL of this revision. In
+noisy_comparator the code stepped 6 times in the 6 cases, once in each, and
+never stepped back. In track_temperature_ramp the code ran from 12 to 18 and
+back in 12 steps, where a search at 70 C ends on 19.
 

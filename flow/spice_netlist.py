@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["CLK", "EN", "PD", "CMP", "CODE[4]", "CODE[3]", "CODE[2]", "CODE[1]", "CODE[0]", "DONE", "HALF"]
+PORTS = ["CLK", "EN", "PD", "TRACK", "CMP", "CODE[4]", "CODE[3]", "CODE[2]", "CODE[1]", "CODE[0]", "DONE", "HALF",
+         "STROBE", "PROBE_LOW", "PROBE_HIGH"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"1'b0": "VSS", "1'b1": "VDD"}
 

@@ -13,3 +13,4 @@ def test_one_search_through_d_cosim_ends_on_the_known_code():
     print(done.stdout)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "final_code = 19" in done.stdout
+    assert "strobe_falls = 5" in done.stdout

@@ -19,6 +19,14 @@ TESTS = [
     "enable_at_power_up",
     "hold_without_clock",
     "search_over_temperature",
+    "track_temperature_ramp",
+    "track_code_limits",
+    "check_interrupted",
+    "enable_rise_in_check",
+    "track_before_done",
+    "noisy_comparator",
+    "power_on_states",
+    "strobe_gating",
 ]
 RANDOM_SEED = 2404
 

@@ -12,7 +12,7 @@ LIBRARY = ROOT / "build" / "cosim" / "emelna_sar_cosim.so"
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 # The deck's drop crosses 150 mV between codes 19 and 20
-EXPECTED = {"reset_code": 16, "final_code": 19, "final_done": 1, "final_half": 1}
+EXPECTED = {"reset_code": 16, "final_code": 19, "final_done": 1, "final_half": 1, "strobe_falls": 5}
 DONE_DELAY_US = (7.0, 9.0)
 
 
