@@ -91,17 +91,21 @@ pF.
      - input delay 400 (max) and 0 (min) after the falling edge
      - the comparator decides on the falling edge within 400 ns (row
        strongarm_decision) and holds until the next one
-   * - EN, PD
+   * - EN, PD, TRACK
      - input delay 200 (max) and 0 (min)
-     - both are asynchronous to CLK, and the delay only keeps their nets timed
+     - all three are asynchronous to CLK, and the delay only keeps their nets
+       timed
    * - every input
      - driven by sky130_fd_sc_hd__inv_2
      - the comparator's latch and the pins
-   * - CODE[4:0], DONE, HALF
+   * - CODE[4:0], DONE, HALF, PROBE_LOW, PROBE_HIGH
      - output delay 400 (max) and 0 (min) before the falling edge
-     - the outputs must reach the DAC switch inverters 100 ns after the rising
-       edge, leaving 400 ns for the DAC and the replica to settle before the
-       comparator decides
+     - the outputs must reach the DAC and probe switches 100 ns after the
+       rising edge, leaving 400 ns for the DAC and the replica to settle
+       before the comparator decides
+   * - STROBE
+     - no output delay
+     - clk reaches it through the gating OR, as it reaches the flip-flops
    * - every output
      - load of 0.01
      - one DAC switch inverter with its wire
@@ -109,8 +113,9 @@ pF.
      - ``set_timing_derate -early 0.95 -late 1.05``
      - 5% on each delay
 
-EN meets the two-stage synchroniser and PD the asynchronous resets, so neither
-needs its delay. Their minimum delay of 0 still makes the flow insert two hold
+EN and TRACK meet their two-stage synchronisers, and PD and TRACK the
+asynchronous resets, so none needs its delay. A generated clock on the STROBE
+port is not declared, because with one OpenSTA's switching power came out NaN. Their minimum delay of 0 still makes the flow insert two hold
 buffers, which cost nothing at 1 MHz.
 
 Corners and the supply
@@ -126,19 +131,16 @@ at 1.08 or 1.32 V either.
 
 The gate-level SPICE run closes this gap at the project's own corners ss_cold
 (ss, 1.08 V, 0 °C) and ff_hot (ff, 1.32 V, 70 °C), which bound the logic's
-delay and its leakage. At ss_cold it measured 24.1 ns from the rising CLK edge
-to CODE[3], where OpenSTA gives 8.4 ns with the slow library and the derate,
-so the delay at the real supply is about three times the library's. It still
-uses only a quarter of the 100 ns output budget. At ff_hot the run gave 1.86 ns,
-where the fast library gives 0.84 ns.
+delay and its leakage. At ss_cold it measured 26.2 ns from the rising CLK edge
+to CODE[3], about a quarter of the 100 ns output budget, and at ff_hot 2.07 ns.
 
 Results of the flow
 -------------------
 
-The figures below come from ``make flow`` on 2 cores with ``OR_SEED`` 1. They
-are timed on the routed layout with the flow's own RCX extraction
-(build/flow/results/sky130hd/emelna_sar/base/6_final.spef). Repeated runs gave
-the same database.
+The figures below come from ``make flow`` on 2 cores with ``OR_SEED`` 1, run on
+the RTL with tracking and the gated strobe. They are timed on the routed layout
+with the flow's own RCX extraction
+(build/flow/results/sky130hd/emelna_sar/base/6_final.spef).
 
 .. list-table::
    :header-rows: 1
@@ -148,14 +150,14 @@ the same database.
      - Slow corner
      - Fast corner
    * - Worst setup slack
-     - 88.83 ns
-     - 99.07 ns
+     - 79.30 ns
+     - 98.67 ns
    * - Worst hold slack
-     - 1.99 ns
-     - 0.20 ns
+     - 2.02 ns
+     - 0.209 ns
    * - Power at 1 MHz
-     - 0.70 µW
-     - 2.04 µW
+     - 1.26 µW
+     - 3.67 µW
 
 .. list-table::
    :header-rows: 1
@@ -166,17 +168,19 @@ the same database.
    * - Violations after detailed routing
      - 0
    * - Cells, without fill and tap cells
-     - 63, of which 15 flip-flops
+     - 141, of which 27 flip-flops
    * - Cell area, without fill and tap cells
-     - 790 µm²
+     - 1618 µm²
    * - Die area
      - 6400 µm²
 
-The worst setup path runs from the CODE[4] flip-flop to its output at the slow
-corner. The worst hold path is the synchroniser, from the first flip-flop to
-the second, at the fast corner. The power is OpenSTA's ``report_power`` with an
-activity of 0.1 transitions per clock period on EN, PD and CMP, which the
-registers propagate. The clock tree takes 41 to 50% of it.
+The worst setup path runs from CMP, 400 ns after the falling edge, to the
+CODE[3] flip-flop at the slow corner. The worst hold paths are the two
+synchronisers (track_sync and enable_sync) at the fast corner. Hold repair adds
+14 clkdlybuf4s50 and 3 dlygate4sd3 cells on the inputs with a minimum delay of
+0, which cost nothing at 1 MHz. The power is OpenSTA's ``report_power`` with an
+activity of 0.1 transitions per clock period on the inputs, which the registers
+propagate. The flow took 83 s of wall time.
 
 The logic_flow bench reads the report and prints the worst of both corners::
 
@@ -193,28 +197,25 @@ The logic_flow bench reads the report and prints the worst of both corners::
      - 0
      - logic_route, at most 0
    * - ``setup_slack_ns``
-     - 88.83
+     - 79.30
      - logic_setup, at least 0
    * - ``hold_slack_ns``
-     - 0.205
+     - 0.209
      - logic_hold, at least 0
    * - ``logic_power_uw``
-     - 0.704
+     - 1.26
      - none, the slow corner's power
 
 The bench exits non-zero when the report or the routed database is missing, or
 when a figure is missing or cannot be read.
 
-On 2 cores the whole flow took 55 to 70 s of wall time in three runs, of which
-the flow's stages took 30 to 40 s (global routing 7 s, detailed routing 8 to
-13 s). The rest is the start-up of the tools at each stage.
 
 Gate-level SPICE run
 --------------------
 
 flow/spice_netlist.py turns the routed Verilog (6_final.v) into a subcircuit
-``emelna_sar`` with the ports VDD, VSS, CLK, EN, PD, CMP, CODE4 to CODE0, DONE
-and HALF. Every VPWR and VPB pin is tied to VDD, and every VGND and VNB pin to
+``emelna_sar`` with the ports VDD, VSS, CLK, EN, PD, TRACK, CMP, CODE4 to CODE0,
+DONE, HALF, STROBE, PROBE_LOW and PROBE_HIGH. Every VPWR and VPB pin is tied to VDD, and every VGND and VNB pin to
 VSS. The total capacitance of each routed net in 6_final.spef is added as one
 capacitor to VSS. The routed Verilog holds no fill or tap cells, and they are
 left out. Tap cells only tie the wells, which every cell's own well pins already
@@ -242,20 +243,30 @@ output.
      - the search starts at code 10000
    * - 6 to 10 µs
      - CMP is 0, 1, 1, 0, 1 at the edges, changing 300 ns before each
+   * - 3.1 µs
+     - TRACK rises, before the search
    * - 10 µs
-     - DONE and HALF rise on code 10010
-   * - 11.1 µs
+     - DONE and HALF rise on code 10010, and tracking starts
+   * - 26 µs
+     - the first check starts with PROBE_LOW
+   * - 27 and 28 µs
+     - CMP is 1 at both probes, and the code steps down to 10001
+   * - 29 to 31 µs
+     - the repeated check takes 1 and 0 and holds the code
+   * - 32.1 µs
      - EN falls
-   * - 14 µs
+   * - 35 µs
      - DONE clears, the code and HALF hold
 
 The script benches/logic_gates.py runs after the deck. It follows the cycle
 model ``SearchModel`` of tests/logic/test_emelna_sar.py through every rising
-edge of CLK, with EN, PD and CMP read 50 ns before the edge. It compares CODE,
-DONE and HALF with the model 100 ns after each edge, the output budget of the
-SDC, and again 50 ns before the next edge. Each output must lie within 10% of a
-rail. A run whose model never finishes a search counts as a failure, so a
-stimulus that goes wrong cannot pass.
+edge of CLK, with EN, PD, TRACK and CMP read 50 ns before the edge. It compares
+every output with the model 100 ns after each edge, the output budget of the
+SDC, and again 50 ns before the next edge, where CLK is low and STROBE must be
+low exactly in the periods that take a decision. Each output must lie within
+10% of a rail. A run whose model never finishes a search, or never steps the
+code in a check, counts as a failure, so a stimulus that goes wrong cannot
+pass.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +277,7 @@ stimulus that goes wrong cannot pass.
    * - ``failures``
      - checks that differ from the model, judged by row logic_gates
    * - ``checks``
-     - compared samples, two for each of the 15 edges
+     - compared samples, two for each of the 36 edges
    * - ``clock_to_code_ns``
      - rising CLK at 6 µs to CODE[3] at half the supply
    * - ``supply_idle_ua``
@@ -293,19 +304,19 @@ kit's cells from their SPICE and each net's wiring lumped.
      - 0
      - 0
    * - ``checks``
-     - 30
-     - 30
+     - 72
+     - 72
    * - ``clock_to_code_ns``
-     - 24.1
-     - 1.86
+     - 26.2
+     - 2.07
    * - ``supply_idle_ua``
-     - 0.244
-     - 0.346
+     - 0.470
+     - 0.667
    * - ``supply_search_ua``
-     - 0.347
-     - 0.492
+     - 0.627
+     - 0.894
 
-Each run took 31 to 37 s of ngspice time.
+Each run took about 390 s of ngspice time.
 
 The kit's cell SPICE gives no drain and source areas, so the junction
 capacitance of the cells is missing and the delays and currents above read low.
