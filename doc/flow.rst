@@ -4,7 +4,7 @@ Search logic flow
 The search logic ``emelna_sar`` (rtl/emelna_sar.sv) is synthesised, placed and
 routed by the kit's stock OpenROAD-flow-scripts for the sky130hd platform. The
 flow times the routed design at two library corners, and a gate-level SPICE run
-of the routed netlist checks one whole search at the real supply, which no
+of the routed netlist checks one whole search and one check at the real supply, which no
 library of the kit reaches.
 
 Running the flow
@@ -223,8 +223,8 @@ tie, and fill cells hold no devices. The flow places no decap cells. The kit's
 cells that are used are copied from its cell SPICE, so that plain ngspice can
 run the file, and signoff puts in its own copy of the same cells.
 
-The deck benches/logic_gates.sp drives the logic through one search with CLK
-(2 ns edges through 200 Ω), PD, EN and CMP through 1 kΩ, and 10 fF on every
+The deck benches/logic_gates.sp drives the logic through one search and one check with CLK
+(2 ns edges through 200 Ω), PD, EN, TRACK and CMP through 1 kΩ, and 10 fF on every
 output.
 
 .. list-table::
