@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := lna_amp lna_replica bias_dac bias_filter strongarm
+CELLS := lna_amp lna_replica bias_dac bias_filter strongarm track_probe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all python-packages netlists cosim layout layout-picture test calib noise-table clean

@@ -13,6 +13,11 @@ emelna calibration run, whole circuit with the search logic
 * Only the 2.4 GHz setting is built, so the deck stops on any other band
 .param band=0
 .csparam band={band}
+.csparam frf={frf}
+.csparam t_tone1={t_tone1}
+.csparam t_tone2={t_tone2}
+.csparam t_tone={t_tone}
+.csparam t_pd={t_pd}
 
 * Supply
 vdd vdd 0 {vdd}
@@ -38,15 +43,17 @@ vpd pd_source 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+2n} 0)
 rpd pd_source pd 1k
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren en_source en 1k
+vtrack track 0 0
 
-xdut vdd 0 rfin rfs rfout iref vtgt clk pd code4 code3 code2 code1 code0 half cmp emelna_core
+xdut vdd 0 rfin rfs rfout iref vtgt strobe pd code4 code3 code2 code1 code0 half cmp probe_low probe_high emelna_core
 
 * Search logic through d_cosim, with bridges of real edges
-alogic_in [clk en pd cmp] [clk_d en_d pd_d cmp_d] logic_in
+alogic_in [clk en pd track cmp] [clk_d en_d pd_d track_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-asearch [clk_d en_d pd_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d] search_logic
+asearch [clk_d en_d pd_d track_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d] search_logic
 .model search_logic d_cosim(simulation="$ROOT/build/cosim/emelna_sar_cosim.so" delay=1n)
-alogic_out [code4_d code3_d code2_d code1_d code0_d done_d half_d] [code4 code3 code2 code1 code0 done half] logic_out
+alogic_out [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d]
++ [code4 code3 code2 code1 code0 done half strobe probe_low probe_high] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n)
 
 * Products for the DFT of the output
@@ -63,18 +70,23 @@ if band <> 0
   echo "error: calib: band = $&band is refused, because only the 2.4 GHz setting (band = 0) is built"
   quit 2
 end
-save vdd i(vdd) emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
+save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
 tran 1n 14.3u
 
-* Gain of each tone over its last 10 ns
-meas tran cos_uncal integ v(out_cosine) from=2.71u to=2.72u
-meas tran sin_uncal integ v(out_sine) from=2.71u to=2.72u
-meas tran cos_cal integ v(out_cosine) from=14.21u to=14.22u
-meas tran sin_cal integ v(out_sine) from=14.21u to=14.22u
-meas tran emf_cos_uncal integ v(emf_cosine) from=2.71u to=2.72u
-meas tran emf_sin_uncal integ v(emf_sine) from=2.71u to=2.72u
-meas tran emf_cos_cal integ v(emf_cosine) from=14.21u to=14.22u
-meas tran emf_sin_cal integ v(emf_sine) from=14.21u to=14.22u
+* Gain of each tone over whole cycles in its last 10 ns
+let dft_window = floor(1e-8*frf)/frf
+let uncal_end = t_tone1 + t_tone
+let uncal_start = uncal_end - dft_window
+let cal_end = t_tone2 + t_tone
+let cal_start = cal_end - dft_window
+meas tran cos_uncal integ v(out_cosine) from=$&uncal_start to=$&uncal_end
+meas tran sin_uncal integ v(out_sine) from=$&uncal_start to=$&uncal_end
+meas tran cos_cal integ v(out_cosine) from=$&cal_start to=$&cal_end
+meas tran sin_cal integ v(out_sine) from=$&cal_start to=$&cal_end
+meas tran emf_cos_uncal integ v(emf_cosine) from=$&uncal_start to=$&uncal_end
+meas tran emf_sin_uncal integ v(emf_sine) from=$&uncal_start to=$&uncal_end
+meas tran emf_cos_cal integ v(emf_cosine) from=$&cal_start to=$&cal_end
+meas tran emf_sin_cal integ v(emf_sine) from=$&cal_start to=$&cal_end
 let gain_uncal_db = 20*log10(2*sqrt(cos_uncal^2 + sin_uncal^2)/sqrt(emf_cos_uncal^2 + emf_sin_uncal^2))
 let gain_db = 20*log10(2*sqrt(cos_cal^2 + sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
 
@@ -113,6 +125,27 @@ let supply_power = -v(vdd)*i(vdd)
 meas tran power_avg avg supply_power from=13u to=14u
 let power_mw = 1000*power_avg
 
+* Supply current and IREF pin in power-down, and the inrush when PD falls
+let supply_current = -i(vdd)
+meas tran pd_current avg supply_current from=0.1u to=0.45u
+let pd_current_ua = 1e6*pd_current
+meas tran iref_pd find v(iref) at=0.4u
+meas tran iref_on find v(iref) at=13u
+meas tran reset_current avg supply_current from=2.9u to=3u
+meas tran inrush_peak max supply_current from=$&t_pd to=3u
+let inrush_peak_ma = 1000*inrush_peak
+let inrush_limit = 1.1*reset_current
+meas tran inrush_end when supply_current=$&inrush_limit fall=last from=$&t_pd to=3u
+let inrush_time_us = 1e6*(inrush_end - t_pd)
+
+* Pins that the comparator would kick, with the strobe gated after the search
+meas tran vtgt_high max v(vtgt) from=12.6u to=14.1u
+meas tran vtgt_low min v(vtgt) from=12.6u to=14.1u
+meas tran rfout_high max v(rfout) from=13.1u to=14.1u
+meas tran rfout_low min v(rfout) from=13.1u to=14.1u
+let vtgt_quiet_mv = 1000*(vtgt_high - vtgt_low)
+let rfout_quiet_uv = 1e6*(rfout_high - rfout_low)
+
 * Write the search transient for the datasheet's plot
 if write_search > 0
   set wr_singlescale
@@ -131,6 +164,13 @@ echo "reset_code = $&reset_code"
 echo "gate_offset_uncal_mv = $&gate_offset_uncal_mv"
 echo "gate_offset_mv = $&gate_offset_mv"
 echo "gate_offset_worst_mv = $&gate_offset_worst_mv"
+echo "pd_current_ua = $&pd_current_ua"
+echo "iref_pd_v = $&iref_pd"
+echo "iref_on_v = $&iref_on"
+echo "inrush_peak_ma = $&inrush_peak_ma"
+echo "inrush_time_us = $&inrush_time_us"
+echo "vtgt_quiet_mv = $&vtgt_quiet_mv"
+echo "rfout_quiet_uv = $&rfout_quiet_uv"
 
 * Report the simulator's own time
 rusage time

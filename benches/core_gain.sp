@@ -17,7 +17,7 @@ vcode0 code0 0 0
 vhalf half 0 0
 
 * Core with its pins joined as one level up
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt gref lna_core
 
 * Bias filter of the level above, as its nominal resistor and capacitor
 rfilter vb filt 28k

@@ -26,7 +26,7 @@ rhalf half_source half 1k
 rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vrep drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vrep drep filt gref lna_core
 xfilter 0 vb filt pd bias_filter
 rantenna antenna 0 50
 xoffcore antenna rfin rfs_probe 0 offcore_inductors

@@ -28,7 +28,7 @@ vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt gref lna_core
 xfilter 0 vb filt pd bias_filter
 rantenna antenna 0 50
 xoffcore antenna rfin rfs 0 offcore_inductors

@@ -28,7 +28,7 @@ rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
 * The DAC and replica currents are read through sources where the core's pins join.
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb idac vrep drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb idac vrep drep filt gref lna_core
 vdac idac vb 0
 vreplica vdd vrep 0
 xfilter 0 vb filt pd bias_filter

@@ -24,7 +24,7 @@ vcode2 code2 0 {{{b2}*vdd}}
 vcode1 code1 0 {{{b1}*vdd}}
 vcode0 code0 0 {{{b0}*vdd}}
 vhalf half 0 {{{half}*vdd}}
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt gref lna_core
 xfilter 0 vb filt pd bias_filter
 xboard antenna rfin rfs 0 offcore_inductors
 xwiring 0 rfin rfout core_wiring

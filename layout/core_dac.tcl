@@ -346,17 +346,19 @@ proc core_dac_draw {x y} {
     dac_paint m2 [expr {$xa + 0.67}] 0 [expr {$xa + 0.93}] $yin
     dac_label PD m2 [expr {$xa + 0.67}] 0 [expr {$xa + 0.93}] 0.5
 
-    # Run the buses, VB down to the bottom edge as IDAC and VC up to the top edge
+    # Run the buses, VB and GREF down to the bottom edge and VC up to the top edge
     dict for {net xbus} $bus {
         set y1 [dict get $busland $net]
         set y2 [expr {[dict get $bustop $net] + 0.2}]
-        if {$net eq "VB"} {set y1 0}
+        if {$net in {VB GREF}} {set y1 0}
         if {$net eq "VC"} {set y2 $height}
         dac_paint m3 [expr {$xbus - 0.2}] $y1 [expr {$xbus + 0.2}] $y2
     }
     set xvb [dict get $bus VB]
     set xvc [dict get $bus VC]
+    set xgref [dict get $bus GREF]
     dac_label IDAC m3 [expr {$xvb - 0.2}] 0 [expr {$xvb + 0.2}] 0.5
+    dac_label GREF m3 [expr {$xgref - 0.2}] 0 [expr {$xgref + 0.2}] 0.5
     dac_label VC m3 [expr {$xvc - 0.2}] [expr {$height - 0.5}] [expr {$xvc + 0.2}] $height
 
     # Take VSS up the left edge to the top

@@ -38,7 +38,7 @@ core_join 71.0 115.0 $dac_top 76.5 [expr {$rf_y + 1.0}] 2.0
 
 # Number the ports in the schematic's order
 set index 1
-foreach net {VDD VSS RFIN RFS RFOUT IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF VB IDAC VREP DREP FILT} {
+foreach net {VDD VSS RFIN RFS RFOUT IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF VB IDAC VREP DREP FILT GREF} {
     findlabel $net
     port make $index
     incr index

@@ -17,6 +17,7 @@ C {devices/ipin.sym} -600 -80 0 0 {name=p9 lab=CODE0}
 C {devices/ipin.sym} -600 -40 0 0 {name=p10 lab=HALF}
 C {devices/opin.sym} -600 0 0 0 {name=p11 lab=VB}
 C {devices/opin.sym} -600 40 0 0 {name=p12 lab=VC}
+C {devices/iopin.sym} -600 80 0 0 {name=p13 lab=GREF}
 T {Reference} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[3:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {four units on 10 uA, 2.5 uA each; lvt keeps the diode near 0.65 V at 1.08 V} 60 -220 0 0 0.2 0.2 {}
