@@ -53,10 +53,13 @@ include sweeps/sweeps.mk
 
 # Run the reader tests, then every sign-off configuration
 test: all
-	python3 -m pytest
+	@start=$$(date +%s); python3 -m pytest || exit 1; \
+		echo "== pytest took $$(($$(date +%s) - start)) s"
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "== signoff run $$config took $$(($$(date +%s) - start)) s"; \
 	done
 
 # Run the calibration bench at the typical corner

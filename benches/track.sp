@@ -22,6 +22,11 @@ vdd vdd 0 {vdd}
 vcarrier carrier 0 sin(0 1 {frf})
 venvelope envelope 0 pwl(0 0 {t_tone} 0 {t_tone+1n} 1 {t_tone+t_tone_length} 1 {t_tone+t_tone_length+1n} 0)
 bantenna emf 0 v = {emf}*v(carrier)*v(envelope)
+
+* Breakpoints every 20 ps from just before the tone to its end, so that the
+* tone is sampled finely whatever step the slow part of the run has reached
+vfine fine 0 pulse(0 1 {t_tone-1n} 5p 5p 5p 20p {ceil((t_tone_length+1n)/20p)})
+rfine fine 0 1meg
 rantenna emf antenna 50
 xboard antenna rfin rfs 0 offcore_inductors
 cnext rfout 0 150f

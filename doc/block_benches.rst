@@ -8,7 +8,8 @@ ratios on lna_core, one for each of findings R1, R4 and R8 of the
 design review of the architecture. They are plain ngspice decks that signoff
 runs with its own models, corner, supply and mismatch seed.
 
-Every bench feeds lna_core from VDD, sinks 10 µA from IREF through 5 MΩ, and
+Every bench feeds lna_core from VDD, sinks 10 µA from IREF through a kit NMOS
+mirror (benches/iref_sink.spice), and
 drives CODE, HALF and PD through 1 kΩ. FILT is tied to VB through bias_filter,
 and the 50 Ω antenna and RFS reach ground through the off-core inductor model
 of the other benches (1.5 Ω at DC in Ls). The currents are read through 0 V

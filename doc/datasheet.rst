@@ -12,7 +12,10 @@ inversion gm·R_D = I·R_D/(n·U_T), so a load drop proportional to absolute
 temperature holds the gain while resistors, thresholds and temperature move.
 
 The search runs once for each rising edge of EN, takes eight clock periods at
-1 MHz, and then holds the code. Nothing is clocked while the amplifier runs.
+1 MHz, and then holds the code. With TRACK high, the block then checks the code
+every 16 clock periods and moves it by one step when the temperature has moved
+the target, without touching the amplifier's bias. The comparator is strobed
+only in the periods of a search or a check.
 
 Block diagram
 -------------
@@ -30,8 +33,11 @@ Block diagram
       CODE, HALF ------+
                        +-- I_C ---- M2C on R_C -------- V_C -- gates of M2, M2R and M2B
 
+    GREF -- track_probe (PROBE_LOW, PROBE_HIGH) -- D_rep
+
     VTGT --+
-    D_rep -+-- strongarm (CLK) -- CMP -- emelna_sar (CLK, EN, PD) -- CODE[4:0], DONE, HALF
+    D_rep -+-- strongarm (STROBE) -- CMP -- emelna_sar (CLK, EN, PD, TRACK) -- CODE[4:0], DONE, HALF,
+                                                                               STROBE, PROBE_LOW, PROBE_HIGH
 
 .. list-table::
    :header-rows: 1
@@ -50,14 +56,18 @@ Block diagram
    * - strongarm
      - xschem schematic
      - StrongARM latch with sampled inputs and a held output
+   * - track_probe
+     - xschem schematic
+     - the two probe currents of a check, mirrored from the DAC's reference
    * - emelna_core
      - SPICE
      - the three blocks above with their wiring
    * - emelna_sar
      - SystemVerilog
-     - EN synchroniser, search, CODE, DONE and HALF registers
+     - EN and TRACK synchronisers, search, checks, CODE, DONE and HALF
+       registers, strobe gate
 
-Only lna_core is drawn. The bias filter and the comparator are schematics, and
+Only lna_core is drawn. The bias filter, the comparator and the probes are schematics, and
 emelna_sar has been placed and routed as a block of its own by the kit's stock
 flow (see the flow notes, doc/flow.rst). Joining them into one macro is the
 next step of the layout.
@@ -109,10 +119,16 @@ Ports
      - in
      - CMOS
      - a rising edge starts one search
+   * - TRACK
+     - in
+     - CMOS
+     - high keeps the code on the target after a search by a check every 16
+       CLK periods
    * - PD
      - in
      - CMOS
-     - high turns every branch off and resets the logic
+     - high turns every branch off and resets the logic, and must be high
+       until VDD is valid
    * - CODE[4:0]
      - out
      - CMOS
@@ -123,7 +139,8 @@ Ports
      - high when CODE is the result of a finished search
 
 HALF runs from the logic to the DAC inside the block and turns on the half-LSB
-cell after a finished search.
+cell after a finished search. STROBE, PROBE_LOW and PROBE_HIGH also run inside
+the block, from the logic to the comparator and the probes.
 
 Operation
 ---------
@@ -131,13 +148,22 @@ Operation
 Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
+Hold PD high while VDD ramps and until it is valid. PD is the logic's only
+reset, and flip-flops that power up in a random state could otherwise run part
+of a check or drive the DAC at an arbitrary code. After PD has been high once,
+DONE never rises without a search that EN started.
+
 While PD is high every branch is off, C_f is emptied, and the logic holds
-CODE = 10000 with DONE and HALF low. When PD falls, every bias starts from IREF,
+CODE = 10000 with DONE and HALF low. The IP then draws leakage only,
+PD_CURRENT_TEXT. When PD falls, every bias starts from IREF,
 so no block needs a start-up circuit, and the amplifier runs at the reset code.
 In the calib bench the main gate is within 1 mV of V_B 2.2 µs after PD falls,
 at every corner and sample (row gate_settled). You should therefore wait at
 least 2.5 µs after PD falls before the amplifier is used or a search starts.
 The calib bench raises EN 2.6 µs after PD falls.
+
+When PD falls, the DAC starts before V_C, so V_B and the supply current
+overshoot for about a microsecond. INRUSH_TEXT
 
 Search
 ~~~~~~
@@ -153,8 +179,39 @@ truncation of the search into rounding.
 
 .. image:: datasheet/search.png
 
-The code then holds until PD rises or EN rises again. Without CLK every output
-holds, so you can stop the clock after DONE. EN may stay high.
+The code then holds until PD rises or EN rises again. Without CLK and with
+TRACK low every output holds, so you can stop the clock after DONE. EN may stay
+high.
+
+Tracking
+~~~~~~~~
+
+With TRACK and DONE high, the logic checks the code every 16 CLK periods. A
+check lasts two periods. In the first, PROBE_LOW sources half a DAC step into
+the replica's load, so the comparator sees the drop at the code c itself. In
+the second, PROBE_HIGH draws one step from it, so the comparator sees the drop
+at c + 1.5. The code steps down when the drop exceeds the target at both, and up
+when it exceeds it at neither. Any other pair holds the code. Because the
+probes act on the replica's load alone, a check never moves V_B, the main gate
+or the amplifier's current. A check that steps the code is repeated after one
+idle period, so the code follows a large change of temperature at three periods
+a step, and the code never goes below 0 or above 31.
+
+The window of a check is 1.5 steps wide around the operating point, so a target
+near an edge cannot make the code toggle. One step is about 3.9 to 5.4 mV of
+drop, or about 0.17 dB of gain. The first check comes 16 periods after DONE
+rises (or after TRACK rises with DONE high). TRACK falling ends a check at
+once and holds the code, EN falling clears DONE and ends tracking, and a rising
+edge of EN starts a new search. CLK must run while TRACK is high.
+
+The comparator is strobed in the five trial periods of a search and in the two
+probe periods of a check, and held in its tracking state otherwise, so between
+checks it neither kicks VTGT and D_rep nor draws current. With TRACK low after a
+search, nothing is clocked in the analog part although CLK runs. The track
+bench (rows track_code, track_drop_error, track_gain, track_hold and
+track_gate_step) searches at the target of one end of the temperature range,
+steps the target to the other end and tracks, at every corner. See the
+tracking notes (doc/tracking.rst) and the logic notes (doc/logic.rst).
 
 Timing
 ~~~~~~
@@ -191,6 +248,18 @@ Timing
      - 7
      - 9
      - µs
+   * - TRACK high to the first check, with DONE high
+     - 16
+     - 18
+     - CLK periods
+   * - Interval between checks that hold the code
+     - 16
+     - 16
+     - CLK periods
+   * - Interval between checks that step the code
+     - 3
+     - 3
+     - CLK periods
 
 If EN falls during a search, the logic loads the reset code and leaves DONE
 low, so the amplifier stays biased and DONE shows that it is not calibrated.
@@ -323,16 +392,15 @@ Supply
    junction areas, so that run reads the delays somewhat low.
 
 IREF
-   Sink 10 µA out of the pin to VSS. The pin sits at 0.26 V at ss_cold and
-   0.59 V at ff_hot (operating point of the rf bench's trim deck at code 16 on
-   the extracted core), so the sink must work with 0.25 V across it. Every
-   current of the block scales with IREF, and the search trims out its error
+   Sink 10 µA out of the pin to VSS. IREF_TEXT Every current of the block
+   scales with IREF, the probes' included, and the search trims out its error
    within the DAC's range.
 
 VTGT
    Supply a voltage VDD − 150 mV·T/300.15 K, with T the die temperature. The
-   block samples VTGT on a 2.3 pF capacitor once per clock period, so the pin
-   draws a small charge at each rising CLK edge. Its source resistance must lie
+   block samples VTGT on a 2.3 pF capacitor in each period of a search or a
+   check, so the pin draws a small charge at those rising CLK edges and is
+   quiet between them. Its source resistance must lie
    between 100 Ω and 20 kΩ, the range over which the drop error was run (row
    drop_error_source_range and the comparator's kickback row).
 
@@ -358,7 +426,7 @@ RF output
    load's reactance.
 
 Clock and logic
-   CLK may stop after DONE. The search logic can also be placed with the SoC's
+   CLK may stop after DONE while TRACK is low. With TRACK high it must run. The search logic can also be placed with the SoC's
    own logic, as long as its outputs reach the DAC within 100 ns of the rising
    CLK edge and CMP is taken on the rising edge after the comparator's falling
    edge (flow/emelna_sar.sdc).

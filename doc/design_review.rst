@@ -257,3 +257,127 @@ resistance and capacitance.
      - The README states that EN must stay high until DONE rises, 8 CLK
        periods after EN.
      - The logic bench's abort test (row logic_bench).
+
+Review of the signed-off design
+-------------------------------
+
+The design that ended SIGNOFF PASS on both configurations was reviewed for what
+its rows cannot see, by reading its netlists, benches, logic and logs, with an
+Icarus run of the logic from a random state and short calib runs on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - G1
+     - PD was the logic's only reset. From a random power-up state, two CLK
+       edges raised DONE and HALF with CODE 00011 and no search.
+     - serious
+     - A register ``searching`` is set only by a synchronised rising edge of
+       EN, and DONE and HALF rise only at the end of such a search. The
+       datasheet and the logic notes require PD high until VDD is valid.
+     - logic_bench case power_on_states (random states in every register,
+       then a PD pulse): DONE never rose without a search. Row logic_bench
+       LOGIC_BENCH.
+   * - G2
+     - The comparator was strobed every period while the amplifier received,
+       and each strobe kicked D_rep, VTGT and RFOUT.
+     - minor
+     - The logic gates the strobe (``STROBE = CLK | ~strobe_enable``, the
+       enable from a flip-flop that changes only while CLK is high) to the
+       five trial periods of a search and the two probe periods of a check.
+     - calib with CLK running after DONE: VTGT and RFOUT did not move
+       (figures vtgt_quiet_mv and rfout_quiet_uv, G2_FIGURES). logic_bench
+       case strobe_gating: 5 falling edges a search, 2 a check, none outside
+       a CLK edge.
+   * - G3
+     - When PD falls, V_C rises after the DAC and the supply current
+       overshoots.
+     - minor
+     - None in the circuit. The datasheet states the inrush.
+     - calib (figures inrush_peak_ma and inrush_time_us): G3_FIGURES.
+   * - G4
+     - The benches' ideal 10 uA sink pulled IREF below VSS during PD.
+     - minor
+     - Every bench sinks IREF through a kit NMOS mirror
+       (benches/iref_sink.spice), which cannot pull the pin below VSS.
+     - calib (own stretch row pd_current and figure iref_pd_v): G4_FIGURES.
+
+The crossing ss 1.08 V 70 °C with low resistors, which the same review named,
+was run again over 30 samples (see the crossing notes, doc/crossings.rst).
+
+Review of the modes plan
+------------------------
+
+The plan for temperature tracking and the sub-GHz band was reviewed by reading
+the specification, the plan and the as-built records. Findings M2 and M6 belong
+to the sub-GHz setting and stay open until it is built. M7 is closed for the
+2.4 GHz setting here, and its sub-GHz half comes with that setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - M1
+     - A hold switch between V_B and R_f cannot conduct at the slow corner,
+       and probing through V_B without one moves the main gate by about 1 mV.
+     - serious
+     - The probes shift only the drop that the comparator sees, by DAC-cell
+       copies steered into D_rep (track_probe), so V_B, the main gate and
+       CODE never move during a check.
+     - track (row track_gate_step): M1_FIGURES. calib (row gate_settled) as
+       in the results.
+   * - M2
+     - A switched capacitor at the gate fails the sub-GHz noise row.
+     - serious
+     - No capacitor at the gate. The sub-GHz setting doubles R_D and R_rep and
+       halves the DAC.
+     - Open: belongs to the sub-GHz setting (rows nf_subghz, s11_subghz,
+       gain_subghz and power_subghz, pending).
+   * - M3
+     - A one-step window toggles on comparator noise.
+     - serious
+     - The upper probe sees drop(c + 1.5), so the window runs from half a
+       step below the operating point to one step above it. A mixed pair of
+       results holds the code.
+     - logic_bench case noisy_comparator (a comparator that decides at random
+       near the edge of the window, with the target on the lower and then the
+       upper edge at codes 4, 14 and 25, eight check slots each, seed 2404):
+       6 steps in 6 cases, one step each and none back.
+   * - M4
+     - A clock stopped in a check could leave the gate held.
+     - serious
+     - The amplifier is never touched by a check. TRACK falling clears the
+       check and the probes at once, without CLK.
+     - logic_bench case check_interrupted (PD, EN, TRACK falling and CLK
+       stopping in a check): met, CODE held and both probes off.
+   * - M5
+     - The track bench runs longer than first planned.
+     - minor
+     - One tone at the end, a 5 ns step cap outside it, and the run's CPU time
+       printed.
+     - .ci/run prints the time of each part. M5_FIGURES.
+   * - M6
+     - BAND static while EN is high conflicts with tracking, which needs DONE.
+     - minor
+     - BAND is a strap, changed only while PD is high.
+     - Open: belongs to the sub-GHz setting.
+   * - M7
+     - calib's 10 ns DFT window holds 9.15 cycles at 915 MHz.
+     - minor
+     - calib and track take their DFT windows as whole cycles of the band's
+       frequency, the longest that fits in 10 ns (24 cycles at 2.4 GHz).
+     - 2.4 GHz: calib and track read the same window as before (row
+       function_tt unchanged by the window). 915 MHz: open with the sub-GHz
+       setting, because calib still refuses band = 1.

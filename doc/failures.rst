@@ -245,3 +245,28 @@ fallback; the model bench uses that same search. The rf bench then reads 0.78
 to 1.56 mV, 1.56 mV at tt, and the codes and every row stay as they were
 (``signoff sim signoff/emelna.toml rf model --samples 0`` at the four corners).
 
+
+Lower tracking probe short of half a step far from the target
+-------------------------------------------------------------
+
+The first track_probe bench measured each probe at codes 1, 15 and 29 at every
+corner on the extracted core. The lower probe shifted the drop by only 0.29
+steps at code 1 at ff_hot and 1.32 V, against 0.5. Its device MPL sources into
+D_rep and has only the replica drop across it, about 90 mV at code 1, which
+leaves it short of saturation at the unit's current density. In operation the
+drop always sits at the target, 137 to 172 mV, so the bench now finds the code
+that straddles the target and measures there. Both probes then stay within 9%
+of their nominal shift at every corner and supply (0.46 to 0.51 and 1.02 to
+1.07 steps).
+
+Tone gain of the track bench depended on the step control
+---------------------------------------------------------
+
+The first track runs capped the step at 5 ns outside the tone and left the
+steps inside it to the truncation error. At ss_hot, with the same tracked code
+15 in every run, the gain read 12.17 and 12.26 dB in two runs with different
+logic builds, 12.22 dB with a 2 ns cap and 12.18 dB with a 1 ns cap. The step
+sizes inside the 20 ns tone depended on the history of the run. A pulse source
+now forces a breakpoint every 20 ps from 1 ns before the tone to its end, which
+gave 12.32 dB at ss_hot and 12.84 dB at tt (calib reads 12.78 dB at tt on the
+same code), at about 260 s of ngspice time per run instead of 160 s.

@@ -49,12 +49,16 @@ short loop. C_VC sits at the right of the array.
    * - IREF, PD, CODE4 to CODE0, HALF
      - bottom
      - metal2
-   * - IDAC
+   * - IDAC, GREF
      - bottom
      - metal3
    * - VDD, VSS
      - both parts, joined in the gap
      - metal3 and metal4
+
+GREF is the gate line of the DAC's reference diode. Its metal3 bus runs down
+to the bottom edge beside IDAC, so that the tracking probes (the track_probe
+cell, outside the core) mirror the DAC's own reference.
 
 IDAC and VREP are joined to VB and VDD one level up, in emelna_core, so a
 testbench can read the DAC and replica currents through sources. The inner
