@@ -6,7 +6,7 @@ SWEEP_CORES ?= 4
 # Simulate the drawn core from its extraction, or leave empty for its schematic
 CORE_LAYOUT ?= build/layout/lna_core.gds
 
-.PHONY: crossings sweep
+.PHONY: crossings sweep crossing-samples
 
 # Run the shortest bench of each block at the crossings
 crossings: all
@@ -17,3 +17,8 @@ crossings: all
 sweep: all
 	@mkdir -p build
 	bash -o pipefail -c 'signoff run -j $(SWEEP_CORES) -D core_layout=$(CORE_LAYOUT) sweeps/sweep.toml 2>&1 | tee build/sweep.log'
+
+# Run the calibration bench over 30 samples at the crossing ss_hot_low_rc
+crossing-samples: all
+	@mkdir -p build
+	bash -o pipefail -c 'signoff run -j $(SWEEP_CORES) -D core_layout=$(CORE_LAYOUT) sweeps/crossing_samples.toml 2>&1 | tee build/crossing_samples.log'
