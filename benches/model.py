@@ -350,6 +350,59 @@ echo "model_gain = $&gain_cal $&gain_reset"
     return gains[0], gains[1], int(round(codes[0]))
 
 
+def hold_temperature():
+    """Temperature of the search whose code is held, from a row's at = {hold_temp = ...}, or None."""
+    text = os.environ.get("SIGNOFF_HOLD_TEMP")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"hold_temp = {text!r} is not a number")
+    if not -40 <= value <= 125:
+        fail(f"hold_temp = {value:g} C lies outside -40 to 125 C")
+    return value
+
+
+def search_code_at(folder, temperature):
+    """Code of the rf bench's search with the transistors at another temperature."""
+    folder.mkdir(exist_ok=True)
+
+    # Put a .temp after the header's own, which the last one overrides
+    corner_head = rf.deck_head
+    rf.deck_head = lambda title: corner_head(title) + f".temp {temperature:g}\n"
+    try:
+        return rf.search_code(folder, rf.TARGET_AT_27C * (temperature + 273.15) / 300.15)
+    finally:
+        rf.deck_head = corner_head
+
+
+def model_held_gain(folder, header, parameters, code):
+    """Model gain at a held code with HALF high, after checking that the model ran at that code."""
+
+    # A forced code runs with HALF low, so the half cell goes into the DAC base
+    held = dict(parameters, code=code, i_base=parameters["i_base"] + parameters["i_half"])
+    text = model_head("emelna model gain at a held code", header) + instance("nheld", "", held)
+    text += f"""vsource emf 0 dc 0 ac 1
+rsource emf antenna 50
+.control
+set num_threads=1
+pre_osdi {OSDI}
+op
+echo "held_code = $&@nheld[code_used]"
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let gain_held = 20*log10(2*abs(v(rfout)))
+echo "held_gain = $&gain_held"
+.endc
+.end
+"""
+    output = simulate(folder, "model_held_gain", text)
+    used = int(round(read_values(output, "held_code", 1)[0]))
+    if used != code:
+        fail(f"the model ran at code {used}, not the held code {code}")
+    return read_values(output, "held_gain", 1)[0]
+
+
 def model_tones(folder, name, header, parameters, levels_dbm, tones, frequencies, cores=1):
     """Output amplitudes at the frequencies, one deck for each input level.
 
@@ -425,6 +478,7 @@ def main():
     target = rf.TARGET_AT_27C * kelvin / 300.15
     if not OSDI.is_file():
         fail(f"no {OSDI}; run make model")
+    hold_temp = hold_temperature()
 
     # Search the code as the logic does
     code = rf.search_code(folder, target)
@@ -480,6 +534,17 @@ def main():
     for key in ("c_gs", "c_gd", "c_dm", "c_out"):
         print(f"{key}_ff = {parameters[key] * 1e15:.2f}")
     print(f"g_out_us = {parameters['g_out'] * 1e6:.2f}")
+
+    # Hold the code that a search reaches at another temperature
+    if hold_temp is not None:
+        held_folder = folder / "held"
+        code_held = search_code_at(held_folder, hold_temp)
+        gain_transistors_held = transistor_gain(held_folder, code_held)
+        gain_held = model_held_gain(held_folder, header, parameters, code_held)
+        print(f"hold_temp_c = {hold_temp:g}")
+        print(f"code_held = {code_held}")
+        print(f"gain_transistors_held_db = {gain_transistors_held:.4f}")
+        print(f"gain_model_held_db = {gain_held:.4f}")
 
 
 if __name__ == "__main__":

@@ -42,8 +42,10 @@ SEARCH_CORNER = "tt"
 SEARCH_FOLDER = "tt_write_search_1.0"
 SEARCH_COLUMNS = ("time", "v(en)", "v(done)", "code_sum", "v(vtgt)", "v(xdut.drep)")
 TEMPERATURE_COLUMNS = (
-    "corner", "process", "vdd", "temp_c", "gain_cal_db", "gain_reset_db", "gain_transistors_db", "code",
+    "corner", "process", "vdd", "temp_c", "gain_cal_db", "gain_held_db", "gain_reset_db",
+    "gain_transistors_db", "gain_transistors_held_db", "code", "code_held", "hold_temp_c",
 )
+TEMPERATURE_OPTIONAL = ("gain_transistors_db", "gain_transistors_held_db")
 CALIB_FIGURES = {"calib.gain_db": "gain_db", "calib.gain_uncal_db": "reset_gain_db"}
 SPREAD_FIGURES = {"gain_db": "calibrated_gain_spread_db", "reset_gain_db": "uncalibrated_gain_spread_db"}
 SPREAD_TOLERANCE_DB = 5e-4
@@ -457,13 +459,17 @@ class ModelPoint:
     vdd: float
     temp_c: float
     gain_cal_db: float
+    gain_held_db: float
     gain_reset_db: float
     gain_transistors_db: float
+    gain_transistors_held_db: float
     code: int
+    code_held: int
+    hold_temp_c: float
 
 
 def read_temperature(path):
-    """Rows of the model's temperature sweep; gain_transistors_db is NaN where no transistor run was made."""
+    """Rows of the model's temperature sweep. The transistor gains are NaN where no transistor run was made."""
     text = utf8_text(path, "model temperature file")
     records = list(csv.reader(text.splitlines()))
     header = tuple(field.strip() for field in records[0])
@@ -482,14 +488,16 @@ def read_temperature(path):
         if not fields["corner"]:
             raise PlotInputError(f"{where}: no corner")
 
-        # Read the numbers, allowing only the transistor gain to be blank
+        # Read the numbers, allowing only the transistor gains to be blank
         numbers = {}
-        for name in ("vdd", "temp_c", "gain_cal_db", "gain_reset_db", "code"):
-            numbers[name] = finite_number(fields[name], f"{where}, {name}")
-        transistors = fields["gain_transistors_db"]
-        numbers["gain_transistors_db"] = finite_number(transistors, f"{where}, gain_transistors_db") if transistors else math.nan
-        if numbers["code"] != int(numbers["code"]) or not 0 <= numbers["code"] <= 31:
-            raise PlotInputError(f"{where}: code {fields['code']} is not a 5-bit code")
+        for name in TEMPERATURE_COLUMNS[2:]:
+            if name in TEMPERATURE_OPTIONAL and not fields[name]:
+                numbers[name] = math.nan
+            else:
+                numbers[name] = finite_number(fields[name], f"{where}, {name}")
+        for name in ("code", "code_held"):
+            if numbers[name] != int(numbers[name]) or not 0 <= numbers[name] <= 31:
+                raise PlotInputError(f"{where}: {name} {fields[name]} is not a 5-bit code")
 
         if not fields["process"]:
             raise PlotInputError(f"{where}: no process")
@@ -498,11 +506,28 @@ def read_temperature(path):
             raise PlotInputError(f"{where}: a second row for {fields['process']} at {numbers['vdd']:g} V and {numbers['temp_c']:g} C")
         seen.add(key)
         points.append(ModelPoint(fields["corner"], fields["process"], numbers["vdd"], numbers["temp_c"],
-                                 numbers["gain_cal_db"], numbers["gain_reset_db"], numbers["gain_transistors_db"],
-                                 int(numbers["code"])))
+                                 numbers["gain_cal_db"], numbers["gain_held_db"], numbers["gain_reset_db"],
+                                 numbers["gain_transistors_db"], numbers["gain_transistors_held_db"],
+                                 int(numbers["code"]), int(numbers["code_held"]), numbers["hold_temp_c"]))
     if not points:
         raise PlotInputError(f"{path}: no data rows")
     return points
+
+
+def hold_temperature(series):
+    """The one temperature whose searched code each process holds, after checking the held codes."""
+    temperatures = {point.hold_temp_c for points in series.values() for point in points}
+    if len(temperatures) != 1:
+        raise PlotInputError(f"the codes are held from {len(temperatures)} temperatures, not one")
+    hold_temp = temperatures.pop()
+    for (process, vdd), points in series.items():
+        held = sorted({point.code_held for point in points})
+        if len(held) != 1:
+            raise PlotInputError(f"{process} at {vdd:g} V holds codes {held}, not one")
+        for point in points:
+            if point.temp_c == hold_temp and point.code != point.code_held:
+                raise PlotInputError(f"{point.corner} searched code {point.code} but holds {point.code_held}")
+    return hold_temp
 
 
 def temperature_series(points):
@@ -703,12 +728,18 @@ def draw_temperature(job, specification, path):
         temperatures = [point.temp_c for point in points]
         gain_axis.plot(temperatures, [point.gain_cal_db for point in points], color=colour, lw=1.5, marker=".",
                        label=f"{process}, {vdd:g} V")
+        gain_axis.plot(temperatures, [point.gain_held_db for point in points], color=colour, lw=1.3, ls="-.")
         gain_axis.plot(temperatures, [point.gain_reset_db for point in points], color=colour, lw=1.1, ls="--")
         measured = [point for point in points if not math.isnan(point.gain_transistors_db)]
         transistor_points += len(measured)
         gain_axis.plot([point.temp_c for point in measured], [point.gain_transistors_db for point in measured],
                        color=colour, marker="x", ms=7, mew=1.6, ls="none")
+        held = [point for point in points if not math.isnan(point.gain_transistors_held_db)]
+        gain_axis.plot([point.temp_c for point in held], [point.gain_transistors_held_db for point in held],
+                       color=colour, marker="+", ms=8, mew=1.4, ls="none")
         code_axis.step(temperatures, [point.code for point in points], where="mid", color=colour, lw=1.3)
+        code_axis.step(temperatures, [point.code_held for point in points], where="mid", color=colour, lw=1.3,
+                       ls="-.")
 
     limit = job["limit"]
     gain_axis.axhline(limit, color=LIMIT_COLOUR, lw=1.8, ls=":")
@@ -723,11 +754,14 @@ def draw_temperature(job, specification, path):
     gain_axis.add_artist(corner_legend)
     styles = [
         Line2D([], [], color="#444444", lw=1.5),
+        Line2D([], [], color="#444444", lw=1.3, ls="-."),
         Line2D([], [], color="#444444", lw=1.1, ls="--"),
         Line2D([], [], color="#444444", marker="x", ls="none", ms=7, mew=1.6),
+        Line2D([], [], color="#444444", marker="+", ls="none", ms=8, mew=1.4),
         Line2D([], [], color=LIMIT_COLOUR, lw=1.8, ls=":"),
     ]
-    gain_axis.legend(styles, ["after the search", "reset code", "transistors", f"limit, {limit:g} dB"],
+    gain_axis.legend(styles, ["searched code", f"code held from {job['hold_temp']:g} C", "reset code",
+                              "transistors, searched code", "transistors, held code", f"limit, {limit:g} dB"],
                      loc="lower left", bbox_to_anchor=(1.02, 0))
 
     add_caption(figure, job["caption"])
@@ -809,9 +843,10 @@ def load_search(run, model, specification, search_run):
 
 def load_temperature(run, model, specification, search_run):
     progress(f"reading {shown(model)}")
-    points = read_temperature(model)
+    series = temperature_series(read_temperature(model))
     return {
-        "series": temperature_series(points),
+        "series": series,
+        "hold_temp": hold_temperature(series),
         "limit": specification.bound(specification.first_row("calib.gain_db"), "min"),
         "caption": model_caption(model),
     }

@@ -1,6 +1,6 @@
 # Datasheet plots
 
-.PHONY: datasheet-plots search-transient
+.PHONY: datasheet-plots datasheet-temperature-plot search-transient
 
 # Write the search transient at the typical corner for its plot
 search-transient: all
@@ -12,3 +12,7 @@ search-transient: all
 datasheet-plots: python-packages
 	python3 doc/datasheet_plots.py build/signoff/emelna build/model/temperature.csv --search build/datasheet/search
 	python3 doc/datasheet_table.py build/signoff/emelna --flow build/flow/flow_report.txt
+
+# Draw the temperature plot alone from the last make model-temperature
+datasheet-temperature-plot: python-packages
+	python3 doc/datasheet_plots.py build/signoff/emelna build/model/temperature.csv --only temperature

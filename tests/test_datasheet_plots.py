@@ -16,6 +16,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 from datasheet_plots import (  # noqa: E402
     PlotInputError,
     calib_runs,
+    hold_temperature,
     open_port_response,
     read_search,
     read_specification,
@@ -129,8 +130,9 @@ def test_model_temperature_rows():
     points = read_temperature(CASE / "temperature.csv")
     assert len(points) == 6
     assert points[0].corner == "tt_0c" and points[0].temp_c == 0 and points[0].gain_transistors_db == 13.18
-    assert math.isnan(points[1].gain_transistors_db)
-    assert points[-1].code == 15
+    assert math.isnan(points[1].gain_transistors_db) and math.isnan(points[1].gain_transistors_held_db)
+    assert points[-1].code == 15 and points[-1].code_held == 13
+    assert points[-1].gain_held_db == 12.10 and points[-1].gain_transistors_held_db == 12.12
 
 
 def test_model_temperature_series_are_processes_and_supplies():
@@ -139,10 +141,40 @@ def test_model_temperature_series_are_processes_and_supplies():
     assert [point.temp_c for point in series[("ss", 1.08)]] == [0, 27, 70]
 
 
+def test_model_temperature_holds_the_codes_searched_at_27c():
+    assert hold_temperature(temperature_series(read_temperature(CASE / "temperature.csv"))) == 27
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("15,13,27", "15,12,27", "holds codes"),
+    ("13,13,27", "13,12,27", "holds codes"),
+    ("12.94,13.55,14.31,,,11,13,27", "12.94,13.55,14.31,,,11,13,25", "temperatures"),
+])
+def test_model_temperature_with_unlike_held_codes_fails(tmp_path, old, new, message):
+    text = (CASE / "temperature.csv").read_text()
+    assert old in text
+    path = tmp_path / "temperature.csv"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(PlotInputError, match=message):
+        hold_temperature(temperature_series(read_temperature(path)))
+
+
+def test_model_temperature_held_code_unlike_the_search_at_27c_fails(tmp_path):
+    text = (CASE / "temperature.csv").read_text()
+    path = tmp_path / "temperature.csv"
+    path.write_text(text.replace("13.16,13.57,,,14,14,27", "13.16,13.57,,,15,14,27"))
+    with pytest.raises(PlotInputError, match="searched code 15 but holds 14"):
+        hold_temperature(temperature_series(read_temperature(path)))
+
+
 @pytest.mark.parametrize("old, new", [
     ("gain_reset_db,", ""),
     ("12.90", "12.9.0"),
-    (",16\n", ",32\n"),
+    (",16,14,27\n", ",32,14,27\n"),
+    (",16,14,27\n", ",16,33,27\n"),
+    ("13.62,", ","),
+    (",27\n", ",x\n"),
+    ("gain_held_db,", ""),
     ("ss_27c,ss,1.08,27", "ss_27c,ss,1.08,0"),
     ("ss_27c,ss,", "ss_27c,,"),
 ])
