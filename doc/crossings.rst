@@ -1,15 +1,6 @@
 Crossing runs
 =============
 
-.. note::
-
-   The figures below were run with the earlier board, Lg of 8 nH and Ls of
-   1.5 nH. The board is now Lg 7.7 nH and Ls 1.9 nH, chosen to meet the
-   stretch IIP3 (see the design failures). That change moves the gain, noise
-   figure and S11 at 2.4 GHz by a few tenths of a dB and leaves the DC and
-   calibration figures as they are. These records were not run again on the
-   new board.
-
 The four corners of the specification pair the slow process with the low
 supply and high passives, and the fast process with the high supply and low
 passives. The ranges of the specification also allow the other pairings, so
@@ -21,8 +12,8 @@ start it from make::
    make crossings
 
 The target builds everything, runs ``signoff run sweeps/crossings.toml`` on
-four cores with lna_core simulated from its extracted layout, and keeps the
-console output in ``build/crossings.log``. ``make crossings CORE_LAYOUT=``
+four cores (``SWEEP_CORES``) with lna_core simulated from its extracted
+layout, and keeps the console output in ``build/crossings.log``. ``make crossings CORE_LAYOUT=``
 simulates the core from its schematic instead. The
 figures of every run are in ``build/signoff/crossings/report.json`` and, per
 crossing, in ``build/signoff/crossings/spec/values.csv``.
@@ -57,7 +48,7 @@ Every other bench runs once, without mismatch.
 Bench         Figure                      Bound
 ============= =========================== ========================
 calib         ``gain_db``                 at least 10 dB
-calib         ``final_code``              2 to 29
+calib         ``final_code``              3 to 28
 calib         ``drop_error_mv``           at most 15 mV
 calib         ``cal_time_us``             at most 10 µs
 rf            ``nf_db``                   at most 6 dB
@@ -72,8 +63,9 @@ filter_settle ``settle_us``               at most 2.0 µs
 filter_settle ``gate_offset_mv``          −1 to 1 mV
 ============= =========================== ========================
 
-A search that ends within two codes of either end counts as a miss, because a
-small shift of the corner would leave it no trim range.
+A search that ends within two codes of either end (code 2 or below, or 29 or
+above) counts as a miss, because a small shift of the corner would leave it no
+trim range.
 
 calib also prints ``gain_uncal_db``, the gain at the reset code, which is
 recorded beside the calibrated gain and has no bound of its own.
@@ -100,10 +92,18 @@ Figure             Meaning
 Results on the extracted core
 -----------------------------
 
-These figures come from ``make crossings``, which runs ``signoff run
-sweeps/crossings.toml`` with lna_core simulated from its extracted layout and
-the bias filter and comparator from their schematics. The columns are as in
-the schematic table below.
+These figures come from one run of ``make crossings`` at commit f405967 on the
+board of Lg 7.7 nH and Ls 1.9 nH, with IREF sunk through the kit NMOS mirror
+of ``benches/iref_sink.spice``. lna_core was simulated from its extracted
+layout (capacitance only) and the bias filter and comparator from their
+schematics. The run ended SIGNOFF PASS in 6 min 16 s of wall time on four
+cores, with 1463 s of CPU time. It was made before the tracking probes and
+the gated comparator strobe were added to the whole circuit. Those come in a
+later commit, and the search, the core and the board are the same.
+
+The replica ratio is the range over codes 0, 12 and 31, the drain spread is
+the worst of those codes, and the carry and core match are the range over the
+8 samples.
 
 .. list-table::
    :header-rows: 1
@@ -123,110 +123,226 @@ the schematic table below.
      - Core match
      - Settle time (µs)
    * - ss_hot_low_rc
-     - 13.09
-     - 11.37
-     - 26
-     - 1.76
-     - 5.17
-     - −20.2
-     - 9.20
+     - 12.60
+     - 10.93
+     - 27
+     - 0.57
+     - 5.30
+     - −24.0
+     - 9.73
      - 0.73
      - 0.940 to 0.965
-     - 40.4
-     - 0.88 to 1.07
-     - 0.910 to 1.062
-     - 1.41
+     - 39.8
+     - 0.88 to 1.12
+     - 0.915 to 0.992
+     - 1.47
    * - ff_hot_low_supply
-     - 13.07
-     - 11.76
-     - 24
-     - 0.35
-     - 4.97
-     - −18.6
-     - 5.56
+     - 12.62
+     - 11.36
+     - 25
+     - 0.57
+     - 5.03
+     - −25.5
+     - 5.85
      - 0.71
-     - 0.957 to 0.998
-     - 21.2
-     - 0.88 to 1.07
-     - 0.912 to 1.058
-     - 1.37
+     - 0.957 to 0.999
+     - 20.7
+     - 0.89 to 1.10
+     - 0.917 to 0.989
+     - 1.40
    * - ff_cold
-     - 13.25
-     - 13.52
-     - 14
-     - 1.56
-     - 4.09
-     - −19.5
-     - 5.97
-     - 0.71
-     - 1.005 to 1.049
-     - 22.2
-     - 0.86 to 1.08
-     - 0.892 to 1.071
+     - 12.92
+     - 12.97
+     - 15
+     - 0.31
+     - 4.12
+     - −24.3
+     - 6.26
+     - 0.70
+     - 1.006 to 1.050
+     - 22.5
+     - 0.87 to 1.12
+     - 0.897 to 0.986
      - 1.48
    * - ff_cold_low_supply_high_rc
-     - 12.77
-     - 14.40
-     - 8
-     - 0.33
+     - 12.72
+     - 13.87
+     - 9
+     - 1.40
      - 4.58
-     - −17.0
-     - 4.93
+     - −23.5
+     - 5.13
      - 0.76
-     - 0.957 to 1.003
-     - 20.5
-     - 0.87 to 1.09
-     - 0.893 to 1.072
-     - 1.34
+     - 0.958 to 1.004
+     - 19.8
+     - 0.87 to 1.12
+     - 0.899 to 0.988
+     - 1.16
    * - tt_high_rc
-     - 13.13
-     - 14.14
+     - 12.66
+     - 13.58
      - 11
-     - 2.36
-     - 4.93
-     - −18.0
-     - 6.67
+     - 0.90
+     - 5.06
+     - −25.3
+     - 7.13
      - 0.77
      - 0.958 to 0.985
-     - 26.8
-     - 0.87 to 1.07
-     - 0.899 to 1.069
-     - 1.77
+     - 26.3
+     - 0.89 to 1.12
+     - 0.904 to 0.990
+     - 1.83
    * - tt_low_rc
-     - 13.50
-     - 12.74
+     - 12.76
+     - 12.07
      - 20
-     - 1.51
-     - 4.47
-     - −20.3
-     - 7.84
+     - 1.74
+     - 4.60
+     - −23.5
+     - 8.42
      - 0.72
-     - 0.958 to 0.985
-     - 23.6
-     - 0.87 to 1.07
-     - 0.899 to 1.069
-     - 1.47
+     - 0.958 to 0.986
+     - 23.2
+     - 0.89 to 1.12
+     - 0.904 to 0.989
+     - 1.50
 
-The search time is 7.90 µs at every crossing. No figure misses its bound.
-Against the schematic, the extracted core loses about 1 dB of gain and gains
-about 0.4 dB of noise figure, and its input match is centred in the band,
-because Lg was chosen again for the extracted gate capacitance (see
-``doc/layout.rst``). The settling time reaches 1.77 µs at tt_high_rc
-(bound 2.0 µs), and the final codes are the same as on the schematic.
+Every figure meets its bound, and the search time is 7.902 µs at every
+crossing. The closest approaches are the final code of 27 at ss_hot_low_rc,
+one code inside the bound of 28, the drain spread of 39.8 mV at
+ss_hot_low_rc (bound 50 mV) and the settling time of 1.83 µs at tt_high_rc
+(bound 2.0 µs). The main gate ends within 0.0002 mV of V_B at every crossing,
+and it moves by less than 0.001 mV over the last microsecond of each
+filter_settle run.
 
-Because ss_hot_low_rc ends highest, calib was also run there over the 8 fixed
-seeds of CI, on the extracted core (``signoff sim sweeps/crossings.toml calib
---corner ss_hot_low_rc --samples 8``). The searches ended on codes 22 to 28
-with calibrated gains of 12.67 to 13.57 dB, so none came within two codes of
-the top, but the margin there is the smallest of any run. A 30-sample run at
-this crossing was not made.
+The searches end on codes 9 to 27. Low passives and a high temperature both
+raise the code, because R_rep falls and the PTAT target rises, so the two hot
+crossings with low passives end highest (25 and 27). The specification's
+ss_hot corner pairs the high temperature with high passives, which cancel.
+Note that these runs are without mismatch, and that the mismatch of one
+sample moves the code by up to three codes down and five up (see
+``doc/sweep.rst``), so ss_hot_low_rc was run over 30 samples (below).
+
+Against the records of the earlier board (Lg 8 nH, Ls 1.5 nH, with an ideal
+IREF source), the calibrated gain is 0.05 to 0.74 dB lower (most at
+tt_low_rc) and the reset-code gain 0.40 to 0.67 dB lower, the worst S11 in band improves
+from −17.0 to −23.5 dB, and the noise figure at ss_hot_low_rc rises from 5.17
+to 5.30 dB. Four of the six crossings end one code higher (ss_hot_low_rc moves
+from 26 to 27). The two changes were made together, so these runs do not
+separate the part of the board from that of the IREF mirror.
+
+Calibration over 30 samples at ss_hot_low_rc
+--------------------------------------------
+
+Because ss_hot_low_rc ends highest, calib runs there over 30 fixed-seed
+samples from its own configuration, ``sweeps/crossing_samples.toml``, with the
+rows of the sweep (``doc/sweep.rst``) at this one crossing::
+
+   make crossing-samples
+
+The figures below come from one run of that target at commit f405967, on the
+same board, IREF mirror and extracted core as the crossings above, and before
+the tracking probes and the gated comparator strobe were added. It took
+10 min 56 s of wall time on four cores, with 2530 s of CPU time. The console
+output is in ``build/crossing_samples.log`` and the figures in
+``build/signoff/crossing_samples/spec/values.csv``.
+
+.. warning::
+
+   This is a miss. Sample 13 ended its search on code 31, the top of the code
+   range, which leaves no trim above it. Its calibrated gain is 12.69 dB and its
+   drop error 1.41 mV, so this sample still met its gain and drop rows, but a
+   slightly hotter die, lower resistors or a larger mismatch would leave the
+   replica drop below its target with no code to raise it. The run ended
+   SIGNOFF PASS only because every row but logic_loaded is a stretch row, and
+   its row final_code (3 to 28) reads missed.
+
+No other sample ended within two codes of an end. The final code of every
+sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Final code
+   * - 1
+     - 24
+   * - 2
+     - 25
+   * - 3
+     - 28
+   * - 4
+     - 26
+   * - 5
+     - 26
+   * - 6
+     - 26
+   * - 7
+     - 27
+   * - 8
+     - 26
+   * - 9
+     - 27
+   * - 10
+     - 28
+   * - 11
+     - 26
+   * - 12
+     - 23
+   * - 13
+     - 31
+   * - 14
+     - 23
+   * - 15
+     - 27
+   * - 16
+     - 24
+   * - 17
+     - 27
+   * - 18
+     - 25
+   * - 19
+     - 25
+   * - 20
+     - 25
+   * - 21
+     - 25
+   * - 22
+     - 27
+   * - 23
+     - 23
+   * - 24
+     - 25
+   * - 25
+     - 25
+   * - 26
+     - 25
+   * - 27
+     - 26
+   * - 28
+     - 26
+   * - 29
+     - 27
+   * - 30
+     - 24
+
+The codes span 23 to 31. Samples 1 to 8, the seeds of CI, end on codes 24 to
+28 here, where the earlier board's 8-sample run ended on 22 to 28. The
+calibrated gain spans 11.75 to 12.91 dB (1.16 dB) against 10.52 to 11.44 dB at
+the reset code, the worst drop error is 2.53 mV (sample 9) and the search time
+is 7.902 µs in every run. Sample 13 also ends highest at every corner of the
+sweep, four or five codes above each corner's median, so the code of this
+crossing without mismatch (27) sits too close to the top for the mismatch that
+the samples show.
 
 Results on the schematic
 ------------------------
 
-These figures come from ``make crossings CORE_LAYOUT=``, which runs
-``signoff run sweeps/crossings.toml`` with the core simulated from its
-schematic. Lg (8 nH) is chosen for the extracted gate capacitance, so on the
+These figures were not run again. They stay from the earlier board (Lg 8 nH,
+Ls 1.5 nH) with an ideal IREF source, so they cannot be compared figure by
+figure with the extracted results above. They come from ``make crossings
+CORE_LAYOUT=``, which runs ``signoff run sweeps/crossings.toml`` with the core
+simulated from its schematic. Lg (8 nH) was chosen for the extracted gate capacitance, so on the
 schematic the input match is centred above the band and S11 is worse than on
 the extracted core.
 The replica ratio is the range over codes 0, 12 and 31, the drain spread is
@@ -342,17 +458,8 @@ the worst of those codes, and the carry and core match are the range over the
      - 0.940 to 1.055
      - 1.37
 
-No figure misses its bound at any crossing. The closest approaches are the
-final code of 26 at ss_hot_low_rc (a miss from 30 up), the drain spread of
+No figure missed its bound at any crossing of that run. The closest
+approaches were the final code of 26 at ss_hot_low_rc, the drain spread of
 41.0 mV at ss_hot_low_rc (bound 50 mV) and the settling time of 1.60 µs at
-tt_high_rc (bound 2.0 µs). The main gate ends within 0.001 mV of V_B at every
-crossing, and it moves by less than 0.001 mV over the last microsecond of each
-filter_settle run.
-
-The searches end on codes 8 to 26. Low passives and a high temperature both
-raise the code, because R_rep falls and the PTAT target rises, so the two hot
-crossings with low passives end highest (24 and 26). The specification's
-ss_hot corner pairs the high temperature with high passives, which cancel.
-Note that these runs are without mismatch. Over 30 samples at one corner the
-code spans 6 to 8 codes (see ``doc/sweep.rst``), so with mismatch a search
-at ss_hot_low_rc may end on code 30 or above.
+tt_high_rc (bound 2.0 µs). The searches ended on codes 8 to 26, the same
+codes as on the extracted core of that board.

@@ -1,15 +1,6 @@
 Calibration sweep over 30 samples
 =================================
 
-.. note::
-
-   The figures below were run with the earlier board, Lg of 8 nH and Ls of
-   1.5 nH. The board is now Lg 7.7 nH and Ls 1.9 nH, chosen to meet the
-   stretch IIP3 (see the design failures). That change moves the gain, noise
-   figure and S11 at 2.4 GHz by a few tenths of a dB and leaves the DC and
-   calibration figures as they are. These records were not run again on the
-   new board.
-
 The search sets the bias code so that the replica's load drop equals the PTAT
 target, and the code that it must reach moves with the mismatch between M_b,
 M1r and M1 and with the DAC units. CI judges the calibration over 8 fixed-seed
@@ -22,11 +13,9 @@ ends of the code range. Its configuration, ``sweeps/sweep.toml``, sits outside
    make sweep
 
 The target builds everything, runs ``signoff run sweeps/sweep.toml`` on four
-cores with lna_core simulated from its extracted layout, and keeps the console
-output in ``build/sweep.log``. ``make sweep CORE_LAYOUT=`` simulates the core
-from its schematic instead. Each run takes about 75 s of ngspice time on the
-extracted core and 27 s on the schematic, and the whole sweep on 8 cores about
-25 minutes on the extracted core. The figures
+cores (``SWEEP_CORES``) with lna_core simulated from its extracted layout, and
+keeps the console output in ``build/sweep.log``. ``make sweep CORE_LAYOUT=``
+simulates the core from its schematic instead. The figures
 are in ``build/signoff/sweep/report.json`` and, per run, in
 ``build/signoff/sweep/spec/values.csv``.
 
@@ -55,19 +44,26 @@ function          ``gain_db``        at least 10 dB
 gain_peak         ``gain_db``        at most 30 dB (picks the highest)
 uncal_floor       ``gain_uncal_db``  at least 0 dB (picks the lowest)
 uncal_peak        ``gain_uncal_db``  at most 30 dB (picks the highest)
-final_code        ``final_code``     2 to 29
+final_code        ``final_code``     3 to 28
 drop_error        ``drop_error_mv``  at most 15 mV
 cal_time          ``cal_time_us``    at most 10 µs
 ================= ================== =================================
 
-A search that ends within two codes of either end counts as a miss.
+A search that ends within two codes of either end (code 2 or below, or 29 or
+above) counts as a miss.
 
 Results on the extracted core
 -----------------------------
 
-These figures come from ``make sweep SWEEP_CORES=8``, with lna_core simulated
-from its extracted layout and the bias filter and comparator from their
-schematics. A spread is the highest minus the lowest value.
+These figures come from one run of ``make sweep`` at commit f405967 on the
+board of Lg 7.7 nH and Ls 1.9 nH, with IREF sunk through the kit NMOS mirror
+of ``benches/iref_sink.spice``. lna_core was simulated from its extracted
+layout (capacitance only) and the bias filter and comparator from their
+schematics. The run ended SIGNOFF PASS in 47 min 41 s of wall time on four
+cores, with 11 154 s of CPU time, about 93 s for each calib run. It was made
+before the tracking probes and the gated comparator strobe were added to the
+whole circuit. Those come in a later commit, and the search, the core and the
+board are the same. A spread is the highest minus the lowest value.
 
 .. list-table::
    :header-rows: 1
@@ -80,63 +76,78 @@ schematics. A spread is the highest minus the lowest value.
      - Codes
      - Worst drop error (mV)
    * - tt
-     - 12.20 to 13.84
-     - 1.64
-     - 12.84 to 13.96
-     - 1.12
-     - 11 to 18
-     - 3.31
+     - 11.70 to 13.35
+     - 1.65
+     - 12.52 to 13.52
+     - 1.00
+     - 11 to 19
+     - 3.27
    * - ss_cold
-     - 11.67 to 13.63
-     - 1.96
-     - 13.60 to 14.64
-     - 1.03
-     - 6 to 13
-     - 3.38
-   * - ss_hot
-     - 11.96 to 13.46
+     - 11.70 to 13.21
      - 1.51
-     - 12.43 to 13.42
+     - 13.24 to 14.21
+     - 0.97
+     - 7 to 14
+     - 3.17
+   * - ss_hot
+     - 11.69 to 13.04
+     - 1.36
+     - 11.97 to 12.96
      - 0.99
-     - 12 to 18
-     - 3.23
+     - 12 to 19
+     - 3.52
    * - ff_hot
-     - 12.52 to 13.66
-     - 1.13
-     - 11.78 to 12.62
-     - 0.85
-     - 18 to 26
-     - 2.99
+     - 11.91 to 13.23
+     - 1.32
+     - 11.50 to 12.18
+     - 0.68
+     - 19 to 26
+     - 3.23
    * - All
-     - 11.67 to 13.84
-     - 2.17
-     - 11.78 to 14.64
-     - 2.86
-     - 6 to 26
-     - 3.38
+     - 11.69 to 13.35
+     - 1.66
+     - 11.50 to 14.21
+     - 2.72
+     - 7 to 26
+     - 3.52
 
 Every run meets every row, and the search time is 7.902 µs in every run. The
-calibrated gain spreads by 2.17 dB over the 120 runs, against 2.86 dB without
-calibration. The 2.5 dB goal of the specification is judged in CI over 8
-samples, where it is 1.77 dB. The codes span 6 to 26, so no search ends within
-two codes of either end.
+calibrated gain spreads by 1.66 dB over the 120 runs, against 2.72 dB without
+calibration (goals ``calibrated_gain_spread_db`` and
+``uncalibrated_gain_spread_db`` of ``report.json``). The codes span 7 to 26,
+so no search ends within two codes of either end. The worst drop error is
+3.52 mV (ss_hot, sample 16).
 
-Note that on the extracted core the random part of the spread is larger than
-on the schematic. Sample 28 gives the lowest calibrated gain at every corner
-(11.67 dB at ss_cold), about 1 dB below the median of its corner, and the lowest code of
-each corner. Its replica draws more current than an eighth of M1 would at the
-same gate voltage, so the search stops low and leaves the main stage biased
-low. That mismatch between M1 and the replica is what the search cannot see. The core_match row shows the same thing over 8 samples
-(σ/mean 6.8% on the extracted core against 4.8% on the first cut's schematic).
-In the extraction every finger is a device with its own mismatch draw, and
-this was not traced further.
+The mismatch of a sample moves the code by about the same amount at each
+corner. Sample 13 gives the highest code at every corner, four or five codes
+above the corner's median, and sample 12 the lowest at every corner (tied with
+others at ss_cold and ff_hot), two or three codes below it.
+
+Sample 16 gives the lowest calibrated gain at every corner (11.69 dB at
+ss_hot), 0.69 to 0.99 dB below the median of its corner, with a code one or
+two below the median. On the earlier board the lowest sample showed the same
+pattern, and there its replica drew more current than an eighth of M1 would at
+the same gate voltage, so the search stopped low and left the main stage
+biased low. That mismatch between M1 and the replica is what the search cannot
+see. For sample 16 this was not checked. The core_match row of
+``signoff/emelna.toml`` measures the same mismatch over 8 samples (σ/mean 6.8%
+on the extracted core).
+
+Against the records of the earlier board (Lg 8 nH, Ls 1.5 nH, with an ideal
+IREF source), the calibrated gain spread fell from 2.17 to 1.66 dB and the
+uncalibrated one from 2.86 to 2.72 dB. The two changes were made together, so
+this sweep does not separate the part of the board from that of the IREF
+mirror.
 
 Results on the schematic
 ------------------------
 
-These figures come from ``make sweep CORE_LAYOUT=``, which runs
-``signoff run sweeps/sweep.toml`` with the core simulated from its schematic.
-The schematic has the same R_D and DAC as the drawn core, and Lg of 8 nH.
+These figures were not run again. They stay from the earlier board (Lg 8 nH,
+Ls 1.5 nH) with an ideal IREF source, so they cannot be compared figure by
+figure with the extracted results above. They come from ``make sweep
+CORE_LAYOUT=``, which runs ``signoff run sweeps/sweep.toml`` with the core
+simulated from its schematic. The schematic has the same R_D and DAC as the
+drawn core.
 A spread is the highest minus the lowest value.
 
 .. list-table::

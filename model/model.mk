@@ -16,7 +16,8 @@ $(MODEL_OSDI): model/emelna.va
 	openvaf $< -o $@
 	@test -f $@ || { echo "openvaf wrote no $@"; exit 1; }
 
-# Run the model bench from 0 to 70 C at each process, then tabulate it.
+# Run the model bench from 0 to 70 C at each process, with the code searched at
+# 27 C held beside the searched code, then tabulate it.
 # The table is written even when a row fails, so that the failure is recorded.
 model-temperature: python-packages netlists layout model
 	@mkdir -p build/model
