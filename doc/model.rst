@@ -156,6 +156,18 @@ a transient operating point (see the design failures). Each run
 takes about a minute (66 s at tt in ``signoff run signoff/emelna.toml`` with
 every core busy).
 
+A row can also set ``at = { hold_temp = 27 }``, which reaches the bench as
+``SIGNOFF_HOLD_TEMP``. The bench then searches the code of the transistors once
+more with the same search, with the simulator's temperature set to hold_temp
+(a ``.temp`` after the corner's own) and the target at that temperature, and
+holds that code at the corner's temperature. It prints the held code
+(``code_held``) and the gains at that code with HALF high, of the transistors
+(``gain_transistors_held_db``) and of the model
+(``gain_model_held_db``). The model runs the held code as a forced code, with
+i_half added to i_base because a forced code leaves HALF low. Without the
+setting the bench runs and prints exactly as before, as it does in
+``signoff/emelna.toml``.
+
 Comparison with the transistors
 -------------------------------
 
@@ -247,43 +259,69 @@ Gain against temperature
 ------------------------
 
 ``make model-temperature`` runs the model bench at each process at its own
-supply from 0 to 70 °C, 15 corners, through ``signoff run
+supply from 0 to 70 °C and at 27 °C, 18 corners, through ``signoff run
 model/temperature.toml`` with three simulations at once, keeps the console
 output in ``build/model/temperature.log`` and writes
 ``build/model/temperature.csv``. The passives follow the specification's
-corners (high with ss, low with ff). The run below, on the board of Lg 7.7 nH
-and Ls 1.9 nH, ended SIGNOFF PASS: every corner met model_gain, with the
-largest error 0.174 dB at ss and 17.5 °C, and the IIP3 of the model met its
-stretch bound at every corner. It took about 5 minutes, with the linearity
-record running beside it.
+corners (high with ss, low with ff). Every row carries ``hold_temp = 27``, so
+each run also searches the transistors' code at 27 °C and gives the gains at
+that held code beside those at the searched code and the reset code. This
+shows what the gain would do if the search ran once at 27 °C and the code were
+then held. ``model/temperature_table.py`` fails when a process holds more than
+one code or when the held code differs from the searched code at 27 °C, and
+``make datasheet-temperature-plot`` draws the table as
+``doc/datasheet/gain_temperature.png``.
 
-====== ====== ===== =================== ==================== ======================== ====
-Corner Supply Temp  Model, calibrated   Model, reset code    Transistors, calibrated  Code
-====== ====== ===== =================== ==================== ======================== ====
-tt     1.2 V  0     12.80               13.60                12.93                    12
-tt     1.2 V  17.5  12.67               13.25                12.79                    13
-tt     1.2 V  35    12.73               12.84                12.85                    15
-tt     1.2 V  52.5  12.78               12.44                12.89                    17
-tt     1.2 V  70    12.63               12.06                12.75                    18
-ss     1.08 V 0     12.42               14.07                12.58                    9
-ss     1.08 V 17.5  12.52               13.63                12.69                    11
-ss     1.08 V 35    12.40               13.27                12.57                    12
-ss     1.08 V 52.5  12.50               12.86                12.66                    14
-ss     1.08 V 70    12.38               12.50                12.54                    15
-ff     1.32 V 0     12.74               13.05                12.84                    14
-ff     1.32 V 17.5  12.76               12.66                12.85                    16
-ff     1.32 V 35    12.76               12.24                12.86                    18
-ff     1.32 V 52.5  12.76               11.84                12.85                    20
-ff     1.32 V 70    12.75               11.44                12.84                    22
-====== ====== ===== =================== ==================== ======================== ====
+The run below, at commit bb18a47, which added the held code, on the
+board of Lg 7.7 nH and Ls 1.9 nH with IREF sunk through the kit NMOS mirror,
+ended SIGNOFF PASS in 7 min 29 s of wall time with 1265 s of CPU time. Every
+corner met model_gain, with the largest error 0.175 dB at ss and 27 °C, and
+the IIP3 of the model met its stretch bound at every corner (−14.80 dBm at
+ss and 0 °C).
 
-Gains are in dB at 2.4 GHz and temperatures in °C, and the code is the
-model's, which equals the transistors' at every corner. Over the 15 corners the
-calibrated gain of the model spans 12.38 to 12.80 dB (0.42 dB), and within one
-process it moves by 0.18 dB at most (tt). The reset code spans 11.44 to
-14.07 dB (2.63 dB), and within one process it falls by 1.55 to 1.61 dB from 0
-to 70 °C. The IIP3 of the model rises with temperature, from −14.83 dBm at ss
-and 0 °C to −10.37 dBm at ff and 70 °C.
+====== ====== ===== ========= ========= ========= =========== =========== ======== =====
+Corner Supply Temp  Model,    Model,    Model,    Transistors Transistors Searched Held
+                    searched  held      reset     searched    held        code     code
+====== ====== ===== ========= ========= ========= =========== =========== ======== =====
+tt     1.2 V  0     12.85     13.32     13.42     12.98       13.35       13       15
+tt     1.2 V  17.5  12.72     12.95     13.06     12.84       13.03       14       15
+tt     1.2 V  27    12.74     12.74     12.84     12.85       12.85       15       15
+tt     1.2 V  35    12.77     12.54     12.65     12.89       12.71       16       15
+tt     1.2 V  52.5  12.64     12.19     12.30     12.75       12.40       17       15
+tt     1.2 V  70    12.66     11.76     11.88     12.78       12.09       19       15
+ss     1.08 V 0     12.43     12.98     13.81     12.59       13.03       10       12
+ss     1.08 V 17.5  12.52     12.52     13.38     12.70       12.70       12       12
+ss     1.08 V 27    12.34     12.34     13.21     12.51       12.51       12       12
+ss     1.08 V 35    12.41     12.14     13.02     12.57       12.36       13       12
+ss     1.08 V 52.5  12.29     11.75     12.65     12.46       12.03       14       12
+ss     1.08 V 70    12.38     11.31     12.25     12.53       11.70       16       12
+ff     1.32 V 0     12.81     13.40     12.91     12.90       13.35       15       18
+ff     1.32 V 17.5  12.83     13.02     12.51     12.91       13.06       17       18
+ff     1.32 V 27    12.79     12.79     12.28     12.90       12.90       18       18
+ff     1.32 V 35    12.81     12.62     12.10     12.91       12.76       19       18
+ff     1.32 V 52.5  12.80     12.24     11.70     12.90       12.47       21       18
+ff     1.32 V 70    12.67     11.90     11.35     12.75       12.19       22       18
+====== ====== ===== ========= ========= ========= =========== =========== ======== =====
+
+Gains are in dB at 2.4 GHz and temperatures in °C. The searched code is the
+model's, which equals the transistors' at every corner, and the held code is
+the transistors' search at 27 °C. Each process holds one code at every
+temperature, and it equals the searched code at 27 °C.
+
+The searched code rises by 6 codes from 0 to 70 °C at tt (13 to 19) and ss
+(10 to 16) and by 7 at ff (15 to 22). With it the calibrated gain of the model
+moves by 0.23 dB at most within one process (ss, 12.29 to 12.52 dB). With the
+code held from 27 °C the model's gain falls by 1.56 dB at tt, 1.67 dB at ss and
+1.50 dB at ff from 0 to 70 °C. Against the searched code it is 0.46 to 0.59 dB
+higher at 0 °C and 0.76 to 1.06 dB lower at 70 °C. The reset code falls by
+1.54 to 1.56 dB over the same range.
+
+Note that the model reads the held code less well than the searched one. The
+transistors' gain at the held code falls by only 1.26 dB at tt, 1.33 dB at ss
+and 1.17 dB at ff, and the model is up to 0.39 dB below them (ss at 70 °C),
+against 0.175 dB at the searched code. The model's parameters are measured
+at the searched code, and where the larger error at a held code comes from was
+not traced.
 
 Linearity
 ---------
