@@ -132,11 +132,15 @@ let pd_current_ua = 1e6*pd_current
 meas tran iref_pd find v(iref) at=0.4u
 meas tran iref_on find v(iref) at=13u
 meas tran reset_current avg supply_current from=2.9u to=3u
-meas tran inrush_peak max supply_current from=$&t_pd to=3u
+* The window closes before the first tone. Where the current never rises 10%
+* above its settled value, the inrush lasts no time.
+meas tran inrush_peak max supply_current from=$&t_pd to=2.6u
 let inrush_peak_ma = 1000*inrush_peak
 let inrush_limit = 1.1*reset_current
-meas tran inrush_end when supply_current=$&inrush_limit fall=last from=$&t_pd to=3u
-let inrush_time_us = 1e6*(inrush_end - t_pd)
+let over_time = (supply_current gt inrush_limit)*time
+meas tran inrush_last max over_time from=$&t_pd to=2.6u
+let inrush_excess = inrush_last - t_pd
+let inrush_time_us = 1e6*(inrush_excess + abs(inrush_excess))/2
 
 * Pins that the comparator would kick, with the strobe gated after the search
 meas tran vtgt_high max v(vtgt) from=12.6u to=14.1u

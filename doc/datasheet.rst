@@ -318,11 +318,17 @@ Temperature
 .. image:: datasheet/gain_temperature.png
 
 The model, with its parameters taken again from the extracted core at each
-temperature, holds the calibrated gain within 0.2 dB from 0 to 70 °C at each
-process corner, where the reset code lets it fall by 1.6 dB (``make
-model-temperature``, see the model notes, doc/model.rst). The plot comes from
-the model; the transistors' calibrated gain at the same points, in the same
-record, stays within 0.18 dB of it.
+temperature, holds the calibrated gain within 0.23 dB from 0 to 70 °C at each
+process corner when the search runs at each temperature. The searched code
+moves by 6 steps at tt and ss and 7 at ff over that range. A code found by a
+search at 27 °C and held over the range lets the model's gain fall by 1.50 to
+1.67 dB, and the reset code by 1.5 to 1.6 dB (``make model-temperature``, see
+the model notes, doc/model.rst). The plot comes from the model. The
+transistors' gain at the same points, in the same record, stays within 0.18 dB
+of the model at the searched code, but falls only 1.17 to 1.33 dB at the held
+code, where the model reads up to 0.39 dB low. With TRACK high the checks keep
+the code within one step of a search at the die's temperature (see Tracking),
+which keeps most of the searched line.
 
 Linearity
 ~~~~~~~~~

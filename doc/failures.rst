@@ -224,9 +224,10 @@ ss_cold, rf at every corner without mismatch, both on the extracted core):
    gave a worse S11 at one corner or more.
 
 The board is now Lg 7.7 nH and Ls 1.9 nH (``l_gate`` and ``l_source`` in
-``benches/offcore.spice``). The crossings, the 30-sample sweep and the
-schematic-to-extracted comparison of the layout notes were recorded before,
-with Lg of 8 nH and Ls of 1.5 nH, and say so.
+``benches/offcore.spice``). The crossings and the 30-sample sweep were
+recorded again on this board with the core extracted. The
+schematic-to-extracted comparison of the layout notes stays from Lg of 8 nH and
+Ls of 1.5 nH, and says so.
 
 Operating points of the search fell back to a transient one
 ------------------------------------------------------------

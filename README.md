@@ -1,6 +1,6 @@
 # emelna
 
-emelna is a self-calibrating sub-threshold low-noise amplifier for the 2.4 GHz IEEE 802.15.4 receiver of a low-power radio SoC, built in SKY130. One inductively degenerated cascode stage amplifies. A 1:8 replica of the stage sets its bias, and a successive-approximation search trims the replica's current with a 5-bit DAC until the replica's load drop equals a PTAT target. In weak inversion gm·R_D = I·R_D/(n·U_T), so a load drop that is proportional to absolute temperature holds the gain against resistor spread, threshold and temperature.
+emelna is a self-calibrating sub-threshold low-noise amplifier for the 2.4 GHz IEEE 802.15.4 receiver of a low-power radio SoC, built in SKY130. One inductively degenerated cascode stage amplifies. A 1:8 replica of the stage sets its bias, and a successive-approximation search trims the replica's current with a 5-bit DAC until the replica's load drop equals a PTAT target. In weak inversion gm·R_D = I·R_D/(n·U_T), so a load drop that is proportional to absolute temperature holds the gain against resistor spread, threshold and temperature. With TRACK high, a check every 16 clock periods then keeps the code on the target as the die's temperature moves, by shifting only the drop that the comparator sees.
 
 ```
  antenna 50 ohm -- Lg -- RFIN -- C_dc --+-- G                 VDD -- R_D --+-- RFOUT -- 150 fF
@@ -14,8 +14,10 @@ emelna is a self-calibrating sub-threshold low-noise amplifier for the 2.4 GHz I
    CODE, HALF ------+
                     +-- I_C ---- M2C on R_C ------------------ V_C -- gates of M2, M2R and M2B
 
+ GREF (the DAC's reference) -- track_probe (PROBE_LOW, PROBE_HIGH) -- D_rep
+
  VTGT --+
- D_rep -+-- strongarm (CLK) -- CMP -- emelna_sar (CLK, EN, PD) -- CODE[4:0], DONE, HALF
+ D_rep -+-- strongarm (STROBE) -- CMP -- emelna_sar (CLK, EN, PD, TRACK) -- CODE[4:0], DONE, HALF, STROBE, PROBE_LOW, PROBE_HIGH
 ```
 
 The core (amplifier, replica and DAC) is drawn in Magic, passes both DRC decks and netgen LVS, and every row below is simulated on its extraction. A Verilog-A model of the calibrated amplifier takes its parameters from block simulations of the extracted core, and the search logic is placed and routed by the kit's stock OpenROAD flow. Both `signoff run` configurations end SIGNOFF PASS; the project's own stretch rows that are still missed stand in `signoff/pending`.
@@ -106,12 +108,17 @@ Longer records run outside CI from make targets: `make crossings` runs each bloc
 | VTGT | in | analog | supply-referred PTAT target, VDD − 150 mV·T/300.15 K, from a source resistance of 100 ohm to 20 kohm |
 | CLK | in | digital | 1 MHz comparator strobe and search clock |
 | EN | in | digital | a rising edge starts one search; EN must stay high until DONE rises, 8 CLK periods after the edge, and low for at least 3 CLK periods between searches |
-| PD | in | digital | high turns every branch off and resets the logic to code 10000 |
+| TRACK | in | digital | high keeps the code on the target after a search, by a check every 16 CLK periods; CLK must run while TRACK is high |
+| PD | in | digital | high turns every branch off and resets the logic to code 10000; it must be high until VDD is valid |
 | CODE[4:0] | out | digital | bias code, which also drives the DAC switches |
 | DONE | out | digital | high when the code is the result of a finished search, cleared when EN falls |
 | HALF | out | digital | turns on the half-LSB cell after a search, held until PD or the next search |
 
+STROBE, PROBE_LOW and PROBE_HIGH run inside the IP, from the logic to the comparator and the probes. The comparator is strobed only in the five trial periods of a search and the two probe periods of a check.
+
 EN already high when PD falls starts one search. EN falling during a search, less than 8 CLK periods after it rose, aborts it: the code returns to 10000 and DONE stays low.
+
+With TRACK and DONE high, a check every 16 CLK periods turns on two probe currents at D_rep in turn, half a DAC step sourced and then one step drawn, so that the comparator sees the drop at the code c and at c + 1.5. The code steps down when both drops exceed the target and up when neither does, and a check that steps is repeated after one idle period (three periods a step). A check never moves V_B, the main gate or the amplifier's current. TRACK falling ends a check at once and holds the code. The [logic notes](doc/logic.rst) give every sequence, and the [tracking notes](doc/tracking.rst) the probes and the track bench.
 
 ## Using it
 
@@ -135,14 +142,14 @@ Other targets: `make layout` draws `build/layout/lna_core.gds`, `make layout-pic
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: lna_amp, lna_replica, bias_dac, bias_filter, strongarm |
+| xschem | leaf cells: lna_amp, lna_replica, bias_dac, bias_filter, strongarm, track_probe |
 | spice | lna_core, emelna_core and the wiring outside the core, hand-written above the leaves |
 | layout | Magic scripts of lna_core and the script of its picture |
 | rtl | emelna_sar and its d_cosim wrapper |
 | model | the Verilog-A model, its calibration equations in Python and its long records |
 | flow | the configuration, SDC and scripts that run the kit's stock OpenROAD flow on emelna_sar |
-| benches | calib, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, and the summary and noise-table scripts |
+| benches | calib, track, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, the IREF sink, and the summary and noise-table scripts |
 | sweeps | configurations of the crossings and the 30-sample sweep, outside CI |
 | emelna_rf | reader of ngspice S-parameters and noise |
 | tests | reader and script tests, logic benches, planted faults and test inputs |
-| doc | datasheet with its plots and their scripts, design review, design failures, layout, model and flow notes, crossings, sweep and block notes |
+| doc | datasheet with its plots and their scripts, design review, design failures, layout, model, flow, logic and tracking notes, crossings, sweep and block notes |
