@@ -155,7 +155,8 @@ DONE never rises without a search that EN started.
 
 While PD is high every branch is off, C_f is emptied, and the logic holds
 CODE = 10000 with DONE and HALF low. The IP then draws leakage only,
-PD_CURRENT_TEXT. When PD falls, every bias starts from IREF,
+8.6 nA at tt and 0.22 µA at ss_cold in the calib bench (own stretch row
+pd_current, at most 1 µA at every corner and sample). When PD falls, every bias starts from IREF,
 so no block needs a start-up circuit, and the amplifier runs at the reset code.
 In the calib bench the main gate is within 1 mV of V_B 2.2 µs after PD falls,
 at every corner and sample (row gate_settled). You should therefore wait at
@@ -163,7 +164,10 @@ least 2.5 µs after PD falls before the amplifier is used or a search starts.
 The calib bench raises EN 2.6 µs after PD falls.
 
 When PD falls, the DAC starts before V_C, so V_B and the supply current
-overshoot for about a microsecond. INRUSH_TEXT
+overshoot for about a microsecond. At tt the supply current peaks at 2.03 mA,
+against 0.90 mA settled, and is back within 10% of its settled value 1.24 µs
+after PD falls. At ss_cold it rises to its settled 0.80 mA without overshoot.
+Size the supply's decoupling for that peak.
 
 Search
 ~~~~~~
@@ -398,7 +402,11 @@ Supply
    junction areas, so that run reads the delays somewhat low.
 
 IREF
-   Sink 10 µA out of the pin to VSS. IREF_TEXT Every current of the block
+   Sink 10 µA out of the pin to VSS. In the calib bench a kit NMOS mirror sinks
+   it, and the pin sits at 0.42 V at tt and 0.26 V at ss_cold while the block
+   runs, so your sink must work with 0.25 V across it. While PD is high the DAC's
+   reference is opened from the pin, and the mirror pulls the pin to VSS
+   without drawing current from the block. Every current of the block
    scales with IREF, the probes' included, and the search trims out its error
    within the DAC's range.
 

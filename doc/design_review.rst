@@ -283,8 +283,8 @@ extracted core.
        EN, and DONE and HALF rise only at the end of such a search. The
        datasheet and the logic notes require PD high until VDD is valid.
      - logic_bench case power_on_states (random states in every register,
-       then a PD pulse): DONE never rose without a search. Row logic_bench
-       LOGIC_BENCH.
+       then a PD pulse): DONE never rose without a search. Row logic_bench:
+       0 failures in 10 083 checks of 16 tests.
    * - G2
      - The comparator was strobed every period while the amplifier received,
        and each strobe kicked D_rep, VTGT and RFOUT.
@@ -293,7 +293,8 @@ extracted core.
        enable from a flip-flop that changes only while CLK is high) to the
        five trial periods of a search and the two probe periods of a check.
      - calib with CLK running after DONE: VTGT and RFOUT did not move
-       (figures vtgt_quiet_mv and rfout_quiet_uv, G2_FIGURES). logic_bench
+       (figures vtgt_quiet_mv and rfout_quiet_uv, from 12.6 to 14.1 us): 0 mV
+       and 0 uV at tt, 0 mV and 4.9 uV at ss_cold. logic_bench
        case strobe_gating: 5 falling edges a search, 2 a check, none outside
        a CLK edge.
    * - G3
@@ -301,13 +302,17 @@ extracted core.
        overshoots.
      - minor
      - None in the circuit. The datasheet states the inrush.
-     - calib (figures inrush_peak_ma and inrush_time_us): G3_FIGURES.
+     - calib (figures inrush_peak_ma and inrush_time_us): 2.03 mA peak
+       against 0.90 mA settled at tt, within 10% after 1.24 us. At ss_cold
+       no overshoot (0.73 mA rising to 0.80 mA).
    * - G4
      - The benches' ideal 10 uA sink pulled IREF below VSS during PD.
      - minor
      - Every bench sinks IREF through a kit NMOS mirror
        (benches/iref_sink.spice), which cannot pull the pin below VSS.
-     - calib (own stretch row pd_current and figure iref_pd_v): G4_FIGURES.
+     - calib (own stretch row pd_current and figure iref_pd_v): the IREF pin
+       sits at 18 nV in PD at tt, and the PD supply current is 8.6 nA at
+       tt and 0.22 uA at ss_cold.
 
 The crossing ss 1.08 V 70 °C with low resistors, which the same review named,
 was run again over 30 samples (see the crossing notes, doc/crossings.rst).
@@ -336,8 +341,8 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
      - The probes shift only the drop that the comparator sees, by DAC-cell
        copies steered into D_rep (track_probe), so V_B, the main gate and
        CODE never move during a check.
-     - track (row track_gate_step): M1_FIGURES. calib (row gate_settled) as
-       in the results.
+     - track (row track_gate_step): 0.11 to 0.28 mV over the four corners
+       (ff_hot worst). calib (row gate_settled) as in the results.
    * - M2
      - A switched capacitor at the gate fails the sub-GHz noise row.
      - serious
@@ -367,7 +372,8 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
      - minor
      - One tone at the end, a 5 ns step cap outside it, and the run's CPU time
        printed.
-     - .ci/run prints the time of each part. M5_FIGURES.
+     - .ci/run prints the time of each part. Each track run takes about
+       260 s of ngspice time.
    * - M6
      - BAND static while EN is high conflicts with tracking, which needs DONE.
      - minor
