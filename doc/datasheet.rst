@@ -155,8 +155,8 @@ DONE never rises without a search that EN started.
 
 While PD is high every branch is off, C_f is emptied, and the logic holds
 CODE = 10000 with DONE and HALF low. The IP then draws leakage only,
-8.6 nA at tt and 0.22 µA at ss_cold in the calib bench (own stretch row
-pd_current, at most 1 µA at every corner and sample). When PD falls, every bias starts from IREF,
+from 7 nA at tt to 0.27 µA at ss_cold over every corner and sample of the
+calib bench (own stretch row pd_current, at most 1 µA). When PD falls, every bias starts from IREF,
 so no block needs a start-up circuit, and the amplifier runs at the reset code.
 In the calib bench the main gate is within 1 mV of V_B 2.2 µs after PD falls,
 at every corner and sample (row gate_settled). You should therefore wait at
@@ -164,10 +164,11 @@ least 2.5 µs after PD falls before the amplifier is used or a search starts.
 The calib bench raises EN 2.6 µs after PD falls.
 
 When PD falls, the DAC starts before V_C, so V_B and the supply current
-overshoot for about a microsecond. At tt the supply current peaks at 2.03 mA,
-against 0.90 mA settled, and is back within 10% of its settled value 1.24 µs
-after PD falls. At ss_cold it rises to its settled 0.80 mA without overshoot.
-Size the supply's decoupling for that peak.
+overshoot for about a microsecond. The supply current peaks at 2.03 mA at tt and
+2.55 mA at ff_hot, and is back within 10% of its settled value 1.24 µs and
+1.06 µs after PD falls. At ss_hot it peaks at 0.85 mA for 0.87 µs, and at
+ss_cold it rises to its settled value without overshoot (calib bench, figures
+inrush_peak_ma and inrush_time_us). Size the supply's decoupling for that peak.
 
 Search
 ~~~~~~
@@ -403,8 +404,8 @@ Supply
 
 IREF
    Sink 10 µA out of the pin to VSS. In the calib bench a kit NMOS mirror sinks
-   it, and the pin sits at 0.42 V at tt and 0.26 V at ss_cold while the block
-   runs, so your sink must work with 0.25 V across it. While PD is high the DAC's
+   it, and the pin sits at 0.25 V at ss_cold, 0.41 V at tt and 0.59 V at ff_hot while
+   the block runs (every sample), so your sink must work with 0.25 V across it. While PD is high the DAC's
    reference is opened from the pin, and the mirror pulls the pin to VSS
    without drawing current from the block. Every current of the block
    scales with IREF, the probes' included, and the search trims out its error
@@ -448,13 +449,17 @@ Clock and logic
 Verification status
 -------------------
 
-Every row of the specification, the stretch IIP3 included, is met on the run
-above, which ended SIGNOFF PASS, and ``signoff run signoff/lna_core.toml`` ends
-SIGNOFF PASS on the drawn core's DRC, LVS and core_gain. Two of the project's
-own stretch rows are missed and listed in signoff/pending: the DAC's range at
-code 31 (1.44 of the nominal 75 µA at worst, against at least 1.65) and the
-spread of the main stage current against the replica (σ/mean 6.8% against at
-most 5.9%). Every search still ends at least five codes from an end of the
-range. The layout covers lna_core only. The bias filter and the comparator are
-simulated from their schematics with estimated wire loads, and the search logic
-co-simulates from its RTL in the whole-circuit bench.
+Every row of the 2.4 GHz setting and of tracking, the stretch IIP3 included, is
+met on the run above, which ended SIGNOFF OPEN only on the rows of the sub-GHz
+setting. That setting is not built yet, so its rows stand open in
+signoff/pending, and the benches refuse band = 1. ``signoff run
+signoff/lna_core.toml`` ends SIGNOFF PASS on the drawn core's DRC, LVS and
+core_gain. One of the project's own stretch rows is missed and listed in
+signoff/pending: the DAC's range at code 31 (1.44 of the nominal 75 µA at worst,
+against at least 1.65). Over the corners and samples of the run every search
+ends on codes 8 to 26, but at the crossing ss 1.08 V 70 °C with low resistors
+one sample of 30 ends on code 31, the top of the range (see the crossing notes,
+doc/crossings.rst), which is also listed as a miss. The layout covers lna_core
+only. The bias filter, the comparator and the tracking probes are simulated from
+their schematics with estimated wire loads, and the search logic co-simulates
+from its RTL in the whole-circuit benches.

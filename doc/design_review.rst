@@ -293,8 +293,8 @@ extracted core.
        enable from a flip-flop that changes only while CLK is high) to the
        five trial periods of a search and the two probe periods of a check.
      - calib with CLK running after DONE: VTGT and RFOUT did not move
-       (figures vtgt_quiet_mv and rfout_quiet_uv, from 12.6 to 14.1 us): 0 mV
-       and 0 uV at tt, 0 mV and 4.9 uV at ss_cold. logic_bench
+       (figures vtgt_quiet_mv and rfout_quiet_uv, from 12.6 to 14.1 us): VTGT
+       0 mV at every corner, RFOUT 0 to 8.8 uV peak to peak. logic_bench
        case strobe_gating: 5 falling edges a search, 2 a check, none outside
        a CLK edge.
    * - G3
@@ -302,17 +302,18 @@ extracted core.
        overshoots.
      - minor
      - None in the circuit. The datasheet states the inrush.
-     - calib (figures inrush_peak_ma and inrush_time_us): 2.03 mA peak
-       against 0.90 mA settled at tt, within 10% after 1.24 us. At ss_cold
-       no overshoot (0.73 mA rising to 0.80 mA).
+     - calib (figures inrush_peak_ma and inrush_time_us): 2.03 mA peak at tt
+       and 2.55 mA at ff_hot, within 10% of the settled current after
+       1.24 us and 1.06 us. No overshoot at ss_cold.
    * - G4
      - The benches' ideal 10 uA sink pulled IREF below VSS during PD.
      - minor
      - Every bench sinks IREF through a kit NMOS mirror
        (benches/iref_sink.spice), which cannot pull the pin below VSS.
      - calib (own stretch row pd_current and figure iref_pd_v): the IREF pin
-       sits at 18 nV in PD at tt, and the PD supply current is 8.6 nA at
-       tt and 0.22 uA at ss_cold.
+       sits at 18 nV in PD at tt, and the PD supply current is 7 nA to
+       0.27 uA over every corner and sample. The pin sits at 0.25 to 0.59 V
+       while the block runs.
 
 The crossing ss 1.08 V 70 °C with low resistors, which the same review named,
 was run again over 30 samples (see the crossing notes, doc/crossings.rst).
@@ -372,8 +373,8 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
      - minor
      - One tone at the end, a 5 ns step cap outside it, and the run's CPU time
        printed.
-     - .ci/run prints the time of each part. Each track run takes about
-       260 s of ngspice time.
+     - .ci/run prints the time of each part. Each track run took 179 to
+       235 s of ngspice time, and the whole of .ci/run 1513 s on 8 cores.
    * - M6
      - BAND static while EN is high conflicts with tracking, which needs DONE.
      - minor

@@ -125,8 +125,8 @@ before the tone to its end.
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/emelna.toml track --corner tt,ss_cold,ss_hot,ff_hot``
-on lna_core extracted, with the bias filter, the comparator and the probes on
+From the ``signoff run signoff/emelna.toml`` of ``.ci/run`` on a clean clone,
+with lna_core extracted and with the bias filter, the comparator and the probes on
 their schematics:
 
 ======== ========== ======= ========= ========== ======== ============ ==========
@@ -134,7 +134,7 @@ Corner   Far target Tracked Reference Code error Gain, dB Drop error,  Gate step
          code       code    code                          mV           mV
 ======== ========== ======= ========= ========== ======== ============ ==========
 tt       20         15      15        0          12.84    0.12         0.17
-ss_cold  17         10      10        0          12.53    0.56         0.11
+ss_cold  17         10      10        0          12.57    0.56         0.11
 ss_hot   9          15      16        1          12.32    4.11         0.20
 ff_hot   14         22      22        0          12.73    1.45         0.28
 ======== ========== ======= ========= ========== ======== ============ ==========
@@ -142,4 +142,4 @@ ff_hot   14         22      22        0          12.73    1.45         0.28
 No code moved during the steady checks (``hold_changes`` 0 at every corner).
 At ss_hot the tracked code ends one below the search's, because the target lies
 in the upper part of the window, and the drop error (4.1 mV) stays within one
-step as the window allows. Each run takes about 260 s of ngspice time.
+step as the window allows. Each run took 179 to 235 s of ngspice time in that CI run.

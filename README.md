@@ -20,7 +20,7 @@ emelna is a self-calibrating sub-threshold low-noise amplifier for the 2.4 GHz I
  D_rep -+-- strongarm (STROBE) -- CMP -- emelna_sar (CLK, EN, PD, TRACK) -- CODE[4:0], DONE, HALF, STROBE, PROBE_LOW, PROBE_HIGH
 ```
 
-The core (amplifier, replica and DAC) is drawn in Magic, passes both DRC decks and netgen LVS, and every row below is simulated on its extraction. A Verilog-A model of the calibrated amplifier takes its parameters from block simulations of the extracted core, and the search logic is placed and routed by the kit's stock OpenROAD flow. Both `signoff run` configurations end SIGNOFF PASS; the project's own stretch rows that are still missed stand in `signoff/pending`.
+The core (amplifier, replica and DAC) is drawn in Magic, passes both DRC decks and netgen LVS, and every row below is simulated on its extraction. A Verilog-A model of the calibrated amplifier takes its parameters from block simulations of the extracted core, and the search logic is placed and routed by the kit's stock OpenROAD flow. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/emelna.toml` ends SIGNOFF OPEN, with every row of the 2.4 GHz setting and of tracking met and only the rows of the sub-GHz setting, which is not built yet, open in `signoff/pending`, together with the project's own stretch row that is still missed.
 
 The user guide for an SoC team is the [datasheet](doc/datasheet.rst).
 
@@ -28,54 +28,72 @@ The user guide for an SoC team is the [datasheet](doc/datasheet.rst).
 
 ## Results
 
-The figures below come from `signoff run signoff/emelna.toml`, run whole as CI runs it, with lna_core simulated from its extracted layout (capacitance only) and the bias filter and comparator from their schematics with estimated wire loads. The extraction cannot show gate and wiring resistance, so an estimate of 4.4 ohm, taken from the drawing, sits in series at RFIN in every bench that judges gain, noise or S11 (see [the layout notes](doc/layout.rst)). The off-core Lg is 7.7 nH and Ls 1.9 nH, each with a Q of 15. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with 8 fixed-seed mismatch samples where a row asks for them.
+The figures below come from the `signoff run signoff/emelna.toml` of `.ci/run` on a clean clone of the commit that added tracking, with lna_core simulated from its extracted layout (capacitance only) and the bias filter, the comparator and the tracking probes from their schematics with estimated wire loads. The extraction cannot show gate and wiring resistance, so an estimate of 4.4 ohm, taken from the drawing, sits in series at RFIN in every bench that judges gain, noise or S11 (see [the layout notes](doc/layout.rst)). The off-core Lg is 7.7 nH and Ls 1.9 nH, each with a Q of 15. IREF is sunk by a kit NMOS mirror in every bench. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with 8 fixed-seed mismatch samples where a row asks for them.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| Calibrated gain at the typical corner (function_tt) | at least 10 dB | 12.71 dB | tt |
-| Calibrated gain, every corner and sample (function) | at least 10 dB | 11.92 dB | ss_hot, sample 7 |
-| Calibrated gain at 1.08 V (gain) | at least 10 dB | 12.13 dB | ff_hot at 1.08 V, sample 7 |
-| Calibrated gain spread over 48 runs | at most 2.5 dB | 1.48 dB | 11.92 to 13.39 dB |
-| Uncalibrated gain spread, printed beside it | none | 2.95 dB | 11.18 to 14.14 dB |
+| Calibrated gain at the typical corner (function_tt) | at least 10 dB | 12.78 dB | tt |
+| Calibrated gain, every corner and sample (function) | at least 10 dB | 11.85 dB | ss_hot, sample 2 |
+| Calibrated gain at 1.08 V (gain) | at least 10 dB | 12.06 dB | ff_hot at 1.08 V, sample 2 |
+| Calibrated gain spread over 48 runs | at most 2.5 dB | 1.09 dB | 11.85 to 12.94 dB |
+| Uncalibrated gain spread, printed beside it | none | 3.08 dB | 11.11 to 14.19 dB |
 | Code final after enable (cal_time) | at most 10 us | 7.90 us | every run |
-| Replica drop against its target (drop_error) | at most 15 mV | 2.73 mV | ss_hot, sample 8 |
-| Noise figure at 2.4 GHz (nf) | at most 6 dB | 5.70 dB | ss_hot |
-| S11 from 2.35 to 2.45 GHz, real load on the output (s11) | at most -7 dB | -24.14 dB | ss_cold |
-| Rollett K from 0.1 to 10 GHz (stability_k) | above 1 | 6.00 | ff_hot |
+| Replica drop against its target (drop_error) | at most 15 mV | 2.38 mV | tt, sample 2 |
+| Noise figure at 2.4 GHz (nf) | at most 6 dB | 5.71 dB | ss_hot |
+| S11 from 2.35 to 2.45 GHz, real load on the output (s11) | at most -7 dB | -24.26 dB | ss_cold |
+| Rollett K from 0.1 to 10 GHz (stability_k) | above 1 | 6.06 | ff_hot |
 | abs(delta) from 0.1 to 10 GHz (stability_delta) | below 1 | 0.78 | ss_hot |
-| Supply power (power) | at most 1.0 mW | 0.903 mW | tt |
-| IIP3 of the model, per tone from the 50 ohm source (iip3, stretch) | at least -15 dBm | -14.83 dBm | ss_cold, model |
+| Supply power (power) | at most 1.0 mW | 0.910 mW | tt |
+| IIP3 of the model, per tone from the 50 ohm source (iip3, stretch) | at least -15 dBm | -14.80 dBm | ss_cold, model |
 | Model gain against the extracted transistors (model_gain) | within 1 dB | 0.159 dB | ss_cold, model |
+| Code after tracking against a search at the same target (track_code) | at most 1 | 1 | ss_hot |
+| Drop against its target after tracking (track_drop_error) | at most 15 mV | 4.11 mV | ss_hot |
+| Gain after tracking (track_gain) | at least 10 dB | 12.32 dB | ss_hot |
+| Code changes during steady checks (track_hold) | 0 | 0 | every corner |
+| Main gate movement during steady checks (track_gate_step) | at most 1 mV | 0.28 mV | ff_hot |
 | Logic bench failures and reset unknowns | 0 | 0 and 0 | Icarus |
-| Logic flow: route violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 88.83 ns, 0.205 ns | slow and fast libraries, 5% derate |
+| Logic flow: route violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 79.30 ns, 0.209 ns | slow and fast libraries, 5% derate |
 
-`signoff run signoff/lna_core.toml` judges the drawn core alone: zero errors in KLayout's and Magic's DRC, an LVS match by netgen, 18 012 um² of area, and a small-signal gain at the reset code (row core_gain, at least 10 dB) of 12.03 dB at worst (ff_hot).
+The rows of the sub-GHz setting (function_subghz_tt, power_subghz, gain_subghz and its spread goal, nf_subghz, s11_subghz, stability_k_subghz, stability_delta_subghz and model_gain_subghz) are open in `signoff/pending`, because that setting is not built yet. Until it is, calib, rf and model refuse band = 1 with an error, so these rows cannot pass on 2.4 GHz figures.
+
+`signoff run signoff/lna_core.toml` judges the drawn core alone: zero errors in KLayout's and Magic's DRC, an LVS match by netgen, 18 012 um² of area, and a small-signal gain at the reset code (row core_gain, at least 10 dB) of 11.93 dB at worst (ff_hot).
+
+The track bench searches at the target of the far end of the temperature range, holds it for two checks, steps it to the corner's own target and tracks ([doc/tracking.rst](doc/tracking.rst)):
+
+| Corner | Code at the far target | Code after tracking | Code of a search | Gain after tracking | Drop error |
+|---|---|---|---|---|---|
+| tt | 20 | 15 | 15 | 12.84 dB | 0.12 mV |
+| ss_cold | 17 | 10 | 10 | 12.57 dB | 0.56 mV |
+| ss_hot | 9 | 15 | 16 | 12.32 dB | 4.11 mV |
+| ff_hot | 14 | 22 | 22 | 12.73 dB | 1.45 mV |
 
 The calib bench at tt, which is also what `make calib` prints last:
 
 | Figure | Reset code | After the search |
 |---|---|---|
-| Code | 16 | 14 |
-| Gain at 2.4 GHz | 13.06 dB | 12.71 dB |
-| Drop error | | 1.55 mV |
+| Code | 16 | 15 |
+| Gain at 2.4 GHz | 12.95 dB | 12.78 dB |
+| Drop error | | 0.11 mV |
 | Time from EN to DONE | | 7.90 us |
-| Supply power at 1.2 V | | 0.903 mW |
+| Supply power at 1.2 V | | 0.910 mW |
 
-Each calib run takes about 89 s of ngspice time on the extracted core. Over every corner and sample the search ended on codes 6 to 26.
+Each calib run takes about 110 s of ngspice time on the extracted core, and each track run 180 to 240 s. Over every corner and sample the search ended on codes 8 to 26. The whole of `.ci/run` took 1513 s on 8 cores.
 
 The project's own rows, from the same run:
 
 | Row | Bound | Worst figure | Where |
 |---|---|---|---|
-| Drop error at 100 ohm and 20 kohm of VTGT source (drop_error_source_range) | at most 15 mV | 1.55 mV | tt, 100 ohm |
-| Search started by EN high as PD falls (function_en_at_release, cal_time_en_at_release) | at least 10 dB, at most 10 us | 12.80 dB, 7.90 us | tt |
-| Failed output checks of the routed logic as the kit's cell SPICE, one search (logic_gates) | 0 | 0 | ss_cold at 1.08 V and ff_hot at 1.32 V |
-| Main gate against V_B before each tone (gate_settled, stretch) | at most 1 mV | 0.14 mV | tt, sample 8 |
-| I(M1R)/I(M_b) at codes 0, 12 and 31 (replica_ratio, stretch) | 0.85 to 1.15 | 0.94 to 1.03 | every corner, 1.08 and 1.32 V |
+| Drop error at 100 ohm and 20 kohm of VTGT source (drop_error_source_range) | at most 15 mV | 1.45 mV | ff_hot, 20 kohm |
+| Search started by EN high as PD falls (function_en_at_release, cal_time_en_at_release) | at least 10 dB, at most 10 us | 12.84 dB, 7.90 us | tt |
+| Failed output checks of the routed logic as the kit's cell SPICE, one search and one check that steps (logic_gates) | 0 | 0 | ss_cold at 1.08 V and ff_hot at 1.32 V |
+| Supply current with PD high (pd_current, stretch) | at most 1 uA | 0.27 uA | ss_cold, sample 4 |
+| Main gate against V_B before each tone (gate_settled, stretch) | at most 1 mV | 0.19 mV | ss_hot, sample 2 |
+| Lower and upper tracking probe in DAC steps (probe_low, probe_high, stretch) | 0.4 to 0.6, 0.8 to 1.2 | 0.46 to 0.51, 1.02 to 1.07 | every corner, 1.08 and 1.32 V |
+| I(M1R)/I(M_b) at codes 0, 12 and 31 (replica_ratio, stretch) | 0.85 to 1.15 | 0.94 to 1.04 | every corner, 1.08 and 1.32 V |
 | Drains of M_b, M1R and M1 (replica_drains, stretch) | within 50 mV | 43 mV | ss_hot, 1.08 V |
-| DAC carry step (dac_carry, stretch) | 1 +- 0.3 LSB | 0.87 LSB | tt, sample 1 |
-| DAC range at code 0 and 31 (dac_range_low, dac_range_high, stretch) | at most 0.6, at least 1.65 | 0.59, and 1.44 missed | tt |
-| I(M1)/(8 I(M1R)) (core_match, stretch) | sigma/mean at most 5.9% | 6.8%, missed | tt, 8 samples |
+| DAC carry step (dac_carry, stretch) | 1 +- 0.3 LSB | 0.89 to 1.12 LSB | tt, 8 samples |
+| DAC range at code 0 and 31 (dac_range_low, dac_range_high, stretch) | at most 0.6, at least 1.65 | 0.56, and 1.44 missed | tt |
+| I(M1)/(8 I(M1R)) (core_match, stretch) | sigma/mean at most 5.9% | 3.8% | tt, 8 samples |
 | Comparator offset (strongarm_offset, stretch) | at most 2.3 mV | 0.68 mV | tt, sample 6 |
 | Comparator kickback error (strongarm_kickback, stretch) | at most 1 mV | 0.10 mV | ss_cold |
 | Comparator decision time (strongarm_decision, stretch) | at most 400 ns | 151 ns | ss_cold |
@@ -85,16 +103,16 @@ The model bench compares the Verilog-A model with the extracted transistors at e
 
 | Corner | Code | Transistors | Model | Difference | IIP3 of the model |
 |---|---|---|---|---|---|
-| tt | 14 | 12.81 dB | 12.69 dB | 0.117 dB | -12.94 dBm |
-| ss_cold | 9 | 12.58 dB | 12.42 dB | 0.159 dB | -14.83 dBm |
-| ss_hot | 15 | 12.54 dB | 12.38 dB | 0.156 dB | -13.02 dBm |
-| ff_hot | 22 | 12.84 dB | 12.75 dB | 0.091 dB | -10.37 dBm |
+| tt | 15 | 12.85 dB | 12.74 dB | 0.118 dB | -12.88 dBm |
+| ss_cold | 10 | 12.59 dB | 12.43 dB | 0.159 dB | -14.80 dBm |
+| ss_hot | 16 | 12.53 dB | 12.38 dB | 0.156 dB | -13.00 dBm |
+| ff_hot | 22 | 12.75 dB | 12.67 dB | 0.087 dB | -10.47 dBm |
 
-The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)). From `make flow` on 2 cores with OR_SEED 1, as `make test` builds it for the same signoff run: 63 cells on 790 um², no route violation, and 88.83 ns of setup slack and 0.205 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. Its power at 1 MHz is 0.70 uW at the slow library and 2.04 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search at 1.08 V and 1.32 V (row logic_gates in the same signoff run: 0 failures of 30 checks at each, 24.1 ns from CLK to CODE at ss_cold), because the supply lies below every library of the kit.
+The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)). From `make flow` on 2 cores with OR_SEED 1, as `make test` builds it for the same signoff run: 141 cells (27 flip-flops) on 1618 um², no route violation, and 79.30 ns of setup slack and 0.209 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. Its power at 1 MHz is 1.26 uW at the slow library and 3.67 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search and one check that steps the code at 1.08 V and 1.32 V (row logic_gates in the same signoff run: 0 failures of 72 checks at each, 26.2 ns from CLK to CODE at ss_cold), because the supply lies below every library of the kit. STROBE's gating is shown by these simulations and the logic bench, not by static timing (see the flow notes).
 
-Four planted faults, each a patch that signoff applies to a copy, are caught: filter_resistor_to_ground (a circuit slip in the bias filter, caught by function_tt), rrep_unit_short (one unit of the replica's resistor string shorted in the layout and the schematic, caught by power, and moving the model bench's figures), done_held_on_fall (a logic slip, caught by logic_bench) and vc_riser_on_ground (a layout slip, caught by LVS in `signoff/lna_core.toml`).
+Five planted faults, each a patch that signoff applies to a copy, are caught: filter_resistor_to_ground (a circuit slip in the bias filter, caught by function_tt), rrep_unit_short (one unit of the replica's resistor string shorted in the layout and the schematic, caught by power, and moving the model bench's figures), done_held_on_fall and check_step_reversed (logic slips, the second swapping the direction of a tracking step, both caught by logic_bench) and vc_riser_on_ground (a layout slip, caught by LVS in `signoff/lna_core.toml`).
 
-Longer records run outside CI from make targets: `make crossings` runs each block's shortest bench at six crossings of process, supply, temperature and passives ([doc/crossings.rst](doc/crossings.rst)), and `make sweep` runs calib over 30 samples at each corner ([doc/sweep.rst](doc/sweep.rst)). Each takes `CORE_LAYOUT=` to simulate the core from its schematic instead. Both were recorded on the earlier board (Lg 8 nH, Ls 1.5 nH) and were not run again after Lg and Ls were changed for the IIP3. `make model-temperature` runs the model bench from 0 to 70 C at each process, and `make model-linearity` sweeps the model's input power for P1dB and IIP3 ([doc/model.rst](doc/model.rst)).
+Longer records run outside CI from make targets: `make crossings` runs each block's shortest bench at six crossings of process, supply, temperature and passives ([doc/crossings.rst](doc/crossings.rst)), `make crossing-samples` runs calib over 30 samples at the crossing ss 1.08 V 70 C with low resistors, and `make sweep` runs calib over 30 samples at each corner ([doc/sweep.rst](doc/sweep.rst)). Each takes `CORE_LAYOUT=` to simulate the core from its schematic instead. They were recorded on the final board with the core extracted, before the tracking probes and the gated strobe were added to the whole circuit: every crossing met every row, and the sweep's calibrated spread is 1.66 dB against 2.72 dB at the reset code, on codes 7 to 26. At the crossing ss 1.08 V 70 C with low resistors, sample 13 of 30 ends its search on code 31, the top of the DAC's range, which is a miss listed in `signoff/pending` (row crossing_code_range) until the DAC's range is widened. `make model-temperature` runs the model bench from 0 to 70 C at each process, with the code searched at each temperature, the code held from a search at 27 C and the reset code, and `make model-linearity` sweeps the model's input power for P1dB and IIP3 ([doc/model.rst](doc/model.rst)).
 
 ## Ports
 
@@ -104,7 +122,7 @@ Longer records run outside CI from make targets: `make crossings` runs each bloc
 | RFIN | in | RF | after the off-core Lg, ahead of C_dc |
 | RFS | inout | RF | source of M1, to the off-core Ls and then VSS |
 | RFOUT | out | RF | cascode drain, drives the 150 fF next stage |
-| IREF | in | 10 µA | drawn out of the pin by the PMOS reference |
+| IREF | in | 10 µA | drawn out of the pin by the PMOS reference; the pin sits at 0.25 to 0.59 V while the IP runs, and at VSS with PD high |
 | VTGT | in | analog | supply-referred PTAT target, VDD − 150 mV·T/300.15 K, from a source resistance of 100 ohm to 20 kohm |
 | CLK | in | digital | 1 MHz comparator strobe and search clock |
 | EN | in | digital | a rising edge starts one search; EN must stay high until DONE rises, 8 CLK periods after the edge, and low for at least 3 CLK periods between searches |
@@ -136,7 +154,7 @@ Run the tests and then `signoff run` on every configuration in `signoff/`:
 
 CI runs `.ci/run`, which installs the system packages that it uses, builds from source and runs `make test`.
 
-Other targets: `make layout` draws `build/layout/lna_core.gds`, `make layout-picture` redraws the picture above, `make model` compiles the Verilog-A model, `make flow` runs the stock flow on the search logic, `make noise-table` groups the output noise at ss_hot by block, `make search-transient` writes the search waveforms of one calib run, `make datasheet-plots` redraws the datasheet's plots and its table of characteristics from the last `make test`, and `make crossings`, `make sweep`, `make model-temperature` and `make model-linearity` run the long records.
+Other targets: `make crossing-samples` runs the 30-sample crossing, `make layout` draws `build/layout/lna_core.gds`, `make layout-picture` redraws the picture above, `make model` compiles the Verilog-A model, `make flow` runs the stock flow on the search logic, `make noise-table` groups the output noise at ss_hot by block, `make search-transient` writes the search waveforms of one calib run, `make datasheet-plots` redraws the datasheet's plots and its table of characteristics from the last `make test`, and `make crossings`, `make sweep`, `make model-temperature` and `make model-linearity` run the long records.
 
 ## Layout of the repository
 
