@@ -49,15 +49,21 @@ def summarise(figures):
             raise ReportError(f"the flow report has no {name}")
         return figures[name]
 
-    violations = figure("route_violations")
-    if violations != int(violations) or violations < 0:
-        raise ReportError(f"route_violations is {violations}, not a count")
+    def count(name):
+        value = figure(name)
+        if value != int(value) or value < 0:
+            raise ReportError(f"{name} is {value}, not a count")
+        return int(value)
 
     # Power at the slow corner, whose 1.28 V lies nearest the real supply
     return {
-        "route_violations": int(violations),
+        "route_violations": count("route_violations"),
         "setup_slack_ns": min(figure(f"{corner}_setup_slack_ns") for corner in CORNERS),
         "hold_slack_ns": min(figure(f"{corner}_hold_slack_ns") for corner in CORNERS),
+        "track_flops": count("track_flops"),
+        "enable_flops": count("enable_flops"),
+        "strobe_gate_setup_ns": min(figure(f"{corner}_strobe_gate_setup_ns") for corner in CORNERS),
+        "strobe_gate_hold_ns": min(figure(f"{corner}_strobe_gate_hold_ns") for corner in CORNERS),
         "logic_power_uw": figure("slow_power_uw"),
     }
 

@@ -16,7 +16,8 @@ You run the whole flow from the root of the project::
 
 The target runs flow/run_flow.py, which empties the flow's folders under
 build/flow, runs the stock flow from the RTL to a routed design with its GDS,
-and times the final database in OpenROAD. It then writes
+and times the final database in OpenROAD. In that database it also counts the
+flip-flops that TRACK and EN reach and times the strobe gate. It then writes
 build/flow/flow_report.txt, which the logic_flow bench reads. A second step,
 flow/spice_netlist.py, writes the routed netlist as the kit's cell SPICE to
 build/flow/emelna_sar.spice. Every output of the flow stays in build/flow, and
@@ -92,9 +93,8 @@ pF.
      - the comparator decides on the falling edge within 400 ns (row
        strongarm_decision) and holds until the next one
    * - EN, PD, TRACK
-     - input delay 200 (max) and 0 (min)
-     - all three are asynchronous to CLK, and the delay only keeps their nets
-       timed
+     - ``set_false_path -from``
+     - all three are asynchronous to CLK
    * - every input
      - driven by sky130_fd_sc_hd__inv_2
      - the comparator's latch and the pins
@@ -106,6 +106,10 @@ pF.
    * - STROBE
      - no output delay
      - clk reaches it through the gating OR, as it reaches the flip-flops
+   * - the gate that drives STROBE
+     - data checks from its CLK pin to its enable pin, setup 0 to the falling
+       edge and hold 0 after the rising edge
+     - the strobe enable must change only while CLK is high at the gate
    * - every output
      - load of 0.01
      - one DAC switch inverter with its wire
@@ -113,10 +117,22 @@ pF.
      - ``set_timing_derate -early 0.95 -late 1.05``
      - 5% on each delay
 
-EN and TRACK meet their two-stage synchronisers, and PD and TRACK the
-asynchronous resets, so none needs its delay. A generated clock on the STROBE
-port is not declared, because with one OpenSTA's switching power came out NaN. Their minimum delay of 0 still makes the flow insert two hold
-buffers, which cost nothing at 1 MHz.
+EN and TRACK each meet the first flip-flop of a two-stage synchroniser, and PD
+is the only asynchronous clear, so no path from these pins is timed. PD can be
+released at any time, because on the first edge after reset every register but
+the two first synchroniser stages loads its reset value again. The flow counts
+the flip-flops that TRACK and EN reach, which must be one each.
+
+A generated clock on the STROBE port is not declared, because with one
+OpenSTA's switching power came out NaN. OpenSTA infers a clock-gating check
+only on a gate that clocks a register, and STROBE leaves the block, so the
+strobe gate gets no inferred check. The SDC therefore finds the gate that
+drives STROBE in the synthesised netlist and puts two data checks on it. Data
+checks are zero-cycle, so two multicycle paths on the enable pin move the setup
+check to the falling edge after the launching edge and the hold check to the
+launching edge itself. ``write_sdc`` carries the checks to every later stage by
+pin name. OpenSTA warns (STA-1551) that the enable pin is not a valid endpoint
+for the multicycle paths, but it applies them, as the reported slacks show.
 
 Corners and the supply
 ----------------------
@@ -131,14 +147,14 @@ at 1.08 or 1.32 V either.
 
 The gate-level SPICE run closes this gap at the project's own corners ss_cold
 (ss, 1.08 V, 0 °C) and ff_hot (ff, 1.32 V, 70 °C), which bound the logic's
-delay and its leakage. At ss_cold it measured 26.2 ns from the rising CLK edge
-to CODE[3], about a quarter of the 100 ns output budget, and at ff_hot 2.07 ns.
+delay and its leakage. At ss_cold it measured 27.0 ns from the rising CLK edge
+to CODE[3], about a quarter of the 100 ns output budget, and at ff_hot 2.13 ns.
 
 Results of the flow
 -------------------
 
-The figures below come from ``make flow`` on 2 cores with ``OR_SEED`` 1, run on
-the RTL with tracking and the gated strobe. They are timed on the routed layout
+The figures below come from flow/run_flow.py on 2 cores with ``OR_SEED`` 1,
+run on the RTL in which PD is the only asynchronous clear. They are timed on the routed layout
 with the flow's own RCX extraction
 (build/flow/results/sky130hd/emelna_sar/base/6_final.spef).
 
@@ -150,14 +166,20 @@ with the flow's own RCX extraction
      - Slow corner
      - Fast corner
    * - Worst setup slack
-     - 79.30 ns
-     - 98.67 ns
+     - 78.71 ns
+     - 98.63 ns
    * - Worst hold slack
-     - 2.02 ns
-     - 0.209 ns
+     - 2.00 ns
+     - 0.207 ns
+   * - Strobe gate, setup slack to the falling edge
+     - 496.9 ns
+     - 499.6 ns
+   * - Strobe gate, hold slack after the rising edge
+     - 2.55 ns
+     - 0.275 ns
    * - Power at 1 MHz
-     - 1.26 µW
-     - 3.67 µW
+     - 1.29 µW
+     - 3.73 µW
 
 .. list-table::
    :header-rows: 1
@@ -168,19 +190,31 @@ with the flow's own RCX extraction
    * - Violations after detailed routing
      - 0
    * - Cells, without fill and tap cells
-     - 141, of which 27 flip-flops
+     - 140, of which 27 flip-flops
    * - Cell area, without fill and tap cells
-     - 1618 µm²
+     - 1567 µm²
+   * - Flip-flops reached from TRACK
+     - 1 (track_meta)
+   * - Flip-flops reached from EN
+     - 1 (enable_meta)
    * - Die area
      - 6400 µm²
 
 The worst setup path runs from CMP, 400 ns after the falling edge, to the
 CODE[3] flip-flop at the slow corner. The worst hold paths are the two
-synchronisers (track_sync and enable_sync) at the fast corner. Hold repair adds
-14 clkdlybuf4s50 and 3 dlygate4sd3 cells on the inputs with a minimum delay of
-0, which cost nothing at 1 MHz. The power is OpenSTA's ``report_power`` with an
+synchronisers (track_sync and enable_sync) at the fast corner. The flow buffers
+4 inputs and the 10 outputs with clkdlybuf4s50 cells, and hold repair adds no
+cell. The strobe gate is a nand2b (``A_N | ~B``) with CLK on A_N. Its hold
+slack at the fast corner is the margin by which the rising edge, through two
+clock buffers, reaches the gate ahead of the strobe enable, whose flip-flop is
+clocked through three. The power is OpenSTA's ``report_power`` with an
 activity of 0.1 transitions per clock period on the inputs, which the registers
-propagate. The flow took 83 s of wall time.
+propagate. The flow took 113 s of wall time.
+
+A count in the fan-out cone of a pin walks the routed netlist from the pin
+through every cell that is not a flip-flop and stops at each flip-flop. On the
+RTL in which TRACK cleared the check asynchronously, TRACK reached 10
+flip-flops.
 
 The logic_flow bench reads the report and prints the worst of both corners::
 
@@ -197,13 +231,25 @@ The logic_flow bench reads the report and prints the worst of both corners::
      - 0
      - logic_route, at most 0
    * - ``setup_slack_ns``
-     - 79.30
+     - 78.71
      - logic_setup, at least 0
    * - ``hold_slack_ns``
-     - 0.209
+     - 0.207
      - logic_hold, at least 0
+   * - ``track_flops``
+     - 1
+     - logic_track_flops, exactly 1
+   * - ``enable_flops``
+     - 1
+     - logic_enable_flops, exactly 1
+   * - ``strobe_gate_setup_ns``
+     - 496.9
+     - logic_strobe_gate_setup, at least 0
+   * - ``strobe_gate_hold_ns``
+     - 0.275
+     - logic_strobe_gate_hold, at least 0
    * - ``logic_power_uw``
-     - 1.26
+     - 1.29
      - none, the slow corner's power
 
 The bench exits non-zero when the report or the routed database is missing, or
@@ -307,14 +353,14 @@ kit's cells from their SPICE and each net's wiring lumped.
      - 72
      - 72
    * - ``clock_to_code_ns``
-     - 26.2
-     - 2.07
+     - 27.0
+     - 2.13
    * - ``supply_idle_ua``
-     - 0.470
-     - 0.667
+     - 0.465
+     - 0.660
    * - ``supply_search_ua``
-     - 0.627
-     - 0.894
+     - 0.630
+     - 0.900
 
 Each run took about 390 s of ngspice time.
 

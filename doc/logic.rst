@@ -100,9 +100,12 @@ between decisions. ``strobe_enable`` is a flip-flop that is set on the rising
 edge that opens a period whose decision the logic will take: the five trial
 periods of a search and the two probe periods of a check. Because it changes
 only just after a rising edge, while CLK is high, STROBE has no edge except at
-the edges of CLK. PD clears ``strobe_enable`` at once, so STROBE follows CLK
-high. A search therefore gives exactly 5 falling edges of STROBE and a check
-exactly 2.
+the edges of CLK. The flow checks this order at the gate at both library
+corners (see the flow's constraints). ``strobe_enable`` takes its next value
+from the same terms as PROBE_LOW and PROBE_HIGH, so it is cleared on the edge
+at which a check ends or is stopped. PD clears ``strobe_enable`` at once, so
+STROBE follows CLK high. A search therefore gives exactly 5 falling edges of
+STROBE and a check exactly 2.
 
 Tracking
 --------
@@ -127,9 +130,9 @@ point to one step above it, so after a step the target lies at least half a
 step inside the new window and noise near an edge cannot make the code toggle.
 The code never steps below 0 or above 31.
 
-TRACK passes through two flip-flops that are cleared at once while TRACK is low
-or PD is high, so its rise takes effect on the second rising edge and its fall
-at once. Tracking is active while the synchronised TRACK and DONE are high and
+TRACK passes through two flip-flops, ``track_meta`` and ``track_sync``, so
+both its rise and its fall take effect on the second rising edge after the pin
+changes. Tracking is active while the synchronised TRACK and DONE are high and
 no search runs. The 4-bit period counter counts rising edges while tracking is
 active and is cleared otherwise, and a check starts on every edge at which it
 wraps. The first check therefore starts 16 periods after tracking becomes
@@ -152,13 +155,14 @@ a step. A check that holds the code, or that asks for a step past 0 or 31,
 waits for the next wrap of the counter, which keeps counting through checks.
 DONE and HALF stay high through every check. CLK must run while TRACK is high.
 A clock that stops in a check leaves a probe current on in the replica only,
-never in the amplifier, and lowering TRACK then turns it off.
+never in the amplifier, and only PD then turns it off.
 
 ======================== ===================================================
 Event during a check     Response
 ======================== ===================================================
 PD rises                 everything resets at once, probes off
-TRACK falls              check and probes cleared at once, CODE and DONE held
+TRACK falls              at the synchronised fall: check stopped, probes
+                         off, CODE moved by one step at most, DONE held
 EN falls                 at the synchronised fall: DONE clears, check
                          abandoned, probes off, CODE held
 EN rises                 check abandoned, probes off, the search starts
@@ -167,8 +171,43 @@ CLK stops                every output holds
 
 Through the synchroniser a rising edge of EN always follows its fall, so in
 practice a short low pulse of EN ends the check at the synchronised fall and
-starts a search one edge later. When TRACK falls while CLK is low in a probe
-period, STROBE stays low until the next rising edge of CLK.
+starts a search one edge later.
+
+Lowering TRACK
+--------------
+
+PD is the only asynchronous clear. TRACK reaches nothing but the D input of
+``track_meta``, so a fall of TRACK inside the setup window of a clock edge can
+only move the stop of the check by one period, and it never reaches the D
+inputs of CODE. The check stops on the third rising edge after TRACK falls,
+where ``track_sync`` is low, and PROBE_LOW, PROBE_HIGH and ``strobe_enable``
+are cleared on that edge. Up to that edge the check runs as usual and may take
+its step. The table gives the result for a fall of TRACK at each point of a
+check that would step the code, with the edges counted from the one that
+starts the check.
+
+============================ ====================================== ==========
+TRACK falls                  Check                                  CODE
+============================ ====================================== ==========
+before edge −2               does not start                         held
+between edges −2 and −1      lower probe only, stopped at edge 1    held
+between edges −1 and 0       both probes, stopped at edge 2         held
+between edges 0 and 2        ends at edge 2 and steps               c ± 1
+between edges 2 and 3        repeated check stopped at edge 5       c ± 1
+============================ ====================================== ==========
+
+The repeated check starts on edge 3, so a later fall is found in the table
+from that edge on.
+
+After TRACK falls, STROBE falls at most twice, only in probe periods, and
+never after the edge that stops the check. The probes therefore stay on for
+at most 3 µs after TRACK falls.
+
+The probe outputs are not gated by TRACK. A probe that the pin turned off
+while the check still runs would make the comparator decide on the operating
+point, and the logic, which sees the fall two edges later, would take that
+decision and could step the code the wrong way. The probe currents act on the
+replica only, so a few periods more of them change nothing in the amplifier.
 
 Reset and EN changes
 --------------------
@@ -294,7 +333,15 @@ track_code_limits       walks down to code 0 and up to code 31 at 3 periods a
                         step, and holds both ends with one check a slot
 check_interrupted       PD, TRACK falling, EN falling and CLK stopping in each
                         probe of a check that would step the code, then TRACK
-                        released with CLK stopped
+                        lowered with CLK stopped, which holds every output
+                        until PD
+track_fall_at_step      TRACK falling 1 ns and 1 ps before, at, and 1 ps and
+                        1 ns after the edge that ends a check from 15 to 16
+                        and from 16 to 15, with the code after it and the
+                        count of STROBE falls
+track_fall_in_check     TRACK falling at 12 points from 2.5 periods before a
+                        check to 2.7 periods after its start, in a check that
+                        steps from 20 and in one that holds 20
 enable_rise_in_check    a one-period low pulse of EN whose fall and rise land
                         in each probe, followed by a whole search
 track_before_done       TRACK high before the search starts nothing, and the
@@ -307,6 +354,12 @@ power_on_states         12 random states of every register, then a PD pulse,
 strobe_gating           5 falling strobes a search, 2 a check, none while idle,
                         and no strobe edge away from a CLK edge
 ======================= =======================================================
+
+In the two tests of a falling TRACK the code must stay where it was when TRACK
+falls before the first edge of the check, and move by exactly one step when it
+falls after that edge. STROBE must fall as often after TRACK as the model says,
+at most twice, and never after the third rising edge that follows the fall,
+where the probes must be off.
 
 The analog side is a stand-in built on the Verilog-A model's calibration
 equations (model/equations.py), which read their parameters from the defaults
@@ -338,7 +391,7 @@ Results
 ============== ================================================ ===========
 Target         Figure                                           Result
 ============== ================================================ ===========
-logic-bench    ``failures``, over 10083 checks in 16 tests      0
+logic-bench    ``failures``, over 15537 checks in 18 tests      0
 logic-reset    ``unknown_outputs``, 119 samples                 0
 cosim-smoke    ``final_code``                                   19
 cosim-smoke    ``done_delay_us``, EN 100 ns after a CLK edge    7.90

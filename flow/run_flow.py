@@ -49,6 +49,89 @@ foreach inst [[ord::get_db_block] getInsts] {{
 }}
 puts "cells = $cells"
 puts "cell_area_um2 = $area"
+
+# Count the flip-flops that a pin reaches before the first flip-flop
+proc flops_reached {{block port}} {{
+  set flops {{}}
+  set visited {{}}
+  set nets [list [[$block findBTerm $port] getNet]]
+  while {{[llength $nets] > 0}} {{
+    set net [lindex $nets 0]
+    set nets [lrange $nets 1 end]
+    foreach iterm [$net getITerms] {{
+      set inst [$iterm getInst]
+      if {{![$iterm isInputSignal] || [$inst getName] in $visited}} {{
+        continue
+      }}
+      lappend visited [$inst getName]
+      if {{[[$inst getMaster] isSequential]}} {{
+        lappend flops [$inst getName]
+        continue
+      }}
+      foreach output [$inst getITerms] {{
+        if {{[$output isOutputSignal] && [$output getNet] ne "NULL"}} {{
+          lappend nets [$output getNet]
+        }}
+      }}
+    }}
+  }}
+  return $flops
+}}
+
+set block [ord::get_db_block]
+foreach {{port name}} {{TRACK track EN enable}} {{
+  set flops [flops_reached $block $port]
+  puts "flops reached from $port: [join $flops {{ }}]"
+  puts "${{name}}_flops = [llength $flops]"
+}}
+
+# Find the strobe gate behind the output buffers of STROBE
+set net [[$block findBTerm STROBE] getNet]
+set gate NULL
+while {{$net ne "NULL"}} {{
+  set driver NULL
+  foreach iterm [$net getITerms] {{
+    if {{[$iterm isOutputSignal]}} {{
+      set driver [$iterm getInst]
+    }}
+  }}
+  if {{$driver eq "NULL"}} {{
+    break
+  }}
+  set inputs {{}}
+  foreach iterm [$driver getITerms] {{
+    if {{[$iterm isInputSignal]}} {{
+      lappend inputs $iterm
+    }}
+  }}
+  if {{[llength $inputs] != 1}} {{
+    set gate $driver
+    break
+  }}
+  set net [[lindex $inputs 0] getNet]
+}}
+
+# Report the data checks on the gate's enable at each corner
+if {{$gate ne "NULL"}} {{
+  puts "strobe gate: [$gate getName] ([[$gate getMaster] getName])"
+  foreach corner {{{corners}}} {{
+    foreach {{delay check}} {{max setup min hold}} {{
+      set slacks {{}}
+      foreach pin [get_pins -of_objects [get_cells [$gate getName]] -filter "direction==input"] {{
+        foreach end [find_timing_paths -to $pin -path_delay $delay -scenes $corner] {{
+          if {{[$end is_data_check]}} {{
+            lappend slacks [get_property $end slack]
+          }}
+        }}
+      }}
+      if {{[llength $slacks] == 1}} {{
+        puts "${{corner}}_strobe_gate_${{check}}_ns = [lindex $slacks 0]"
+      }} else {{
+        puts "strobe gate: [llength $slacks] $check checks at the $corner corner, not one"
+      }}
+    }}
+  }}
+}}
 """
 
 
@@ -117,6 +200,8 @@ def time_final_design():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+        elif line.startswith(("flops reached", "strobe gate")):
+            print(f"flow: {line.strip()}", flush=True)
     return figures
 
 
@@ -126,9 +211,9 @@ def main():
     figures = time_final_design()
     figures["route_violations"] = read_routing_violations()
 
-    expected = ["route_violations", "cells", "cell_area_um2"] + [
+    expected = ["route_violations", "cells", "cell_area_um2", "track_flops", "enable_flops"] + [
         f"{corner}_{name}" for corner in CORNERS
-        for name in ("setup_slack_ns", "hold_slack_ns", "power_uw")]
+        for name in ("setup_slack_ns", "hold_slack_ns", "power_uw", "strobe_gate_setup_ns", "strobe_gate_hold_ns")]
     missing = [name for name in expected if name not in figures]
     if missing:
         fail(f"no {', '.join(missing)} in {WORK / 'flow_report.log'}")

@@ -30,7 +30,6 @@ module emelna_sar (
 
     logic       enable_rise;
     logic       enable_fall;
-    logic       track_clear;
     logic       tracking;
     logic       check_stop;
     logic       check_start;
@@ -102,11 +101,8 @@ module emelna_sar (
 
     // Gate the comparator clock
     // strobe_enable changes only just after a rising edge, while CLK is high,
-    // so the OR cannot glitch.
+    // so the OR cannot glitch. The flow checks this order at the gate.
     assign STROBE = CLK | ~strobe_enable;
-
-    // Clear the TRACK synchroniser and the check at once
-    assign track_clear = PD | ~TRACK;
 
     // Synchronise EN and keep its last value
     always_ff @(posedge CLK or posedge PD) begin
@@ -141,8 +137,10 @@ module emelna_sar (
     end
 
     // Synchronise TRACK and run the check
-    always_ff @(posedge CLK or posedge track_clear) begin
-        if (track_clear) begin
+    // PD is the only asynchronous clear. A fall of TRACK ends the check through
+    // the synchroniser, so that it never reaches CODE inside a setup window.
+    always_ff @(posedge CLK or posedge PD) begin
+        if (PD) begin
             track_meta <= 1'b0;
             track_sync <= 1'b0;
             period     <= 4'd0;
@@ -151,7 +149,7 @@ module emelna_sar (
             lower      <= 1'b0;
             settle     <= 1'b0;
         end else begin
-            track_meta <= 1'b1;
+            track_meta <= TRACK;
             track_sync <= track_meta;
             period     <= period_next;
             PROBE_LOW  <= probe_low_next;

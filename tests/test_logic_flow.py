@@ -9,16 +9,22 @@ SCRIPT = ROOT / "benches" / "logic_flow.py"
 
 KNOWN_REPORT = """\
 route_violations = 0
-cells = 63
-cell_area_um2 = 789.507
-slow_setup_slack_ns = 88.8343
-slow_hold_slack_ns = 1.99409
-slow_power_uw = 0.703849
-fast_setup_slack_ns = 99.0677
-fast_hold_slack_ns = 0.204862
-fast_power_uw = 2.04137
+cells = 140
+cell_area_um2 = 1566.5
+track_flops = 1
+enable_flops = 1
+slow_setup_slack_ns = 78.7099
+slow_hold_slack_ns = 1.99982
+slow_power_uw = 1.28549
+slow_strobe_gate_setup_ns = 496.895
+slow_strobe_gate_hold_ns = 2.55393
+fast_setup_slack_ns = 98.6255
+fast_hold_slack_ns = 0.206805
+fast_power_uw = 3.72673
+fast_strobe_gate_setup_ns = 499.619
+fast_strobe_gate_hold_ns = 0.274714
 input_activity = 0.1
-flow_seconds = 65
+flow_seconds = 113
 flow_cores = 2
 """
 
@@ -47,18 +53,22 @@ def test_known_report_gives_its_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == {
         "route_violations": 0,
-        "setup_slack_ns": 88.8343,
-        "hold_slack_ns": 0.204862,
-        "logic_power_uw": 0.703849,
+        "setup_slack_ns": 78.7099,
+        "hold_slack_ns": 0.206805,
+        "track_flops": 1,
+        "enable_flops": 1,
+        "strobe_gate_setup_ns": 496.895,
+        "strobe_gate_hold_ns": 0.274714,
+        "logic_power_uw": 1.28549,
     }
 
 
 def test_worst_slack_is_picked_from_either_corner(tmp_path):
-    slow_worse = KNOWN_REPORT.replace("slow_setup_slack_ns = 88.8343", "slow_setup_slack_ns = -1.5")
-    fast_worse = (KNOWN_REPORT.replace("fast_setup_slack_ns = 99.0677", "fast_setup_slack_ns = 12.25")
-                  .replace("slow_hold_slack_ns = 1.99409", "slow_hold_slack_ns = 0.01")
-                  .replace("fast_hold_slack_ns = 0.204862", "fast_hold_slack_ns = 3.5"))
-    for folder, text, setup, hold in ((tmp_path / "slow", slow_worse, -1.5, 0.204862),
+    slow_worse = KNOWN_REPORT.replace("slow_setup_slack_ns = 78.7099", "slow_setup_slack_ns = -1.5")
+    fast_worse = (KNOWN_REPORT.replace("fast_setup_slack_ns = 98.6255", "fast_setup_slack_ns = 12.25")
+                  .replace("slow_hold_slack_ns = 1.99982", "slow_hold_slack_ns = 0.01")
+                  .replace("fast_hold_slack_ns = 0.206805", "fast_hold_slack_ns = 3.5"))
+    for folder, text, setup, hold in ((tmp_path / "slow", slow_worse, -1.5, 0.206805),
                                       (tmp_path / "fast", fast_worse, 12.25, 0.01)):
         folder.mkdir()
         done = read(write_flow(folder, text))
@@ -80,17 +90,33 @@ def test_unfinished_flow_fails(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    text = "".join(line for line in KNOWN_REPORT.splitlines(keepends=True) if not line.startswith("fast_hold"))
+    for name in ("fast_hold_slack_ns", "track_flops", "enable_flops", "slow_strobe_gate_setup_ns",
+                 "fast_strobe_gate_hold_ns"):
+        folder = tmp_path / name
+        folder.mkdir()
+        text = "".join(line for line in KNOWN_REPORT.splitlines(keepends=True) if not line.startswith(name + " "))
+        done = read(write_flow(folder, text))
+        assert done.returncode != 0, name
+        assert name in done.stderr
+
+
+def test_worst_gate_slack_is_picked_from_either_corner(tmp_path):
+    text = (KNOWN_REPORT.replace("slow_strobe_gate_hold_ns = 2.55393", "slow_strobe_gate_hold_ns = -0.25")
+            .replace("fast_strobe_gate_setup_ns = 499.619", "fast_strobe_gate_setup_ns = 12.5"))
     done = read(write_flow(tmp_path, text))
-    assert done.returncode != 0
-    assert "fast_hold_slack_ns" in done.stderr
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["strobe_gate_hold_ns"] == -0.25
+    assert figures(done.stdout)["strobe_gate_setup_ns"] == 12.5
 
 
 def test_garbled_figures_fail(tmp_path):
-    for index, (old, new) in enumerate((("= 88.8343", "= 88.8x43"),
+    for index, (old, new) in enumerate((("= 78.7099", "= 78.7x99"),
                                         ("route_violations = 0", "route_violations = 0.5"),
-                                        ("slow_hold_slack_ns = 1.99409", "slow_hold_slack_ns = nan"),
-                                        ("cells = 63", "cells 63"))):
+                                        ("slow_hold_slack_ns = 1.99982", "slow_hold_slack_ns = nan"),
+                                        ("track_flops = 1", "track_flops = 1.5"),
+                                        ("enable_flops = 1", "enable_flops = -1"),
+                                        ("fast_strobe_gate_hold_ns = 0.274714", "fast_strobe_gate_hold_ns = inf"),
+                                        ("cells = 140", "cells 140"))):
         folder = tmp_path / str(index)
         folder.mkdir()
         done = read(write_flow(folder, KNOWN_REPORT.replace(old, new)))

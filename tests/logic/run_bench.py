@@ -22,6 +22,8 @@ TESTS = [
     "track_temperature_ramp",
     "track_code_limits",
     "check_interrupted",
+    "track_fall_at_step",
+    "track_fall_in_check",
     "enable_rise_in_check",
     "track_before_done",
     "noisy_comparator",

@@ -77,7 +77,7 @@ class SearchModel:
         self.strobe = 0
         self.clear_track()
 
-    # TRACK low or PD clears the check at once
+    # PD clears the TRACK synchroniser and the check
     def clear_track(self):
         self.track_meta = 0
         self.track_sync = 0
@@ -88,8 +88,6 @@ class SearchModel:
         self.settle = 0
 
     def clock(self, enable, compare, track=0):
-        if not track:
-            self.clear_track()
         rise = self.enable_sync and not self.enable_last
         fall = self.enable_last and not self.enable_sync
 
@@ -132,9 +130,8 @@ class SearchModel:
         self.strobe = int(self.bit is not None or self.probe_low or self.probe_high)
 
         # Synchronisers
-        if track:
-            self.track_sync = self.track_meta
-            self.track_meta = 1
+        self.track_sync = self.track_meta
+        self.track_meta = track
         self.enable_last = self.enable_sync
         self.enable_sync = self.enable_meta
         self.enable_meta = enable
@@ -167,6 +164,7 @@ class Bench:
         self.noise = None
         self.strobe_edges = []
         self.clock_edges = set()
+        self.strobe_plan = []
 
     # Record one check
     def expect(self, label, actual, expected):
@@ -204,8 +202,7 @@ class Bench:
         self.comparator = cocotb.start_soon(self._compare())
         self.monitor = cocotb.start_soon(self._follow_model())
         if self.watchers is None:
-            self.watchers = [cocotb.start_soon(self._follow_track()),
-                             cocotb.start_soon(self._record_strobe()),
+            self.watchers = [cocotb.start_soon(self._record_strobe()),
                              cocotb.start_soon(self._record_clock())]
 
     async def power_up(self, track=0):
@@ -272,6 +269,7 @@ class Bench:
                 self.model.reset()
             else:
                 self.model.clock(int(enable), int(compare), int(track))
+            self.strobe_plan.append((get_sim_time(unit="ps"), self.model.strobe))
             await ReadOnly()
             self.edges += 1
             self.expect(f"edge {self.edges} against the model", self.levels(), self.model.levels())
@@ -280,12 +278,6 @@ class Bench:
             await ReadOnly()
             self.expect(f"strobe after edge {self.edges} against the model",
                         self.read((self.dut.STROBE,)), (1 - self.model.strobe,))
-
-    # Clear the model's check as TRACK falls, as the pin does at once
-    async def _follow_track(self):
-        while True:
-            await FallingEdge(self.dut.TRACK)
-            self.model.clear_track()
 
     async def _record_strobe(self):
         while True:
@@ -747,11 +739,19 @@ async def interrupted_check(bench, event, probe):
         bench.expect(f"{label}: searched again after PD", bench.levels(), (17, 1, 1, 0, 0))
 
     elif event == "TRACK":
+        # The check runs on until the synchronised TRACK stops it, so it takes its step
         dut.TRACK.value = 0
-        await Timer(5, unit="ns")
-        bench.expect(f"{label}: probes off at once", bench.levels(), held + (0, 0))
+        since = get_sim_time(unit="ps")
+        trace = [await bench.edge_levels() for _ in range(3)]
+        await Timer(INPUT_PHASE_NS, unit="ns")
+        stepped = (held[0] - 1,) + held[1:]
+        bench.expect(f"{label}: check ends with its step", trace[1][:3], stepped)
+        bench.expect(f"{label}: probes off on the third edge", trace[2][3:], (0, 0))
+        bench.expect(f"{label}: at most two strobe falls after TRACK falls", bench.strobe_falls(since) <= 2, True)
+        since = get_sim_time(unit="ps")
         await bench.idle(CHECK_SLOT + 4)
-        bench.expect(f"{label}: code held with TRACK low", bench.levels(), held + (0, 0))
+        bench.expect(f"{label}: code held with TRACK low", bench.levels(), stepped + (0, 0))
+        bench.expect(f"{label}: no strobe falls with TRACK low", bench.strobe_falls(since), 0)
 
         # Resume, which moves the code to the new target
         dut.TRACK.value = 1
@@ -766,9 +766,13 @@ async def interrupted_check(bench, event, probe):
             dut.CMP.value = step % 2
             await Timer(2000, unit="ns")
             bench.expect(f"{label}: held without CLK, step {step}", bench.levels(), frozen)
+        # Only PD turns the probes off without a clock
         dut.TRACK.value = 0
+        await Timer(2000, unit="ns")
+        bench.expect(f"{label}: TRACK lowered without CLK, outputs held", bench.levels(), frozen)
+        dut.PD.value = 1
         await Timer(5, unit="ns")
-        bench.expect(f"{label}: TRACK released, probes off", bench.levels(), held + (0, 0))
+        bench.expect(f"{label}: PD turns the probes off", bench.levels(), (RESET_CODE, 0, 0, 0, 0))
         return
 
     bench.stop()
@@ -782,6 +786,84 @@ async def check_interrupted(dut):
             dut._log.info("%s in the %s probe", event, probe)
             await interrupted_check(bench, event, probe)
             bench.stop()
+    bench.finish()
+
+
+async def track_fall(bench, label, held_code, target, offset_ps):
+    dut = bench.dut
+    await bench.power_up()
+    await bench.tracked_search(f"{label}: search", held_code)
+    bench.target = target
+    direction = (target > held_code) - (target < held_code)
+
+    # Find the edge that starts the next check, four edges ahead
+    if not await bench.until(f"{label}: check ahead", lambda model: model.period == CHECK_SLOT - 4):
+        return
+    start_ps = get_sim_time(unit="ps") - INPUT_PHASE_NS * 1000 + 4 * PERIOD_NS * 1000
+    first = len(bench.strobe_plan)
+
+    # Lower TRACK at its offset from that edge
+    await Timer(start_ps + offset_ps - get_sim_time(unit="ps"), unit="ps")
+    dut.TRACK.value = 0
+    fall_ps = get_sim_time(unit="ps")
+
+    # The synchronised TRACK stops the check by the third edge after the fall
+    await Timer(2, unit="ps")
+    trace = [await bench.edge_levels() for _ in range(3)]
+    stop_ps = get_sim_time(unit="ps")
+    await Timer(INPUT_PHASE_NS, unit="ns")
+    started = any(at == start_ps and strobe for at, strobe in bench.strobe_plan[first:])
+    if offset_ps != -2 * PERIOD_NS * 1000:
+        bench.expect(f"{label}: check started", started, offset_ps > -2 * PERIOD_NS * 1000)
+    bench.expect(f"{label}: probes off by the third edge", trace[2][3:], (0, 0))
+    await bench.idle(2 * CHECK_SLOT)
+
+    # A fall after the check's first edge lets it take its step, an earlier one stops it
+    code, done, half, probe_low, probe_high = bench.levels()
+    if direction == 0 or offset_ps < 0:
+        allowed = {held_code}
+    elif offset_ps > 0:
+        allowed = {held_code + direction}
+    else:
+        allowed = {held_code, held_code + direction}
+    bench.expect(f"{label}: code {code} from {held_code}, never more than one step", code in allowed, True)
+    bench.expect(f"{label}: DONE, HALF and probes after the fall", (done, half, probe_low, probe_high), (1, 1, 0, 0))
+
+    # STROBE falls only in the periods that the check ran after TRACK fell
+    planned = sum(strobe for at, strobe in bench.strobe_plan[first:] if at + PERIOD_NS * 500 > fall_ps)
+    falls = bench.strobe_falls(fall_ps)
+    dut._log.info("%s: code %d, %d strobe falls after TRACK fell", label, code, falls)
+    bench.expect(f"{label}: strobe falls after TRACK fell", falls, planned)
+    bench.expect(f"{label}: at most two strobe falls after TRACK fell", falls <= 2, True)
+    bench.expect(f"{label}: no strobe falls after the check stopped", bench.strobe_falls(stop_ps), 0)
+    bench.stop()
+
+
+@cocotb.test()
+async def track_fall_at_step(dut):
+    bench = Bench(dut, "track_fall_at_step")
+
+    # TRACK falls on the edge that ends a check across a carry, both ways
+    for held_code, target in ((15, 18), (16, 13)):
+        for offset_ps in (-1000, -1, 0, 1, 1000):
+            label = f"{held_code} towards {target}, TRACK at {offset_ps} ps from the ending edge"
+            dut._log.info("%s", label)
+            await track_fall(bench, label, held_code, target, 2 * PERIOD_NS * 1000 + offset_ps)
+
+    bench.finish()
+
+
+@cocotb.test()
+async def track_fall_in_check(dut):
+    bench = Bench(dut, "track_fall_in_check")
+
+    # TRACK falls at each phase of a check that steps and of one that holds
+    for target in (17, 20):
+        for offset_ns in (-2500, -1500, -1000, -700, -300, 0, 300, 700, 1300, 1700, 2300, 2700):
+            label = f"20 towards {target}, TRACK at {offset_ns} ns from the check's first edge"
+            dut._log.info("%s", label)
+            await track_fall(bench, label, 20, target, offset_ns * 1000)
+
     bench.finish()
 
 
@@ -907,8 +989,6 @@ async def power_on_states(dut):
         bench.expect(f"state {state}: random values stored", stored, values)
 
         # Pulse PD and clock without EN
-        # The values go in with TRACK high, because a flip-flop cannot hold
-        # a 1 while its clear is asserted.
         await bench.start(track=generator.randrange(2))
         await bench.after_edge()
         dut.PD.value = 0
