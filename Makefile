@@ -62,14 +62,14 @@ test: all
 		echo "== signoff run $$config took $$(($$(date +%s) - start)) s"; \
 	done
 
-# Run the calibration bench at the typical corner
+# Run the calibration bench once at the typical corner of the 2.4 GHz setting
 calib: all
-	signoff sim signoff/emelna.toml calib --corner tt --samples 0
-	@python3 benches/calib_summary.py build/signoff/emelna.sim.calib/spec/calib/tt
+	signoff sim sweeps/quick.toml calib --corner tt --out build/calib
+	@python3 benches/calib_summary.py build/calib/spec/calib/tt
 
 # Group the output noise at the slow hot corner by block
 noise-table: all
-	signoff sim signoff/emelna.toml rf --corner ss_hot --out build/noise-table
+	signoff sim sweeps/quick.toml rf --corner ss_hot --out build/noise-table
 	@python3 benches/noise_table.py build/noise-table/spec/rf/ss_hot
 
 clean:

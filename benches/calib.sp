@@ -6,7 +6,7 @@ emelna calibration run, whole circuit with the search logic
 
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
-.param t_pd=0.5u t_en=3.1u t_tone1=2.7u t_tone2=14.2u t_tone=20n
+.param t_pd=2u t_en=4.6u t_tone1=4.2u t_tone2=15.7u t_tone=20n
 * The search transient is written only on request (--at write_search=1)
 .param write_search=0
 .csparam write_search={write_search}
@@ -37,7 +37,7 @@ btarget target_source 0 v = v(vdd) - 0.15*(temper + 273.15)/300.15
 rtarget target_source vtgt {rtgt}
 
 * Clock, enable and power-down with real edges
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
+vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_source clk 200
 vpd pd_source 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+2n} 0)
 rpd pd_source pd 1k
@@ -53,8 +53,15 @@ alogic_in [clk en pd track cmp] [clk_d en_d pd_d track_d cmp_d] logic_in
 asearch [clk_d en_d pd_d track_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d] search_logic
 .model search_logic d_cosim(simulation="$ROOT/build/cosim/emelna_sar_cosim.so" delay=1n)
 alogic_out [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d]
-+ [code4 code3 code2 code1 code0 done half strobe probe_low probe_high] logic_out
++ [code4_logic code3 code2 code1 code0 done half strobe_logic probe_low probe_high] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n)
+
+* Start from the power-down state of the logic
+* d_cosim drives every output low at the operating point, which would leave the
+* comparator deciding with C_k cut off, so STROBE and CODE4 are held high until
+* the logic's own outputs have reached their power-down levels.
+bstrobe strobe 0 v = time < 10n ? v(vdd) : v(strobe_logic)
+bcode4 code4 0 v = time < 10n ? v(vdd) : v(code4_logic)
 
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)
@@ -71,7 +78,7 @@ if band <> 0
   quit 2
 end
 save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
-tran 1n 14.3u
+tran 1n 15.8u
 
 * Gain of each tone over whole cycles in its last 10 ns
 let dft_window = floor(1e-8*frf)/frf
@@ -91,10 +98,10 @@ let gain_uncal_db = 20*log10(2*sqrt(cos_uncal^2 + sin_uncal^2)/sqrt(emf_cos_unca
 let gain_db = 20*log10(2*sqrt(cos_cal^2 + sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
 
 * Main gate against V_B before each tone
-meas tran gate_uncal find v(xdut.xcore.g) at=2.69u
-meas tran vb_uncal find v(xdut.vb) at=2.69u
-meas tran gate_cal find v(xdut.xcore.g) at=14.19u
-meas tran vb_cal find v(xdut.vb) at=14.19u
+meas tran gate_uncal find v(xdut.xcore.g) at=4.19u
+meas tran vb_uncal find v(xdut.vb) at=4.19u
+meas tran gate_cal find v(xdut.xcore.g) at=15.69u
+meas tran vb_cal find v(xdut.vb) at=15.69u
 let gate_offset_uncal_mv = 1000*(gate_uncal - vb_uncal)
 let gate_offset_mv = 1000*(gate_cal - vb_cal)
 let offset_uncal = abs(gate_offset_uncal_mv)
@@ -110,43 +117,45 @@ let cal_time_us = 1e6*(done_time - en_time)
 * Read the drop error 10 ns before the falling CLK edge that opens the
 * comparator's sampling switches, the last quiet instant within 10 us of EN.
 * Just after a rising edge, C_k is still drawing its charge from VTGT.
-meas tran target_end find v(vtgt) at=12.49u
-meas tran drop_end find v(xdut.drep) at=12.49u
+meas tran target_end find v(vtgt) at=13.99u
+meas tran drop_end find v(xdut.drep) at=13.99u
 let drop_error_mv = 1000*abs(target_end - drop_end)
 let drop_target_mv = 1000*(supply - target_end)
 let code_sum = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/supply
-meas tran code_level find code_sum at=13.1u
+meas tran code_level find code_sum at=14.6u
 let final_code = floor(code_level + 0.5)
-meas tran reset_level find code_sum at=3u
+meas tran reset_level find code_sum at=4.5u
 let reset_code = floor(reset_level + 0.5)
 
 * Supply power over one clock period after the search
 let supply_power = -v(vdd)*i(vdd)
-meas tran power_avg avg supply_power from=13u to=14u
+meas tran power_avg avg supply_power from=14.5u to=15.5u
 let power_mw = 1000*power_avg
 
-* Supply current and IREF pin in power-down, and the inrush when PD falls
+* Supply current and IREF pin over the last 0.5 us of power-down, and the inrush when PD falls
 let supply_current = -i(vdd)
-meas tran pd_current avg supply_current from=0.1u to=0.45u
+let pd_window_start = t_pd - 0.5e-6
+meas tran pd_current avg supply_current from=$&pd_window_start to=$&t_pd
 let pd_current_ua = 1e6*pd_current
-meas tran iref_pd find v(iref) at=0.4u
-meas tran iref_on find v(iref) at=13u
-meas tran reset_current avg supply_current from=2.9u to=3u
+let iref_pd_time = t_pd - 0.1e-6
+meas tran iref_pd find v(iref) at=$&iref_pd_time
+meas tran iref_on find v(iref) at=14.5u
+meas tran reset_current avg supply_current from=4.4u to=4.5u
 * The window closes before the first tone. Where the current never rises 10%
 * above its settled value, the inrush lasts no time.
-meas tran inrush_peak max supply_current from=$&t_pd to=2.6u
+meas tran inrush_peak max supply_current from=$&t_pd to=4.1u
 let inrush_peak_ma = 1000*inrush_peak
 let inrush_limit = 1.1*reset_current
 let over_time = (supply_current gt inrush_limit)*time
-meas tran inrush_last max over_time from=$&t_pd to=2.6u
+meas tran inrush_last max over_time from=$&t_pd to=4.1u
 let inrush_excess = inrush_last - t_pd
 let inrush_time_us = 1e6*(inrush_excess + abs(inrush_excess))/2
 
 * Pins that the comparator would kick, with the strobe gated after the search
-meas tran vtgt_high max v(vtgt) from=12.6u to=14.1u
-meas tran vtgt_low min v(vtgt) from=12.6u to=14.1u
-meas tran rfout_high max v(rfout) from=13.1u to=14.1u
-meas tran rfout_low min v(rfout) from=13.1u to=14.1u
+meas tran vtgt_high max v(vtgt) from=14.1u to=15.6u
+meas tran vtgt_low min v(vtgt) from=14.1u to=15.6u
+meas tran rfout_high max v(rfout) from=14.6u to=15.6u
+meas tran rfout_low min v(rfout) from=14.6u to=15.6u
 let vtgt_quiet_mv = 1000*(vtgt_high - vtgt_low)
 let rfout_quiet_uv = 1e6*(rfout_high - rfout_low)
 

@@ -6,7 +6,7 @@ emelna tracking run, whole circuit with the search logic
 
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
-.param t_pd=0.5u t_en=3.1u t_step=46.5u t_track_off=93u t_tone=95u t_tone_length=20n
+.param t_pd=0.5u t_en=3.1u t_step=46.5u t_track_off=90.5u t_tone=95u t_tone_length=20n
 .param t_en_off=95.1u t_en_again=99.1u t_stop=108u t_max=5n
 .csparam frf={frf}
 .csparam t_step={t_step}
@@ -49,6 +49,8 @@ rpd pd_source pd 1k
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd} {t_en_off} {vdd} {t_en_off+2n} 0
 + {t_en_again} 0 {t_en_again+2n} {vdd})
 ren en_source en 1k
+* TRACK falls half a period before the slot at 91 us, once tracking has
+* settled, so that no check edge races it and every reading comes after it
 vtrack track_source 0 pwl(0 {vdd} {t_track_off} {vdd} {t_track_off+2n} 0)
 rtrack track_source track 1k
 
@@ -60,8 +62,14 @@ alogic_in [clk en pd track cmp] [clk_d en_d pd_d track_d cmp_d] logic_in
 asearch [clk_d en_d pd_d track_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d] search_logic
 .model search_logic d_cosim(simulation="$ROOT/build/cosim/emelna_sar_cosim.so" delay=1n)
 alogic_out [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d]
-+ [code4 code3 code2 code1 code0 done half strobe probe_low probe_high] logic_out
++ [code4_logic code3 code2 code1 code0 done half strobe_logic probe_low probe_high] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n)
+
+* Start from the power-down state of the logic
+* d_cosim drives every output low at the operating point, so STROBE and CODE4
+* are held at their power-down levels until the logic's own outputs are there.
+bstrobe strobe 0 v = time < 10n ? v(vdd) : v(strobe_logic)
+bcode4 code4 0 v = time < 10n ? v(vdd) : v(code4_logic)
 
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)

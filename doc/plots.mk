@@ -4,7 +4,7 @@
 
 # Write the search transient at the typical corner for its plot
 search-transient: all
-	signoff sim signoff/emelna.toml calib --corner tt --samples 0 --at write_search=1 --out build/datasheet/search
+	signoff sim sweeps/quick.toml calib --corner tt --at write_search=1 --out build/datasheet/search
 
 # Draw the plots from the folder that the last `make test` or `signoff run signoff/emelna.toml` left,
 # the search transient and the model's temperature record. No simulation runs here, so rerun

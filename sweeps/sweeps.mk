@@ -6,7 +6,7 @@ SWEEP_CORES ?= 4
 # Simulate the drawn core from its extraction, or leave empty for its schematic
 CORE_LAYOUT ?= build/layout/lna_core.gds
 
-.PHONY: crossings sweep crossing-samples
+.PHONY: crossings sweep crossing-samples core-match-samples
 
 # Run the shortest bench of each block at the crossings
 crossings: all
@@ -22,3 +22,8 @@ sweep: all
 crossing-samples: all
 	@mkdir -p build
 	bash -o pipefail -c 'signoff run -j $(SWEEP_CORES) -D core_layout=$(CORE_LAYOUT) sweeps/crossing_samples.toml 2>&1 | tee build/crossing_samples.log'
+
+# Run the main to replica current match over 30 samples at the typical corner
+core-match-samples: all
+	@mkdir -p build
+	bash -o pipefail -c 'signoff sim -j $(SWEEP_CORES) signoff/emelna.toml core_match --corner tt --samples 30 --out build/core-match-samples 2>&1 | tee build/core_match_samples.log'
