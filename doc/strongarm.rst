@@ -289,3 +289,161 @@ Note that the decision time depends on the overdrive, so a decision on an input
 near the offset takes longer. At ss_hot it grew from 102 ns at 0.5 mV to
 227 ns at 0.02 mV, and at ss_cold to 235 ns, so the 400 ns limit is reached only
 for inputs below about 1 µV.
+
+Noise
+-----
+
+Each decision is taken on voltages held on C_k, so its random error comes from
+three sources: the input pair while it integrates, the kT/C of the sampling
+switches onto C_k, and the noise of D_rep that C_k samples with it. The
+testbench strongarm_noise estimates each of them with .noise, adds them as
+powers and divides the total by the DAC step of the replica drop at the held
+code. The figures are an estimate from .noise on the schematic of the
+comparator. Devices are silent in a transient, and no transient with seeded
+noise was run.
+
+The testbench first finds the held code as the probe testbench of the tracking
+notes does: the code whose drop, with the half cell on, lies just below the
+target. The step is the drop at the next code less the drop at that code.
+
+For the pair, one copy of the comparator decides once on 0.1 mV. Its
+integration starts where the pair begins to pull DP down after the kick of
+EVAL, and ends where DP − DN peaks, because the NMOS latch then takes over and
+DP and DN run together again. A second copy is held with CLK low and with the
+gates, DP, DN, TAIL, XP and XN forced to the levels that the first copy passes
+through halfway into its integration. The gates sit there after the kickback,
+and the pair runs in weak inversion. Its differential drain current noise is referred to the gates and weighted by the
+window of an integrator of that length, sinc²(π·f·T). Noise that enters the
+latch after the window is divided by the gain of the integration (about 14 at
+tt) and is left out.
+
+For the sampling, a copy in its sampling phase has both inputs on ideal
+sources, and the total noise of GP − GN is the kT/C of both sides. It is
+somewhat below the 60 µV of 2.3 pF at tt, because the switch and the pair's
+gates add to C_k. For D_rep, a copy in its sampling phase has INN on D_rep and
+INP on an ideal source, with PROBE_LOW and then PROBE_HIGH on, and the larger
+total noise on GN is kept. The resistance of R_rep and the switch together
+samples to kT/C however it is divided, so the testbench subtracts the kT/C of
+one side, and what remains is the excess of M1R, M2R, the DAC and the probe
+currents. The noise of the SoC's own VTGT source is not included.
+
+Every spectrum is integrated from 1 kHz to 10 GHz. Flicker above 1 kHz is
+counted as if it were independent between decisions. At tt, a start at 10 Hz or
+at 100 kHz moved the total by less than 3%. A lone unit of R_rep checks that
+the kit's poly resistors make their thermal noise in .noise, and the testbench
+prints no figure when that unit is more than 10% off 4kTR or when no
+integration window is found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - ``t_int_ns``
+     - length of the integration window
+   * - ``noise_pair_mv``
+     - input pair over its integration, referred to the gates
+   * - ``noise_sample_mv``
+     - kT/C of both inputs, differential
+   * - ``noise_drep_mv``
+     - what D_rep adds beyond the kT/C of its own side
+   * - ``noise_mv``
+     - the three added as powers
+   * - ``step_mv``, ``target_mv``
+     - DAC step of the replica drop at the held code, and the target
+   * - ``noise_steps``
+     - ``noise_mv`` in DAC steps
+
+The own stretch row strongarm_noise holds ``noise_steps`` to at most 0.15 at
+every corner. You run it from the root of the project, one folder a corner::
+
+   signoff sim signoff/emelna.toml strongarm_noise --corner tt --out build/noise/tt
+
+The figures below come from one such run at each corner, with lna_core
+simulated from its extracted layout and the comparator, the probes and the bias
+filter from their schematics. Each run took 65 to 80 s of wall time, the
+extraction of lna_core included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 8 11 12 11 11 11 11 12
+
+   * - Corner
+     - Code
+     - Step, mV
+     - Window, ns
+     - Pair, mV
+     - kT/C, mV
+     - D_rep, mV
+     - Total, mV
+     - Total, steps
+   * - tt
+     - 15
+     - 4.61
+     - 9.3
+     - 0.114
+     - 0.052
+     - 0.104
+     - 0.163
+     - 0.035
+   * - ss_cold
+     - 10
+     - 5.00
+     - 16.0
+     - 0.102
+     - 0.046
+     - 0.072
+     - 0.133
+     - 0.027
+   * - ss_hot
+     - 15
+     - 5.17
+     - 17.7
+     - 0.127
+     - 0.053
+     - 0.101
+     - 0.171
+     - 0.033
+   * - ff_hot
+     - 22
+     - 4.20
+     - 6.5
+     - 0.132
+     - 0.060
+     - 0.121
+     - 0.189
+     - 0.045
+
+The pair and D_rep each give about 0.1 mV, and kT/C about half that, so the
+total is 0.13 to 0.19 mV (0.027 to 0.045 step). The offset is not part of it,
+because it is static and shifts the window of every code alike.
+
+Chatter of tracking
+~~~~~~~~~~~~~~~~~~~
+
+A held code moves when both decisions of a check read the same way. The script
+``benches/chatter_rate.py`` models each decision as its true sign plus
+Gaussian noise of σ steps, with drop(c) at PROBE_LOW and drop(c + 1.5) at
+PROBE_HIGH. It solves a Markov chain over the codes found at each regular
+check, in which a check that steps is repeated until one holds, and gives the
+moves per 1000 regular checks. The rate is highest a quarter step inside the
+window, where the windows of two codes overlap and each of them is a quarter
+step from its edge. At a window edge the target sits on one code's edge, but
+the neighbouring code holds it half a step inside.
+
+=================== ================ =====================
+σ, steps            At a window edge A quarter step inside
+=================== ================ =====================
+0.1                 0.00057          6.2
+0.3                 96               254
+=================== ================ =====================
+
+The worst rate reaches 1 per 1000 checks at σ = 0.081 step. At the estimates
+above it is 1.4 × 10⁻⁵ per 1000 checks at ff_hot and below 10⁻⁹ at the other
+corners, so tracking needs no second agreeing check for this noise. You run the
+script on the logs of the runs above, or on a noise of your own with
+``--sigma``::
+
+   python3 benches/chatter_rate.py build/noise/*/spec/strongarm_noise/*/run.log
+   python3 benches/chatter_rate.py --sigma 0.1
