@@ -75,27 +75,28 @@ those of its section Budgets.
 Results
 -------
 
-All figures are from ``signoff run signoff/emelna.toml``, with lna_core
-simulated from its extracted layout and the bias filter from its schematic.
-The replica_dc figures cover codes 0, 12 and 31 at each corner and supply.
+All figures are from the ``signoff run signoff/emelna.toml`` of the clean-clone
+CI run given in the README, with lna_core simulated from its extracted layout
+and the bias filter from its schematic. The replica_dc figures cover codes 0, 12
+and 31 at each corner and supply.
 
 ================== ================================= ================ =============
 Figure             Run                               Value            Result
 ================== ================================= ================ =============
 ratio              tt, 1.08 and 1.32 V               0.947 to 0.996   met
 ratio              ss_cold and ss_hot, both supplies 0.945 to 0.984   met
-ratio              ff_hot, both supplies             0.957 to 1.034   met
-drain_spread_mv    tt, worst (1.08 V)                31.6             met
-drain_spread_mv    ss_cold, worst (1.08 V)           36.1             met
-drain_spread_mv    ss_hot, worst (1.08 V)            43.2             met
-drain_spread_mv    ff_hot, worst (1.08 V)            21.2             met
-carry_worst_lsb    tt, 8 samples                     0.874 to 1.068   met
-dnl_worst_lsb      tt, 8 samples                     0.064 to 0.126   met
-range_low          tt, 8 samples                     0.500 to 0.589   met
-range_high         tt, 8 samples                     1.436 to 1.649   8 of 8 missed
-main_ratio         tt, 8 samples, σ/mean             0.068            missed
-main_ratio         tt, 8 samples                     0.899 to 1.069   met
-main_ua            tt, 8 samples                     523 to 570 µA    printed
+ratio              ff_hot, both supplies             0.957 to 1.035   met
+drain_spread_mv    tt, worst (1.08 V)                31.0             met
+drain_spread_mv    ss_cold, worst (1.08 V)           35.5             met
+drain_spread_mv    ss_hot, worst (1.08 V)            42.6             met
+drain_spread_mv    ff_hot, worst (1.08 V)            20.7             met
+carry_worst_lsb    tt, 8 samples                     0.893 to 1.124   met
+dnl_worst_lsb      tt, 8 samples                     0.038 to 0.124   met
+range_low          tt, 8 samples                     0.504 to 0.563   met
+range_high         tt, 8 samples                     1.439 to 1.595   8 of 8 missed
+main_ratio         tt, 8 samples, σ/mean             0.038            met
+main_ratio         tt, 8 samples                     0.904 to 0.990   met
+main_ua            tt, 8 samples                     513 to 577 µA    printed
 ================== ================================= ================ =============
 
 The bias device M_b sits under M2b, three M2r units wide. M2b has VB on its
@@ -107,9 +108,18 @@ others at ff_hot and 1.32 V (see the design failures).
 The top of the DAC range misses because the mismatch between M_b and M1r alone
 spreads the replica current by about 9% from sample to sample, and because the
 nominal current rose by 12% when R_D was lowered. The calib runs over every
-corner and sample still end on codes 6 to 26, at least five codes from either
-end. The σ/mean of main_ratio over 8 samples is 6.8% on the extracted core,
-against 4.8% on the schematic of the first cut. In the extraction every finger
-of M1 and M1r is a device with its own mismatch draw, which matches the area
-of one device, so the difference is within what 8 samples can estimate
-(about ±30%). Every sample stays inside the 0.85 to 1.15 band.
+corner and sample still end on codes 8 to 26, at least five codes from either
+end.
+
+The σ/mean of main_ratio over 8 samples was 6.8% on the extracted core before
+the IREF mirror and the GREF pin were added, and is 3.8% since, with nothing
+changed in its path. Those parts add devices to the netlist, which changes the
+mismatch draw that each device receives, so the two figures are two draws of 8
+samples, each known only to about ±25%. ``make core-match-samples`` runs the
+same bench over 30 samples at tt on the extracted core. Its σ/mean is 4.5%,
+known to about ±13%, with main_ratio from 0.867 (sample 16) to 1.051 and a mean
+of 0.962. Its first 8 samples are those of the signoff run and give 3.8% again.
+The 30-sample figure is therefore nearer 3.8% than 6.8%, and it meets the
+5.9% bound. Every sample stays inside the 0.85 to 1.15 band, the lowest 1.7%
+above its lower end. In the extraction every finger of M1 and M1r is a device
+with its own mismatch draw, which matches the area of one device.

@@ -154,9 +154,12 @@ of a check or drive the DAC at an arbitrary code. After PD has been high once,
 DONE never rises without a search that EN started.
 
 While PD is high every branch is off, C_f is emptied, and the logic holds
-CODE = 10000 with DONE and HALF low. The IP then draws leakage only,
-from 7 nA at tt to 0.27 µA at ss_cold over every corner and sample of the
-calib bench (own stretch row pd_current, at most 1 µA). When PD falls, every bias starts from IREF,
+CODE = 10000 with DONE and HALF low. The IP then draws leakage only: 0.17 nA
+at ss_cold, 1.2 to 1.4 nA at tt, 2.6 to 2.8 nA at ss_hot and 149 to 163 nA at
+ff_hot, over every sample of the calib bench, which reads it over the last
+0.5 µs of a 2 µs power-down (own stretch row pd_current, at most 1 µA). At
+ff_hot the comparator alone leaks 74 nA with its clock high (own stretch row
+strongarm_idle_high). When PD falls, every bias starts from IREF,
 so no block needs a start-up circuit, and the amplifier runs at the reset code.
 In the calib bench the main gate is within 1 mV of V_B 2.2 µs after PD falls,
 at every corner and sample (row gate_settled). You should therefore wait at
@@ -204,10 +207,31 @@ a step, and the code never goes below 0 or above 31.
 
 The window of a check is 1.5 steps wide around the operating point, so a target
 near an edge cannot make the code toggle. One step is about 3.9 to 5.4 mV of
-drop, or about 0.17 dB of gain. The first check comes 16 periods after DONE
-rises (or after TRACK rises with DONE high). TRACK falling ends a check at
-once and holds the code, EN falling clears DONE and ends tracking, and a rising
-edge of EN starts a new search. CLK must run while TRACK is high.
+drop, or 0.14 to 0.22 dB of gain at 2.4 GHz. The first check comes 16 periods
+after DONE rises (or after TRACK rises with DONE high). EN falling clears DONE
+and ends tracking, and a rising edge of EN starts a new search.
+
+TRACK passes through a two-stage synchroniser, as EN does, so it may change at
+any time. A check stops on the third rising edge of CLK after TRACK falls, and
+its probes turn off on that edge. A check that ends before that edge still
+takes its step, so the code holds where it was or one step away from it, never
+elsewhere. CLK must run while TRACK is high and for three periods after it
+falls. With CLK stopped, only PD turns off a probe that is on, and a probe acts
+on the replica alone.
+
+A held code moves only when both decisions of a check read the same way, so
+comparator noise could make it wander. The comparator's input-referred noise,
+estimated from .noise with the core extracted (own stretch row strongarm_noise,
+at most 0.15 step), is 0.13 to 0.19 mV, or 0.027 to 0.045 step. With each
+decision taken as its true sign
+plus Gaussian noise of that size and every check that steps repeated, the code
+moves less than once in 10⁹ checks at tt, ss_cold and ss_hot, even with the
+target a quarter step inside the window, where the windows of two codes
+overlap. At ff_hot it moves 1.4·10⁻⁸ times a check at that point, which at one
+check every 16 µs is about once in 20 minutes of tracking. Each move is a gain
+step of 0.14 to 0.22 dB, which the next checks return. The rate would reach one
+move per 1000 checks only at 0.081 step of noise. The estimate leaves out the
+noise of your VTGT source, which adds to the comparator's. See the comparator notes (doc/strongarm.rst).
 
 The comparator is strobed in the five trial periods of a search and in the two
 probe periods of a check, and held in its tracking state otherwise, so between
@@ -263,6 +287,10 @@ Timing
      - CLK periods
    * - Interval between checks that step the code
      - 3
+     - 3
+     - CLK periods
+   * - TRACK falling to the end of a check and its probes
+     - 2
      - 3
      - CLK periods
 
@@ -441,7 +469,8 @@ RF output
    load's reactance.
 
 Clock and logic
-   CLK may stop after DONE while TRACK is low. With TRACK high it must run. The search logic can also be placed with the SoC's
+   CLK may stop after DONE while TRACK is low. With TRACK high, and for three
+   periods after TRACK falls, it must run. The search logic can also be placed with the SoC's
    own logic, as long as its outputs reach the DAC within 100 ns of the rising
    CLK edge and CMP is taken on the rising edge after the comparator's falling
    edge (flow/emelna_sar.sdc).

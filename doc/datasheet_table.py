@@ -30,14 +30,18 @@ CHARACTERISTICS = [
     ("Code after tracking against a search at the same target", ["track_code"], "codes", "at most 1",
      "extracted", 0),
     ("Main gate movement during steady checks", ["track_gate_step"], "mV", "at most 1", "extracted", 2),
-    ("Supply current with PD high", ["pd_current"], "uA", "none (own row at most 1)", "extracted", 3),
+    ("Supply current with PD high", ["pd_current"], "nA", "none (own row at most 1000)", "extracted", 2),
     ("Model gain against the transistors", ["model_gain"], "dB", "at most 1", "model", 2),
     ("IIP3 per tone, from the 50 ohm source", ["iip3"], "dBm", "at least -15 (stretch)", "model", 1),
     ("Comparator offset, magnitude", ["strongarm_offset"], "mV", "none (own row at most 2.3)",
      "schematic", 2),
     ("Comparator decision at 0.1 mV", ["strongarm_decision"], "ns", "none (own row at most 400)",
      "schematic", 0),
+    ("Comparator input-referred noise, estimate", ["strongarm_noise"], "LSB", "none (own row at most 0.15)",
+     "schematic", 3),
 ]
+# Units that the table shows in place of the row's own, and the factor between them
+SHOWN_UNITS = {"nA": ("uA", 1000.0)}
 # Label, goal, unit, limit, and the rows over whose runs the goal spans
 GOALS = [
     ("Spread of the gain after the search", "calibrated_gain_spread_db", "dB", "at most 2.5",
@@ -132,6 +136,9 @@ def render(values, goals, flow, run):
     # Rows of the run
     for label, rows, unit, limit, source, digits in CHARACTERISTICS:
         low, typical, high, count = summarise(values, rows)
+        scale = SHOWN_UNITS.get(unit, (unit, 1.0))[1]
+        low, high = low * scale, high * scale
+        typical = None if typical is None else typical * scale
         add(label, number(low, digits), number(typical, digits), number(high, digits), unit, limit,
             f"{source}, {runs(count)}")
 

@@ -69,6 +69,7 @@ First review
      - serious
      - tau_f near 0.26 us with C_dc counted (see the design failures), PD
        for 0.5 us, EN at 3.1 us, tones 100 ns or more from any clock edge.
+       Since T1, PD is held for 2 us and every time is 1.5 us later.
      - calib gate offsets, as for R2.
    * - R7
      - The spread goal left out the 1.08 V runs.
@@ -115,7 +116,7 @@ First review
    * - R13
      - A signed drop error is mostly negative and fails a lone maximum.
      - minor
-     - |V(VTGT) - V(D_rep)| at EN + 10 us.
+     - \|V(VTGT) - V(D_rep)\| at EN + 10 us.
      - calib drop_error_mv.
    * - R14
      - EN falling mid-search would need a shadow register to keep a code.
@@ -235,7 +236,7 @@ resistance and capacitance.
      - drop_error was read while VTGT recovered from the sampling switches.
      - minor
      - Both nodes are read at 12.49 us, 10 ns before the falling CLK edge
-       that opens the switches.
+       that opens the switches (13.99 us since T1).
      - calib (rows drop_error and drop_error_source_range): 2.73 mV at
        worst, 0.78 to 1.55 mV at 100 ohm and 20 kohm of VTGT source.
    * - F6
@@ -311,8 +312,9 @@ extracted core.
      - Every bench sinks IREF through a kit NMOS mirror
        (benches/iref_sink.spice), which cannot pull the pin below VSS.
      - calib (own stretch row pd_current and figure iref_pd_v): the IREF pin
-       sits at 18 nV in PD at tt, and the PD supply current is 7 nA to
-       0.27 uA over every corner and sample. The pin sits at 0.25 to 0.59 V
+       sits at 18 nV in PD at tt. The PD supply current read 7 nA to
+       0.27 uA over every corner and sample, a start-up transient that T1
+       below corrects. The pin sits at 0.25 to 0.60 V
        while the block runs.
 
 The crossing ss 1.08 V 70 °C with low resistors, which the same review named,
@@ -364,10 +366,12 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
    * - M4
      - A clock stopped in a check could leave the gate held.
      - serious
-     - The amplifier is never touched by a check. TRACK falling clears the
-       check and the probes at once, without CLK.
+     - The amplifier is never touched by a check. Since T2 below, TRACK
+       stops a check through its synchroniser, so with CLK stopped only PD
+       turns off a probe, and a probe acts on the replica alone.
      - logic_bench case check_interrupted (PD, EN, TRACK falling and CLK
-       stopping in a check): met, CODE held and both probes off.
+       stopping in a check): met, CODE held, and with CLK stopped every
+       output held until PD.
    * - M5
      - The track bench runs longer than first planned.
      - minor
@@ -388,3 +392,93 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
      - 2.4 GHz: calib and track read the same window as before (row
        function_tt unchanged by the window). 915 MHz: open with the sub-GHz
        setting, because calib still refuses band = 1.
+
+Review of tracking as built
+---------------------------
+
+Tracking as built was reviewed by reading its logic, netlists, benches and logs,
+with short runs of the calib and track decks at ss_cold and ss_hot, one
+gate-level run of the routed logic, and an Icarus bench of the logic with a
+noisy, offset and PTAT behavioural comparator. The fixes below are covered by
+the runs that each line names, from the clean-clone run of ``.ci/run`` given in
+the README unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - T1
+     - The PD current was a start-up transient. d_cosim drives every output
+       low at the operating point, so the comparator started deciding with
+       C_k cut off, the first STROBE edge kicked D_rep and GN above VDD, and
+       pd_current read their decay (0.22 µA at ss_cold).
+     - serious
+     - calib and track hold STROBE and CODE4 at their power-down levels until
+       the logic drives them, so both start from the state that PD gives.
+       calib holds PD for 2 µs and takes the current over its last 0.5 µs.
+     - calib (own stretch row pd_current): 0.17 nA at ss_cold, 1.2 to
+       1.4 nA at tt, 2.6 to 2.8 nA at ss_hot and 149 to 163 nA at ff_hot,
+       over every sample. The ff_hot figure is leakage, 74 nA of it in the
+       comparator with its clock high (row strongarm_idle_high).
+   * - T2
+     - TRACK was an asynchronous clear of the check, which feeds CODE's D
+       inputs, so a fall inside the setup window of the edge that ends a check
+       that steps could leave CODE at any value with DONE high.
+     - serious
+     - PD is the only asynchronous clear. TRACK reaches only the first flop of
+       its synchroniser, and the check stops on the third rising edge after
+       the fall. EN, TRACK and PD are false paths in the SDC.
+     - logic_bench cases track_fall_at_step and track_fall_in_check: the code
+       holds or moves by exactly one step at every fall point. logic_flow
+       (own rows logic_track_flops and logic_enable_flops): TRACK and EN each
+       reach one flip-flop, where TRACK reached 10 before the fix.
+   * - T3
+     - The track bench lowered TRACK on the edge that ends the last check, so
+       whether its step was taken was a race.
+     - serious
+     - TRACK falls at 90.5 µs, half a period before the check slot at 91 µs,
+       after tracking has settled. Every reading comes after it.
+     - track at every corner: codes, gains and drop errors the same as
+       before the fix (rows track_code 0 or 1, track_drop_error at most
+       4.11 mV, track_gain at least 12.32 dB, track_hold 0), so the check
+       that raced TRACK had held in each earlier run.
+   * - T4
+     - STROBE fell once more after TRACK had ended a check.
+     - minor
+     - The strobe enable takes its next value from the same terms as the
+       probes, so it clears on the edge that stops the check.
+     - logic_bench cases track_fall_at_step and track_fall_in_check: STROBE
+       falls at most twice after TRACK falls, only in probe periods, and never
+       after the edge that stops the check.
+   * - T5
+     - Only the order of the clock buffers kept STROBE free of a false edge.
+     - minor
+     - The SDC puts setup and hold data checks on the gate that drives STROBE,
+       against the falling and rising edges of CLK.
+     - logic_flow (own rows logic_strobe_gate_setup and
+       logic_strobe_gate_hold): setup slack 496.9 ns at the slow
+       library and hold slack 0.275 ns at the fast one, the worst of each.
+   * - T6
+     - No figure gave the comparator's noise, on which the chatter of a held
+       code rests.
+     - minor
+     - The strongarm_noise bench estimates the input-referred noise from
+       .noise, and benches/chatter_rate.py turns it into the move rate of a
+       held code.
+     - strongarm_noise (own stretch row strongarm_noise, at most 0.15 step):
+       0.027 to 0.045 step (0.13 to 0.19 mV), ff_hot worst. A held code
+       then moves less than once in 10⁹ checks at tt, ss_cold and ss_hot, and
+       1.4·10⁻⁵ times in 1000 checks at ff_hot with the target a quarter
+       step inside the window, so the check is left as it is.
+
+``make calib`` also failed on a fresh clone, because
+``signoff sim`` exits non-zero on the sub-GHz rows that the benches refuse.
+``make calib`` and ``make noise-table`` now run from a configuration of their
+own (sweeps/quick.toml) with one run each in the 2.4 GHz setting, and ``.ci/run``
+runs ``make calib`` beside the tests. The core_match record over 30 samples is
+in the block bench notes (doc/block_benches.rst).

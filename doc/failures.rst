@@ -271,3 +271,66 @@ sizes inside the 20 ns tone depended on the history of the run. A pulse source
 now forces a breakpoint every 20 ps from 1 ns before the tone to its end, which
 gave 12.32 dB at ss_hot and 12.84 dB at tt (calib reads 12.78 dB at tt on the
 same code), at about 260 s of ngspice time per run instead of 160 s.
+
+Power-down current read a start-up transient
+--------------------------------------------
+
+calib read the supply current with PD high from 0.1 to 0.45 µs after the start,
+and gave 7 nA at tt and up to 0.27 µA at ss_cold. d_cosim drives every output
+low at the operating point, so at the start STROBE was low and CODE 00000 while
+PD was high. The comparator started deciding with C_k cut off, the first STROBE
+edge kicked D_rep and GN above VDD, and the window read the decay of C_k through
+its sampling switch. At tt the same deck read 8.6 nA with 1 kΩ on VTGT and
+0.39 µA with 20 kΩ, which settles C_k more slowly (calib, tt). calib and track
+now hold STROBE and CODE4 at their power-down levels until the logic's own
+outputs are there, and calib holds PD for 2 µs and reads the current over the
+last 0.5 µs. The same tt run then read 1.3 nA. Over every corner and sample of
+the signoff run the current is now 0.17 nA at ss_cold, 1.2 to 1.4 nA at tt,
+2.6 to 2.8 nA at ss_hot and 149 to 163 nA at ff_hot, where the leakage of the
+comparator alone with its clock high is 74 nA (row strongarm_idle_high).
+
+TRACK reached CODE through an asynchronous clear
+------------------------------------------------
+
+TRACK low cleared the check's flip-flops at once, and they feed the next value
+of CODE, so a fall of TRACK inside the setup window of the edge that ends a
+check that steps could leave CODE at any value. Static timing could not see it,
+because the SDC gave TRACK an input delay. A count of the flip-flops that the
+TRACK pin reaches in the routed netlist gave 10. TRACK now reaches only the
+first flop of its synchroniser, the check stops on the third rising edge after
+it falls, and the same count gives 1 (logic_flow).
+
+Track bench lowered TRACK on a check edge
+-----------------------------------------
+
+The track bench lowered TRACK at 93 µs, on the edge that ends the last check.
+At ss_hot CLK crossed half VDD at 93.0011 µs and TRACK at 93.0014 µs, so whether
+that check's step was taken depended on the order of events at the bridges. In
+that run the check held. TRACK now falls at 90.5 µs, half a period before the
+check slot at 91 µs and after tracking has settled, and every reading comes
+after it (track, every corner).
+
+make calib failed on a fresh clone
+----------------------------------
+
+``make calib`` ran ``signoff sim signoff/emelna.toml calib --corner tt``, which
+also runs the rows of the sub-GHz setting. calib refuses band = 1 until that
+setting is built, so ``signoff sim`` exited non-zero and make stopped before
+the summary. ``make noise-table`` and ``make search-transient`` failed the same
+way with rf and calib. They now run from sweeps/quick.toml, which has one run
+of each bench in the 2.4 GHz setting, and ``.ci/run`` runs ``make calib``.
+
+Tone gain of calib depends on the step control
+----------------------------------------------
+
+After calib began to hold PD for 2 µs, the lowest uncalibrated gain of the
+signoff run fell from 11.11 to 10.82 dB, the new lowest at ff_hot, 1.08 V,
+sample 8, and the uncalibrated spread grew from 3.08 to 3.32 dB. Scratch runs of the old and new
+decks on that run's own netlist gave the same V_B and main gate within 10 µV
+at the first tone, and tone gains of 11.13 and 10.82 dB. With a breakpoint
+every 20 ps through both tones, as the track bench has, both decks read
+11.01 dB, and the calibrated gain 12.28 dB in both. The gain of a 20 ns tone
+therefore moves by up to about 0.3 dB with the steps that the earlier part of
+the run leaves. The breakpoints made each run 2.5 times as long (193 against
+75 s), which the 40 calib runs of CI cannot afford, so calib is left without
+them and its spreads carry this error.

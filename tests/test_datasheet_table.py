@@ -75,3 +75,15 @@ def test_goal_rows_give_the_count_of_runs(tmp_path, monkeypatch):
     text = table.render(values, goals, flow, "a run")
     assert "extracted, 3 runs" in text
     assert "extracted, 1 run\n" in text
+
+
+def test_power_down_current_is_shown_in_nanoamperes(tmp_path, monkeypatch):
+    monkeypatch.setattr(table, "CHARACTERISTICS", [("Supply current with PD high", ["pd_current"], "nA",
+                                                    "none", "extracted", 2)])
+    monkeypatch.setattr(table, "GOALS", [])
+    rows = ["pd_current,tt sample 1,0.0013,uA,schematic", "pd_current,ss_cold sample 1,0.0002,uA,schematic"]
+    values = table.read_values(write_values(tmp_path / "values.csv", rows))
+    flow = {"slow_setup_slack_ns": 88.0, "fast_setup_slack_ns": 99.0, "slow_hold_slack_ns": 2.0,
+            "fast_hold_slack_ns": 0.2, "slow_power_uw": 0.7, "route_violations": 0}
+    text = table.render(values, {}, flow, "a run")
+    assert "     - 0.20\n     - 1.30\n     - 1.30\n     - nA" in text

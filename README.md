@@ -28,15 +28,15 @@ The user guide for an SoC team is the [datasheet](doc/datasheet.rst).
 
 ## Results
 
-The figures below come from the `signoff run signoff/emelna.toml` of `.ci/run` on a clean clone of the commit that added tracking, with lna_core simulated from its extracted layout (capacitance only) and the bias filter, the comparator and the tracking probes from their schematics with estimated wire loads. The extraction cannot show gate and wiring resistance, so an estimate of 4.4 ohm, taken from the drawing, sits in series at RFIN in every bench that judges gain, noise or S11 (see [the layout notes](doc/layout.rst)). The off-core Lg is 7.7 nH and Ls 1.9 nH, each with a Q of 15. IREF is sunk by a kit NMOS mirror in every bench. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with 8 fixed-seed mismatch samples where a row asks for them.
+The figures below come from the `signoff run signoff/emelna.toml` of `.ci/run` on a clean clone of the commit that repaired the findings of the review of tracking, with lna_core simulated from its extracted layout (capacitance only) and the bias filter, the comparator and the tracking probes from their schematics with estimated wire loads. The extraction cannot show gate and wiring resistance, so an estimate of 4.4 ohm, taken from the drawing, sits in series at RFIN in every bench that judges gain, noise or S11 (see [the layout notes](doc/layout.rst)). The off-core Lg is 7.7 nH and Ls 1.9 nH, each with a Q of 15. IREF is sunk by a kit NMOS mirror in every bench. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_hot (1.32 V, 70 C), with 8 fixed-seed mismatch samples where a row asks for them.
 
 | Row of the specification | Limit | Worst figure | Where |
 |---|---|---|---|
-| Calibrated gain at the typical corner (function_tt) | at least 10 dB | 12.78 dB | tt |
+| Calibrated gain at the typical corner (function_tt) | at least 10 dB | 12.77 dB | tt |
 | Calibrated gain, every corner and sample (function) | at least 10 dB | 11.85 dB | ss_hot, sample 2 |
 | Calibrated gain at 1.08 V (gain) | at least 10 dB | 12.06 dB | ff_hot at 1.08 V, sample 2 |
-| Calibrated gain spread over 48 runs | at most 2.5 dB | 1.09 dB | 11.85 to 12.94 dB |
-| Uncalibrated gain spread, printed beside it | none | 3.08 dB | 11.11 to 14.19 dB |
+| Calibrated gain spread over 48 runs | at most 2.5 dB | 1.07 dB | 11.85 to 12.92 dB |
+| Uncalibrated gain spread, printed beside it | none | 3.32 dB | 10.82 to 14.14 dB |
 | Code final after enable (cal_time) | at most 10 us | 7.90 us | every run |
 | Replica drop against its target (drop_error) | at most 15 mV | 2.38 mV | tt, sample 2 |
 | Noise figure at 2.4 GHz (nf) | at most 6 dB | 5.71 dB | ss_hot |
@@ -52,7 +52,7 @@ The figures below come from the `signoff run signoff/emelna.toml` of `.ci/run` o
 | Code changes during steady checks (track_hold) | 0 | 0 | every corner |
 | Main gate movement during steady checks (track_gate_step) | at most 1 mV | 0.28 mV | ff_hot |
 | Logic bench failures and reset unknowns | 0 | 0 and 0 | Icarus |
-| Logic flow: route violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 79.30 ns, 0.209 ns | slow and fast libraries, 5% derate |
+| Logic flow: route violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 78.71 ns, 0.207 ns | slow and fast libraries, 5% derate |
 
 The rows of the sub-GHz setting (function_subghz_tt, power_subghz, gain_subghz and its spread goal, nf_subghz, s11_subghz, stability_k_subghz, stability_delta_subghz and model_gain_subghz) are open in `signoff/pending`, because that setting is not built yet. Until it is, calib, rf and model refuse band = 1 with an error, so these rows cannot pass on 2.4 GHz figures.
 
@@ -72,21 +72,25 @@ The calib bench at tt, which is also what `make calib` prints last:
 | Figure | Reset code | After the search |
 |---|---|---|
 | Code | 16 | 15 |
-| Gain at 2.4 GHz | 12.95 dB | 12.78 dB |
+| Gain at 2.4 GHz | 12.88 dB | 12.77 dB |
 | Drop error | | 0.11 mV |
 | Time from EN to DONE | | 7.90 us |
 | Supply power at 1.2 V | | 0.910 mW |
 
-Each calib run takes about 110 s of ngspice time on the extracted core, and each track run 180 to 240 s. Over every corner and sample the search ended on codes 8 to 26. The whole of `.ci/run` took 1513 s on 8 cores.
+Each calib run took 69 to 115 s of ngspice time on the extracted core, and each track run 205 to 214 s. Over every corner and sample the search ended on codes 8 to 26. The whole of `.ci/run` took 1407 s on 8 cores and 140 minutes of CPU time (the user time of `time .ci/run`).
+
+The uncalibrated spread was 3.08 dB before calib held PD for 2 µs. The bias at the first tone is the same as before, but calib's tone gain depends on the simulator's steps inside the tone, which follow the history of the run, and the lowest uncalibrated gain moved by 0.31 dB that way ([design failures](doc/failures.rst)).
 
 The project's own rows, from the same run:
 
 | Row | Bound | Worst figure | Where |
 |---|---|---|---|
 | Drop error at 100 ohm and 20 kohm of VTGT source (drop_error_source_range) | at most 15 mV | 1.45 mV | ff_hot, 20 kohm |
-| Search started by EN high as PD falls (function_en_at_release, cal_time_en_at_release) | at least 10 dB, at most 10 us | 12.84 dB, 7.90 us | tt |
+| Search started by EN high as PD falls (function_en_at_release, cal_time_en_at_release) | at least 10 dB, at most 10 us | 12.79 dB, 7.90 us | tt |
 | Failed output checks of the routed logic as the kit's cell SPICE, one search and one check that steps (logic_gates) | 0 | 0 | ss_cold at 1.08 V and ff_hot at 1.32 V |
-| Supply current with PD high (pd_current, stretch) | at most 1 uA | 0.27 uA | ss_cold, sample 4 |
+| Flip-flops that the TRACK and EN pins reach (logic_track_flops, logic_enable_flops) | exactly 1 | 1 and 1 | routed logic |
+| Strobe gate's setup and hold slack (logic_strobe_gate_setup, logic_strobe_gate_hold) | at least 0 ns | 496.9 ns, 0.275 ns | slow and fast libraries, 5% derate |
+| Supply current over the last 0.5 us of a 2 us power-down (pd_current, stretch) | at most 1 uA | 0.163 uA | ff_hot, sample 7 |
 | Main gate against V_B before each tone (gate_settled, stretch) | at most 1 mV | 0.19 mV | ss_hot, sample 2 |
 | Lower and upper tracking probe in DAC steps (probe_low, probe_high, stretch) | 0.4 to 0.6, 0.8 to 1.2 | 0.46 to 0.51, 1.02 to 1.07 | every corner, 1.08 and 1.32 V |
 | I(M1R)/I(M_b) at codes 0, 12 and 31 (replica_ratio, stretch) | 0.85 to 1.15 | 0.94 to 1.04 | every corner, 1.08 and 1.32 V |
@@ -98,6 +102,7 @@ The project's own rows, from the same run:
 | Comparator kickback error (strongarm_kickback, stretch) | at most 1 mV | 0.10 mV | ss_cold |
 | Comparator decision time (strongarm_decision, stretch) | at most 400 ns | 151 ns | ss_cold |
 | Comparator supply current at 1 MHz (strongarm_supply, stretch) | at most 5 uA | 1.94 uA | ff_hot |
+| Comparator input-referred noise, estimate from .noise (strongarm_noise, stretch) | at most 0.15 DAC step | 0.045 step (0.19 mV) | ff_hot |
 
 The model bench compares the Verilog-A model with the extracted transistors at each corner ([doc/model.rst](doc/model.rst)). From the same run, with the gains at 2.4 GHz after the search:
 
@@ -108,7 +113,7 @@ The model bench compares the Verilog-A model with the extracted transistors at e
 | ss_hot | 16 | 12.53 dB | 12.38 dB | 0.156 dB | -13.00 dBm |
 | ff_hot | 22 | 12.75 dB | 12.67 dB | 0.087 dB | -10.47 dBm |
 
-The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)). From `make flow` on 2 cores with OR_SEED 1, as `make test` builds it for the same signoff run: 141 cells (27 flip-flops) on 1618 um², no route violation, and 79.30 ns of setup slack and 0.209 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. Its power at 1 MHz is 1.26 uW at the slow library and 3.67 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search and one check that steps the code at 1.08 V and 1.32 V (row logic_gates in the same signoff run: 0 failures of 72 checks at each, 26.2 ns from CLK to CODE at ss_cold), because the supply lies below every library of the kit. STROBE's gating is shown by these simulations and the logic bench, not by static timing (see the flow notes).
+The search logic is placed and routed by the kit's stock OpenROAD flow ([doc/flow.rst](doc/flow.rst)). From `make flow` on 2 cores with OR_SEED 1, as `make test` builds it for the same signoff run: 140 cells (27 flip-flops) on 1567 um², no route violation, and 78.71 ns of setup slack and 0.207 ns of hold slack over the slow (ss, 1.28 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. EN, TRACK and PD are asynchronous and are not timed, and each of EN and TRACK reaches one flip-flop, the first of its synchroniser. The gate that makes STROBE is checked against both edges of CLK, with 496.9 ns of setup slack and 0.275 ns of hold slack at worst. Its power at 1 MHz is 1.29 uW at the slow library and 3.73 uW at the fast one. The routed netlist also runs as the kit's cell SPICE through one search and one check that steps the code at 1.08 V and 1.32 V (row logic_gates in the same signoff run: 0 failures of 72 checks at each, 27.0 ns from CLK to CODE at ss_cold), because the supply lies below every library of the kit.
 
 Five planted faults, each a patch that signoff applies to a copy, are caught: filter_resistor_to_ground (a circuit slip in the bias filter, caught by function_tt), rrep_unit_short (one unit of the replica's resistor string shorted in the layout and the schematic, caught by power, and moving the model bench's figures), done_held_on_fall and check_step_reversed (logic slips, the second swapping the direction of a tracking step, both caught by logic_bench) and vc_riser_on_ground (a layout slip, caught by LVS in `signoff/lna_core.toml`).
 
@@ -122,11 +127,11 @@ Longer records run outside CI from make targets: `make crossings` runs each bloc
 | RFIN | in | RF | after the off-core Lg, ahead of C_dc |
 | RFS | inout | RF | source of M1, to the off-core Ls and then VSS |
 | RFOUT | out | RF | cascode drain, drives the 150 fF next stage |
-| IREF | in | 10 µA | drawn out of the pin by the PMOS reference; the pin sits at 0.25 to 0.59 V while the IP runs, and at VSS with PD high |
+| IREF | in | 10 µA | drawn out of the pin by the PMOS reference; the pin sits at 0.25 to 0.60 V while the IP runs, and at VSS with PD high |
 | VTGT | in | analog | supply-referred PTAT target, VDD − 150 mV·T/300.15 K, from a source resistance of 100 ohm to 20 kohm |
 | CLK | in | digital | 1 MHz comparator strobe and search clock |
 | EN | in | digital | a rising edge starts one search; EN must stay high until DONE rises, 8 CLK periods after the edge, and low for at least 3 CLK periods between searches |
-| TRACK | in | digital | high keeps the code on the target after a search, by a check every 16 CLK periods; CLK must run while TRACK is high |
+| TRACK | in | digital | high keeps the code on the target after a search, by a check every 16 CLK periods; CLK must run while TRACK is high and for three periods after it falls |
 | PD | in | digital | high turns every branch off and resets the logic to code 10000; it must be high until VDD is valid |
 | CODE[4:0] | out | digital | bias code, which also drives the DAC switches |
 | DONE | out | digital | high when the code is the result of a finished search, cleared when EN falls |
@@ -136,7 +141,7 @@ STROBE, PROBE_LOW and PROBE_HIGH run inside the IP, from the logic to the compar
 
 EN already high when PD falls starts one search. EN falling during a search, less than 8 CLK periods after it rose, aborts it: the code returns to 10000 and DONE stays low.
 
-With TRACK and DONE high, a check every 16 CLK periods turns on two probe currents at D_rep in turn, half a DAC step sourced and then one step drawn, so that the comparator sees the drop at the code c and at c + 1.5. The code steps down when both drops exceed the target and up when neither does, and a check that steps is repeated after one idle period (three periods a step). A check never moves V_B, the main gate or the amplifier's current. TRACK falling ends a check at once and holds the code. The [logic notes](doc/logic.rst) give every sequence, and the [tracking notes](doc/tracking.rst) the probes and the track bench.
+With TRACK and DONE high, a check every 16 CLK periods turns on two probe currents at D_rep in turn, half a DAC step sourced and then one step drawn, so that the comparator sees the drop at the code c and at c + 1.5. The code steps down when both drops exceed the target and up when neither does, and a check that steps is repeated after one idle period (three periods a step). A check never moves V_B, the main gate or the amplifier's current. TRACK passes through a two-stage synchroniser, so a check stops on the third rising CLK edge after TRACK falls, with its probes, and the code then holds where it was or one step away. The comparator's noise, estimated from .noise, is small enough that a held code moves far less than once in 1000 checks. The [logic notes](doc/logic.rst) give every sequence, and the [tracking notes](doc/tracking.rst) the probes and the track bench.
 
 ## Using it
 
@@ -144,7 +149,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 You need ngspice, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). `make` installs the pinned Python packages of `requirements.txt` (numpy, scikit-rf, pytest, cocotb and matplotlib) with `python3 -m pip`.
 
-Build everything (netlists, the d_cosim library and the layout) and run the calibration bench once at the typical corner. It prints every measure of the run, and then the code, gain, drop error, search time and power before and after the search, and the run folder:
+Build everything (netlists, the d_cosim library and the layout) and run the calibration bench once at the typical corner in the 2.4 GHz setting, from its own configuration `sweeps/quick.toml`. It prints every measure of the run, and then the code, gain, drop error, search time and power before and after the search, and the run folder:
 
     make calib
 
@@ -152,9 +157,9 @@ Run the tests and then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-CI runs `.ci/run`, which installs the system packages that it uses, builds from source and runs `make test`.
+CI runs `.ci/run`, which installs the system packages that it uses, builds from source, runs `make test`, and runs `make calib` beside it so that the main command is exercised too.
 
-Other targets: `make crossing-samples` runs the 30-sample crossing, `make layout` draws `build/layout/lna_core.gds`, `make layout-picture` redraws the picture above, `make model` compiles the Verilog-A model, `make flow` runs the stock flow on the search logic, `make noise-table` groups the output noise at ss_hot by block, `make search-transient` writes the search waveforms of one calib run, `make datasheet-plots` redraws the datasheet's plots and its table of characteristics from the last `make test`, and `make crossings`, `make sweep`, `make model-temperature` and `make model-linearity` run the long records.
+Other targets: `make crossing-samples` runs the 30-sample crossing, `make layout` draws `build/layout/lna_core.gds`, `make layout-picture` redraws the picture above, `make model` compiles the Verilog-A model, `make flow` runs the stock flow on the search logic, `make noise-table` groups the output noise at ss_hot by block, `make search-transient` writes the search waveforms of one calib run, `make datasheet-plots` redraws the datasheet's plots and its table of characteristics from the last `make test`, and `make crossings`, `make sweep`, `make core-match-samples`, `make model-temperature` and `make model-linearity` run the long records.
 
 ## Layout of the repository
 
@@ -166,8 +171,8 @@ Other targets: `make crossing-samples` runs the 30-sample crossing, `make layout
 | rtl | emelna_sar and its d_cosim wrapper |
 | model | the Verilog-A model, its calibration equations in Python and its long records |
 | flow | the configuration, SDC and scripts that run the kit's stock OpenROAD flow on emelna_sar |
-| benches | calib, track, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, the IREF sink, and the summary and noise-table scripts |
-| sweeps | configurations of the crossings and the 30-sample sweep, outside CI |
+| benches | calib, track, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, the IREF sink, the comparator noise estimate, and the summary, noise-table and chatter-rate scripts |
+| sweeps | configurations of the crossings and the 30-sample sweep, outside CI, and of the single runs of `make calib` and `make noise-table` |
 | emelna_rf | reader of ngspice S-parameters and noise |
 | tests | reader and script tests, logic benches, planted faults and test inputs |
 | doc | datasheet with its plots and their scripts, design review, design failures, layout, model, flow, logic and tracking notes, crossings, sweep and block notes |
