@@ -3,6 +3,7 @@ emelna calibration run, whole circuit with the search logic
 .include ../spice/emelna_core.spice
 .include offcore.spice
 .include iref_sink.spice
+.include search_logic.spice
 
 * Bench settings
 .param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
@@ -47,21 +48,8 @@ vtrack track 0 0
 
 xdut vdd 0 rfin rfs rfout iref vtgt strobe pd code4 code3 code2 code1 code0 half cmp probe_low probe_high emelna_core
 
-* Search logic through d_cosim, with bridges of real edges
-alogic_in [clk en pd track cmp] [clk_d en_d pd_d track_d cmp_d] logic_in
-.model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
-asearch [clk_d en_d pd_d track_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d] search_logic
-.model search_logic d_cosim(simulation="$ROOT/build/cosim/emelna_sar_cosim.so" delay=1n)
-alogic_out [code4_d code3_d code2_d code1_d code0_d done_d half_d strobe_d probe_low_d probe_high_d]
-+ [code4_logic code3 code2 code1 code0 done half strobe_logic probe_low probe_high] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n)
-
-* Start from the power-down state of the logic
-* d_cosim drives every output low at the operating point, which would leave the
-* comparator deciding with C_k cut off, so STROBE and CODE4 are held high until
-* the logic's own outputs have reached their power-down levels.
-bstrobe strobe 0 v = time < 10n ? v(vdd) : v(strobe_logic)
-bcode4 code4 0 v = time < 10n ? v(vdd) : v(code4_logic)
+* Search logic through d_cosim, from its power-down state
+xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe probe_low probe_high search_logic
 
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)

@@ -156,11 +156,12 @@ DONE never rises without a search that EN started.
 While PD is high every branch is off, C_f is emptied, and the logic holds
 CODE = 10000 with DONE and HALF low. The IP then draws leakage only: 0.17 nA
 at ss_cold, 1.2 to 1.4 nA at tt, 2.6 to 2.8 nA at ss_hot and 149 to 163 nA at
-ff_hot, over every sample of the calib bench, which reads it over the last
-0.5 µs of a 2 µs power-down (own stretch row pd_current, at most 1 µA). At
-ff_hot the comparator alone leaks 74 nA with its clock high (own stretch row
-strongarm_idle_high). When PD falls, every bias starts from IREF,
-so no block needs a start-up circuit, and the amplifier runs at the reset code.
+ff_hot, over every sample of the calib bench in the clean-clone CI run of the
+README, which reads it over the last 0.5 µs of a 2 µs power-down (own stretch
+row pd_current, at most 1 µA). At ff_hot the comparator alone leaks 74 nA with
+its clock high (own stretch row strongarm_idle_high). When PD falls, every bias
+starts from IREF, so no block needs a start-up circuit, and the amplifier runs
+at the reset code.
 In the calib bench the main gate is within 1 mV of V_B 2.2 µs after PD falls,
 at every corner and sample (row gate_settled). You should therefore wait at
 least 2.5 µs after PD falls before the amplifier is used or a search starts.
@@ -221,8 +222,8 @@ on the replica alone.
 
 A held code moves only when both decisions of a check read the same way, so
 comparator noise could make it wander. The comparator's input-referred noise,
-estimated from .noise with the core extracted (own stretch row strongarm_noise,
-at most 0.15 step), is 0.13 to 0.19 mV, or 0.027 to 0.045 step. With each
+estimated from .noise with the core extracted in the same CI run (own stretch
+row strongarm_noise, at most 0.15 step), is 0.13 to 0.19 mV, or 0.027 to 0.045 step. With each
 decision taken as its true sign
 plus Gaussian noise of that size and every check that steps repeated, the code
 moves less than once in 10⁹ checks at tt, ss_cold and ss_hot, even with the

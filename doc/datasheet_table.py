@@ -40,8 +40,8 @@ CHARACTERISTICS = [
     ("Comparator input-referred noise, estimate", ["strongarm_noise"], "LSB", "none (own row at most 0.15)",
      "schematic", 3),
 ]
-# Units that the table shows in place of the row's own, and the factor between them
-SHOWN_UNITS = {"nA": ("uA", 1000.0)}
+# Units that the table shows in place of the rows' uA
+SCALES = {"nA": 1000.0}
 # Label, goal, unit, limit, and the rows over whose runs the goal spans
 GOALS = [
     ("Spread of the gain after the search", "calibrated_gain_spread_db", "dB", "at most 2.5",
@@ -136,7 +136,7 @@ def render(values, goals, flow, run):
     # Rows of the run
     for label, rows, unit, limit, source, digits in CHARACTERISTICS:
         low, typical, high, count = summarise(values, rows)
-        scale = SHOWN_UNITS.get(unit, (unit, 1.0))[1]
+        scale = SCALES.get(unit, 1.0)
         low, high = low * scale, high * scale
         typical = None if typical is None else typical * scale
         add(label, number(low, digits), number(typical, digits), number(high, digits), unit, limit,
