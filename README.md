@@ -171,7 +171,7 @@ Other targets: `make crossing-samples` runs the 30-sample crossing, `make layout
 | rtl | emelna_sar and its d_cosim wrapper |
 | model | the Verilog-A model, its calibration equations in Python and its long records |
 | flow | the configuration, SDC and scripts that run the kit's stock OpenROAD flow on emelna_sar |
-| benches | calib, track, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, the IREF sink, the comparator noise estimate, and the summary, noise-table and chatter-rate scripts |
+| benches | calib, track, rf, model, the logic's flow and gate-level benches, the block benches, the off-core inductors and input-loop estimate, the IREF sink, the co-simulated search logic with its bridges, the comparator noise estimate, and the summary, noise-table and chatter-rate scripts |
 | sweeps | configurations of the crossings and the 30-sample sweep, outside CI, and of the single runs of `make calib` and `make noise-table` |
 | emelna_rf | reader of ngspice S-parameters and noise |
 | tests | reader and script tests, logic benches, planted faults and test inputs |
