@@ -144,7 +144,7 @@ ff_hot   14         22      22        0          12.73    1.45         0.28
 No code moved during the steady checks (``hold_changes`` 0 at every corner).
 At ss_hot the tracked code ends one below the search's, because the target lies
 in the upper part of the window, and the drop error (4.1 mV) stays within one
-step as the window allows. Each run took 205 to 214 s of ngspice time in that CI run.
+step as the window allows. Each run took 174 to 209 s of ngspice time in that CI run.
 
 Before the review of tracking, TRACK fell at 93 µs, on the edge that ends the
 last check, and whether that check stepped depended on the order of events at

@@ -77,7 +77,7 @@ The calib bench at tt, which is also what `make calib` prints last:
 | Time from EN to DONE | | 7.90 us |
 | Supply power at 1.2 V | | 0.910 mW |
 
-Each calib run took 69 to 115 s of ngspice time on the extracted core, and each track run 205 to 214 s. Over every corner and sample the search ended on codes 8 to 26. The whole of `.ci/run` took 1407 s on 8 cores and 140 minutes of CPU time (the user time of `time .ci/run`).
+Each calib run took 62 to 99 s of ngspice time on the extracted core, and each track run 174 to 209 s. Over every corner and sample the search ended on codes 8 to 26. The whole of `.ci/run` took 1317 s on 8 cores and 125 minutes of CPU time (the user time of `time .ci/run`).
 
 The uncalibrated spread was 3.08 dB before calib held PD for 2 µs. The bias at the first tone is the same as before, but calib's tone gain depends on the simulator's steps inside the tone, which follow the history of the run, and the lowest uncalibrated gain moved by 0.31 dB that way ([design failures](doc/failures.rst)).
 
