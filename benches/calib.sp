@@ -46,7 +46,7 @@ ven en_source 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 ren en_source en 1k
 vtrack track 0 0
 
-xdut vdd 0 rfin rfs rfout iref vtgt strobe pd code4 code3 code2 code1 code0 half cmp probe_low probe_high emelna_core
+xdut vdd 0 rfin rfs rfout iref vtgt strobe pd code4 code3 code2 code1 code0 half band cmp probe_low probe_high emelna_core
 
 * Search logic through d_cosim, from its power-down state
 xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe probe_low probe_high search_logic

@@ -4,6 +4,7 @@ emelna core small-signal gain at the reset code
 .include offcore.spice
 .include iref_sink.spice
 .param vdd=1.2 frf=2.4e9
+.param band=0
 
 * Supply, reference sink and the reset code 10000 with the half cell off
 vdd vdd 0 {vdd}
@@ -15,9 +16,11 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 vhalf half 0 0
+* The 2.4 GHz setting unless a row sets band = 1
+vband band 0 {band*vdd}
 
 * Core with its pins joined as one level up
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt gref lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb vb vdd drep filt gref lna_core
 
 * Bias filter of the level above, as its nominal resistor and capacitor
 rfilter vb filt 28k

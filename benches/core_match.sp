@@ -4,6 +4,7 @@ emelna main to replica current match
 .include offcore.spice
 .include iref_sink.spice
 .param mc_mm_switch=1
+.param band=0
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
@@ -16,6 +17,8 @@ vcode2 code2_source 0 {vdd}
 vcode1 code1_source 0 0
 vcode0 code0_source 0 0
 vhalf half_source 0 {vdd}
+* The 2.4 GHz setting unless a row sets band = 1
+vband band 0 {band*vdd}
 vpd pd_source 0 0
 rcode4 code4_source code4 1k
 rcode3 code3_source code3 1k
@@ -26,7 +29,7 @@ rhalf half_source half 1k
 rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vrep drep filt gref lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb vb vrep drep filt gref lna_core
 xfilter 0 vb filt pd bias_filter
 rantenna antenna 0 50
 xoffcore antenna rfin rfs_probe 0 offcore_inductors

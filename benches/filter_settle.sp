@@ -6,6 +6,7 @@ emelna main gate settling through the bias filter
 .include iref_sink.spice
 
 * Supply and reference sink
+.param band=0
 vdd vdd 0 {vdd}
 xiref iref 0 iref_sink
 
@@ -16,6 +17,8 @@ vcode2 code2_source 0 0
 vcode1 code1_source 0 0
 vcode0 code0_source 0 0
 vhalf half_source 0 0
+* The 2.4 GHz setting unless a row sets band = 1
+vband band 0 {band*vdd}
 rcode4 code4_source code4 1k
 rcode3 code3_source code3 1k
 rcode2 code2_source code2 1k
@@ -28,7 +31,7 @@ vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt gref lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb vb vdd drep filt gref lna_core
 xfilter 0 vb filt pd bias_filter
 rantenna antenna 0 50
 xoffcore antenna rfin rfs 0 offcore_inductors

@@ -37,7 +37,7 @@ vcode2 code2 0 {b2*vdd}
 vcode1 code1 0 {b1*vdd}
 vcode0 code0 0 {b0*vdd}
 vhalf half 0 {bh*vdd}
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb idac vrep drep filt gref lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb idac vrep drep filt gref lna_core
 vreplica vdd vrep 0
 """
 

@@ -5,6 +5,7 @@ emelna replica current ratio and stack drain voltages
 .include iref_sink.spice
 
 .param b4=0 b3=1 b2=1 b1=0 b0=0 bh=1
+.param band=0
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
@@ -17,6 +18,8 @@ vcode2 code2_source 0 {vdd*b2}
 vcode1 code1_source 0 {vdd*b1}
 vcode0 code0_source 0 {vdd*b0}
 vhalf half_source 0 {vdd*bh}
+* The 2.4 GHz setting unless a row sets band = 1
+vband band 0 {band*vdd}
 vpd pd_source 0 0
 rcode4 code4_source code4 1k
 rcode3 code3_source code3 1k
@@ -28,7 +31,7 @@ rpd pd_source pd 1k
 
 * Core with its bias filter, antenna, off-core inductors and next stage
 * The DAC and replica currents are read through sources where the core's pins join.
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb idac vrep drep filt gref lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb idac vrep drep filt gref lna_core
 vdac idac vb 0
 vreplica vdd vrep 0
 xfilter 0 vb filt pd bias_filter

@@ -55,7 +55,7 @@ ren en_source en 1k
 vtrack track_source 0 pwl(0 {vdd} {t_track_off} {vdd} {t_track_off+2n} 0)
 rtrack track_source track 1k
 
-xdut vdd 0 rfin rfs rfout iref vtgt strobe pd code4 code3 code2 code1 code0 half cmp probe_low probe_high emelna_core
+xdut vdd 0 rfin rfs rfout iref vtgt strobe pd code4 code3 code2 code1 code0 half band cmp probe_low probe_high emelna_core
 
 * Search logic through d_cosim, from its power-down state
 xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe probe_low probe_high search_logic

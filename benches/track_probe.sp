@@ -5,6 +5,7 @@ emelna tracking probes against the DAC step
 .include iref_sink.spice
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0 bh=1 low=0 high=0
+.param band=0
 
 * Supply and reference sink
 vdd vdd 0 {vdd}
@@ -17,12 +18,14 @@ vcode2 code2 0 {vdd*b2}
 vcode1 code1 0 {vdd*b1}
 vcode0 code0 0 {vdd*b0}
 vhalf half 0 {vdd*bh}
+* The 2.4 GHz setting unless a row sets band = 1
+vband band 0 {band*vdd}
 vpd pd 0 0
 vlow probe_low 0 {vdd*low}
 vhigh probe_high 0 {vdd*high}
 
 * Core with its pins joined as one level up, bias filter and probes
-xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half vb vb vdd drep filt gref lna_core
+xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb vb vdd drep filt gref lna_core
 xfilter 0 vb filt pd bias_filter
 xprobe vdd 0 gref probe_low probe_high drep track_probe
 btarget target 0 v = 0.15*(temper + 273.15)/300.15

@@ -11,6 +11,7 @@ from .textfile import read_complete_text, read_numbers
 
 REFERENCE_OHMS = 50.0
 BAND_HZ = (2.35e9, 2.45e9)
+SUBGHZ_BAND_HZ = (863e6, 928e6)
 STABILITY_HZ = (0.1e9, 10e9)
 MIN_BAND_POINTS = 5
 MIN_STABILITY_POINTS = 100
@@ -197,11 +198,11 @@ def delta_max(network, span=STABILITY_HZ):
     return Extreme(float(delta[greatest]), float(network.f[mask][greatest]))
 
 
-def s_figures(network):
+def s_figures(network, band=BAND_HZ):
     frequencies = network.f
     return {
-        "s11_db": band_worst_db(frequencies, input_reflection_open(network)).value,
-        "s11_50ohm_db": band_worst_db(frequencies, network.s[:, 0, 0]).value,
+        "s11_db": band_worst_db(frequencies, input_reflection_open(network), band).value,
+        "s11_50ohm_db": band_worst_db(frequencies, network.s[:, 0, 0], band).value,
         "k_min": k_min(network).value,
         "delta_max": delta_max(network).value,
     }

@@ -527,3 +527,60 @@ def test_command_line_fails_on_missing_noise_file(pad_dir, divider_noise_dir, tm
     assert result.returncode != 0
     assert "cannot read" in result.stderr
     assert "=" not in result.stdout
+
+
+# Sub-GHz band setting of the command line
+
+def test_subghz_band_takes_its_span_and_worse_noise_frequency(twoport_networks, tmp_path):
+    temp_c = 27.0
+    # Excess noise over the source at the run temperature; 915 MHz is the worse point
+    rows = [(868e6, 4.0, 1.5), (915e6, 3.0, 2.5), (2.4e9, 2.0, 0.5)]
+    total_lines = ["frequency onoise_spectrum inoise_spectrum"]
+    quiet_lines = ["frequency onoise_spectrum inoise_spectrum"]
+    for frequency, gain, excess in rows:
+        source_power = 4 * 1.380649e-23 * 50 * kelvin(temp_c) * gain**2
+        total = math.sqrt(source_power * (1 + excess))
+        quiet = math.sqrt(source_power * excess)
+        total_lines.append(f"{frequency:.9e} {total:.12e} {total / gain:.12e}")
+        quiet_lines.append(f"{frequency:.9e} {quiet:.12e} {quiet / gain:.12e}")
+    (tmp_path / "total.txt").write_text("\n".join(total_lines) + "\n")
+    (tmp_path / "quiet.txt").write_text("\n".join(quiet_lines) + "\n")
+
+    forward_dir = tmp_path / "forward"
+    run_deck("rf_twoport.cir", forward_dir)
+    command = [
+        sys.executable, "-m", "emelna_rf", "--band", "subghz",
+        "--touchstone", str(forward_dir / "rf_twoport.s2p"),
+        "--noise-total", str(tmp_path / "total.txt"),
+        "--noise-quiet", str(tmp_path / "quiet.txt"),
+        "--temp", str(temp_c),
+    ]
+    report("python3 -m emelna_rf --band subghz on the two-port")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    # S11 over 863 to 928 MHz only
+    network = read_touchstone(forward_dir / "rf_twoport.s2p")
+    expected_s11 = band_worst_db(network.f, open_reflection(network.s), (863e6, 928e6)).value
+    assert printed["s11_db"] == pytest.approx(expected_s11, abs=1e-4)
+    assert printed["s11_db"] != pytest.approx(s_figures(network)["s11_db"], abs=1e-3)
+
+    # The worse of 868 and 915 MHz, scaled from the run temperature to 290 K
+    expected_nf = max(10 * math.log10(1 + excess * kelvin(temp_c) / REFERENCE_KELVIN) for _, _, excess in rows[:2])
+    assert printed["nf_db"] == pytest.approx(expected_nf, abs=1e-4)
+
+
+def test_subghz_band_needs_both_noise_frequencies(divider_noise_dir, pad_dir):
+    command = [
+        sys.executable, "-m", "emelna_rf", "--band", "subghz",
+        "--touchstone", str(pad_dir / "rf_pad.s2p"),
+        "--noise-total", str(divider_noise_dir / "rf_divider_total.txt"),
+        "--noise-quiet", str(divider_noise_dir / "rf_divider_quiet.txt"),
+        "--temp", "70",
+    ]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 1
+    assert "no point at 0.868 GHz" in result.stderr

@@ -15,17 +15,18 @@ C {devices/ipin.sym} -600 -160 0 0 {name=p7 lab=CODE2}
 C {devices/ipin.sym} -600 -120 0 0 {name=p8 lab=CODE1}
 C {devices/ipin.sym} -600 -80 0 0 {name=p9 lab=CODE0}
 C {devices/ipin.sym} -600 -40 0 0 {name=p10 lab=HALF}
+C {devices/ipin.sym} -600 -20 0 0 {name=p14 lab=BAND}
 C {devices/opin.sym} -600 0 0 0 {name=p11 lab=VB}
 C {devices/opin.sym} -600 40 0 0 {name=p12 lab=VC}
 C {devices/iopin.sym} -600 80 0 0 {name=p13 lab=GREF}
 T {Reference} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[3:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {four units on 10 uA, 2.5 uA each; lvt keeps the diode near 0.65 V at 1.08 V} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[2:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {three units on 10 uA, 3.33 uA each, so that one step is 4/3 of the old 2.5 uA and 31 steps reach 1.89 of the nominal replica current; lvt keeps the diode near 0.65 V at 1.08 V} 60 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=SR}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=GREF}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=GREF}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=SWR[3:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=SWR[2:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on: every unit sees the same switch drop} 60 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l6 lab=VSS}
@@ -43,15 +44,28 @@ C {devices/lab_pin.sym} 20 120 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l14 lab=PDB}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l15 lab=GREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l16 lab=VDD}
-T {Base current, 16 units} 600 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[15:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Sub-GHz reference} 0 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=SWR2[2:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {on when BAND is high, the same switch as the other reference units} 60 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l98 lab=BANDB}
+C {devices/lab_pin.sym} 20 380 0 0 {name=l99 lab=SR2}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MREF2[2:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {three more reference units: with BAND high the reference diode is six units, so every mirrored current halves} 60 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l101 lab=SR2}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l102 lab=GREF}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l103 lab=GREF}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l104 lab=VDD}
+T {Base current, 11 units} 600 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[10:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -380 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 580 -350 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 620 -320 0 0 {name=l19 lab=SBASE}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[15:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {16 units, 0.54 of the nominal replica current, so that the corners land near mid-code} 660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[10:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {11 units, 0.49 of the nominal replica current, so that the searches over corners, crossings and mismatch end five codes or more from either end} 660 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=SBASE}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l22 lab=GREF}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=VB}
@@ -108,7 +122,7 @@ C {devices/lab_pin.sym} 2780 -350 0 0 {name=l58 lab=CB0}
 C {devices/lab_pin.sym} 2820 -320 0 0 {name=l59 lab=S0}
 C {devices/lab_pin.sym} 2820 -350 0 0 {name=l60 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -200 0 0 {name=MU0 L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {LSB, 3.7 percent of nominal} 2860 -220 0 0 0.2 0.2 {}
+T {LSB, 4.4 percent of nominal} 2860 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 -230 0 0 {name=l61 lab=S0}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l62 lab=GREF}
 C {devices/lab_pin.sym} 2820 -170 0 0 {name=l63 lab=VB}
@@ -125,18 +139,30 @@ C {devices/lab_pin.sym} 3180 -200 0 0 {name=l70 lab=GREF}
 C {devices/lab_pin.sym} 3220 -170 0 0 {name=l71 lab=VB}
 C {devices/lab_pin.sym} 3220 -200 0 0 {name=l72 lab=VDD}
 T {Cascode bias current} 600 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 50 0 0 {name=SWC[2:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 50 0 0 {name=SWC[1:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on} 660 30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 20 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 580 50 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l75 lab=SC}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MUC[2:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {I_C, 7.5 uA: a ninth of the nominal replica current} 660 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MUC[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {I_C, 6.7 uA: two units, under a tenth of the nominal replica current} 660 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l77 lab=SC}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l78 lab=GREF}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l79 lab=VC}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l80 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=SWC2[1:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {on when BAND is high} 660 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 320 0 0 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 580 350 0 0 {name=l106 lab=BANDB}
+C {devices/lab_pin.sym} 620 380 0 0 {name=l107 lab=SC2}
+C {devices/lab_pin.sym} 620 350 0 0 {name=l108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MUC2[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {two more I_C units with BAND high, so that I_C stays 6.7 uA on the halved unit current} 660 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l109 lab=SC2}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l110 lab=GREF}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l111 lab=VC}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l112 lab=VDD}
 T {Power-down and switch drive} 1200 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 50 0 0 {name=MPDB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 20 0 0 {name=l81 lab=VB}
@@ -148,14 +174,14 @@ C {devices/lab_pin.sym} 1520 20 0 0 {name=l85 lab=VC}
 C {devices/lab_pin.sym} 1480 50 0 0 {name=l86 lab=PD}
 C {devices/lab_pin.sym} 1520 80 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1520 50 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 50 0 0 {name=MINVP[6:0] L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {switch drivers: PD, HALF and CODE inverted} 1860 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 50 0 0 {name=MINVP[7:0] L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch drivers: PD, HALF, CODE and BAND inverted} 1860 30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 20 0 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 1780 50 0 0 {name=l90 lab=PD,HALF,CODE4,CODE3,CODE2,CODE1,CODE0}
-C {devices/lab_pin.sym} 1820 80 0 0 {name=l91 lab=PDB,CBH,CB4,CB3,CB2,CB1,CB0}
+C {devices/lab_pin.sym} 1780 50 0 0 {name=l90 lab=PD,HALF,CODE4,CODE3,CODE2,CODE1,CODE0,BAND}
+C {devices/lab_pin.sym} 1820 80 0 0 {name=l91 lab=PDB,CBH,CB4,CB3,CB2,CB1,CB0,BANDB}
 C {devices/lab_pin.sym} 1820 50 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MINVN[6:0] L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l93 lab=PDB,CBH,CB4,CB3,CB2,CB1,CB0}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l94 lab=PD,HALF,CODE4,CODE3,CODE2,CODE1,CODE0}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MINVN[7:0] L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l93 lab=PDB,CBH,CB4,CB3,CB2,CB1,CB0,BANDB}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l94 lab=PD,HALF,CODE4,CODE3,CODE2,CODE1,CODE0,BAND}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l96 lab=VSS}
