@@ -20,18 +20,24 @@ C {devices/opin.sym} -600 0 0 0 {name=p11 lab=VB}
 C {devices/opin.sym} -600 40 0 0 {name=p12 lab=VC}
 C {devices/iopin.sym} -600 80 0 0 {name=p13 lab=GREF}
 T {Reference} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[2:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {three units on 10 uA, 3.33 uA each, so that one step is 4/3 of the old 2.5 uA and 31 steps reach 1.89 of the nominal replica current; lvt keeps the diode near 0.65 V at 1.08 V} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MREF[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {two units and a half cell on 10 uA, 4 uA a unit: 31 steps span 1.65 of the nominal replica current, which the M_b to M1r mismatch of about 10 percent needs at both ends; lvt keeps the diode near 0.65 V at 1.08 V} 60 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=SR}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=GREF}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=GREF}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=SWR[2:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=SWR[1:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on: every unit sees the same switch drop} 60 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l7 lab=SR}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MREFH L=3 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {half reference cell, the half-LSB cell's size} 360 -220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l113 lab=SR}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l114 lab=GREF}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l115 lab=GREF}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l116 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MISO L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {disconnects IREF in power-down} 60 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=GREF}
@@ -45,27 +51,32 @@ C {devices/lab_pin.sym} -20 150 0 0 {name=l14 lab=PDB}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l15 lab=GREF}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l16 lab=VDD}
 T {Sub-GHz reference} 0 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=SWR2[2:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=SWR2[1:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {on when BAND is high, the same switch as the other reference units} 60 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l98 lab=BANDB}
 C {devices/lab_pin.sym} 20 380 0 0 {name=l99 lab=SR2}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MREF2[2:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {three more reference units: with BAND high the reference diode is six units, so every mirrored current halves} 60 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MREF2[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {two more units and a half cell: with BAND high the reference diode is five units, so every mirrored current halves} 60 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l101 lab=SR2}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l102 lab=GREF}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l103 lab=GREF}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l104 lab=VDD}
-T {Base current, 11 units} 600 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[10:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MREF2H L=3 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l117 lab=SR2}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l118 lab=GREF}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l119 lab=GREF}
+C {devices/lab_pin.sym} 320 500 0 0 {name=l120 lab=VDD}
+T {Base current, 7 units} 600 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=SWBASE[6:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {always on} 660 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -380 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 580 -350 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 620 -320 0 0 {name=l19 lab=SBASE}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[10:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {11 units, 0.49 of the nominal replica current, so that the searches over corners, crossings and mismatch end five codes or more from either end} 660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MBASE[6:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {7 units, 0.37 of the nominal replica current, so that the searches over corners, crossings and mismatch end about six codes from either end} 660 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=SBASE}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l22 lab=GREF}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=VB}
@@ -122,7 +133,7 @@ C {devices/lab_pin.sym} 2780 -350 0 0 {name=l58 lab=CB0}
 C {devices/lab_pin.sym} 2820 -320 0 0 {name=l59 lab=S0}
 C {devices/lab_pin.sym} 2820 -350 0 0 {name=l60 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -200 0 0 {name=MU0 L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {LSB, 4.4 percent of nominal} 2860 -220 0 0 0.2 0.2 {}
+T {LSB, 5.3 percent of nominal} 2860 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 -230 0 0 {name=l61 lab=S0}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l62 lab=GREF}
 C {devices/lab_pin.sym} 2820 -170 0 0 {name=l63 lab=VB}
@@ -146,7 +157,7 @@ C {devices/lab_pin.sym} 580 50 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l75 lab=SC}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MUC[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {I_C, 6.7 uA: two units, under a tenth of the nominal replica current} 660 180 0 0 0.2 0.2 {}
+T {I_C, 8 uA: two units, about a ninth of the nominal replica current} 660 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l77 lab=SC}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l78 lab=GREF}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l79 lab=VC}
@@ -158,7 +169,7 @@ C {devices/lab_pin.sym} 580 350 0 0 {name=l106 lab=BANDB}
 C {devices/lab_pin.sym} 620 380 0 0 {name=l107 lab=SC2}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l108 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MUC2[1:0] L=3 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {two more I_C units with BAND high, so that I_C stays 6.7 uA on the halved unit current} 660 480 0 0 0.2 0.2 {}
+T {two more I_C units with BAND high, so that I_C stays 8 uA on the halved unit current} 660 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l109 lab=SC2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l110 lab=GREF}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l111 lab=VC}

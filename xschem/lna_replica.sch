@@ -53,13 +53,13 @@ C {devices/lab_pin.sym} 720 -430 0 0 {name=l31 lab=DXR}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l32 lab=BAND}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 720 -400 0 0 {name=l34 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RC W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
-T {30 kohm: 0.2 V at I_C = 6.7 uA under the stack sets every M1-type drain} 760 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RC W=0.35 L=24.3 model=res_high_po spiceprefix=X mult=1}
+T {25 kohm: 0.2 V at I_C = 8 uA under the stack sets every M1-type drain} 760 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l16 lab=NBC}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2C L=0.15 W=1.48 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {M2R at the current density of 75 uA over 15 um, at I_C = 6.7 uA} 760 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M2C L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {M2R at the current density of 75 uA over 15 um, at I_C = 8 uA} 760 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l20 lab=VC}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l21 lab=VC}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l22 lab=NBC}
