@@ -6,14 +6,14 @@ emelna calibration run, whole circuit with the search logic
 .include search_logic.spice
 
 * Bench settings
-.param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
+.param vdd=1.2 emf=2m rtgt=1k
+* Band setting: 0 for 2.4 GHz, 1 for the sub-GHz board and its tone at 915 MHz
+.param band=0
+.param frf={band > 0.5 ? 915e6 : 2.4e9}
 .param t_pd=2u t_en=4.6u t_tone1=4.2u t_tone2=15.7u t_tone=20n
 * The search transient is written only on request (--at write_search=1)
 .param write_search=0
 .csparam write_search={write_search}
-* Only the 2.4 GHz setting is built, so the deck stops on any other band
-.param band=0
-.csparam band={band}
 .csparam frf={frf}
 .csparam t_tone1={t_tone1}
 .csparam t_tone2={t_tone2}
@@ -23,7 +23,10 @@ emelna calibration run, whole circuit with the search logic
 * Supply
 vdd vdd 0 {vdd}
 
-* Antenna, off-core Lg and Ls with Q of 15, next stage
+* Band strap, held through the run
+vband band 0 {band*vdd}
+
+* Antenna, the band's off-core Lg and Ls with Q of 15, next stage
 vcarrier carrier 0 sin(0 1 {frf})
 venvelope envelope 0 pwl(0 0 {t_tone1} 0 {t_tone1+1n} 1 {t_tone1+t_tone} 1 {t_tone1+t_tone+1n} 0
 + {t_tone2} 0 {t_tone2+1n} 1 {t_tone2+t_tone} 1 {t_tone2+t_tone+1n} 0)
@@ -61,10 +64,6 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
-if band <> 0
-  echo "error: calib: band = $&band is refused, because only the 2.4 GHz setting (band = 0) is built"
-  quit 2
-end
 save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
 tran 1n 15.8u
 

@@ -6,7 +6,10 @@ emelna tracking run, whole circuit with the search logic
 .include search_logic.spice
 
 * Bench settings
-.param vdd=1.2 frf=2.4e9 emf=2m rtgt=1k
+.param vdd=1.2 emf=2m rtgt=1k
+* Band setting: 0 for 2.4 GHz, 1 for the sub-GHz board and its tone at 915 MHz
+.param band=0
+.param frf={band > 0.5 ? 915e6 : 2.4e9}
 .param t_pd=0.5u t_en=3.1u t_step=46.5u t_track_off=90.5u t_tone=95u t_tone_length=20n
 .param t_en_off=95.1u t_en_again=99.1u t_stop=108u t_max=5n
 .csparam frf={frf}
@@ -19,7 +22,10 @@ emelna tracking run, whole circuit with the search logic
 * Supply
 vdd vdd 0 {vdd}
 
-* Antenna, off-core Lg and Ls with Q of 15, next stage
+* Band strap, held through the run
+vband band 0 {band*vdd}
+
+* Antenna, the band's off-core Lg and Ls with Q of 15, next stage
 vcarrier carrier 0 sin(0 1 {frf})
 venvelope envelope 0 pwl(0 0 {t_tone} 0 {t_tone+1n} 1 {t_tone+t_tone_length} 1 {t_tone+t_tone_length+1n} 0)
 bantenna emf 0 v = {emf}*v(carrier)*v(envelope)
