@@ -334,3 +334,23 @@ therefore moves by up to about 0.3 dB with the steps that the earlier part of
 the run leaves. The breakpoints made each run 2.5 times as long (193 against
 75 s), which the 40 calib runs of CI cannot afford, so calib is left without
 them and its spreads carry this error.
+
+DAC range too short at the top
+------------------------------
+
+With a reference of four units (2.5 µA a unit) and 16 base units, the replica
+current at code 31 reached only 1.44 of its nominal 75 µA on the worst of 8
+samples at tt (row dac_range_high, bound 1.65), and one of 30 samples at the
+crossing ss 1.08 V 70 °C with low resistors ended its search on code 31. The
+M_b to M1R mismatch alone moves the replica current by about 10% either way,
+so the range must cover about 1.65 of nominal at the top and 0.6 at the bottom
+on every sample.
+
+A reference of three units (3.33 µA a unit) with 11 base units was tried
+first. dac_steps at tt on the schematic gave 0.44 to 0.53 at code 0 and 1.60 to
+1.91 at code 31, so sample 5 still missed at the top. Any base that lifts it to
+1.65 takes sample 1 over 0.6 at code 0, because the step is too small for both
+ends. The reference is now two units and a half cell (4 µA a unit) with 7 base
+units, which gave 0.35 to 0.43 at code 0 and 1.83 to 2.16 at code 31 in the same
+run. The rf trim search then ends on codes 8 to 17 at the four corners without
+mismatch, in both band settings.
