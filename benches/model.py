@@ -15,8 +15,12 @@ import rf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "emelna.osdi"
-FREQUENCY = 2.4e9
-TONES = (2.40e9, 2.41e9)
+# Two tones of each band setting, with a record of whole periods of every tone
+# and product and a time step of about 1/400 of a period
+TONES = {
+    0: {"tones": (2.40e9, 2.41e9), "record": 100e-9, "step": 1e-12},
+    1: {"tones": (915e6, 916e6), "record": 1e-6, "step": 2.5e-12},
+}
 # Two-tone levels per tone, low enough that the third-order products rise
 # 3 dB per dB: at -35 dBm the intercept read 0.2 dB above its small-signal
 # value at ss_cold
@@ -37,6 +41,7 @@ vcode2 code2 0 {b2*vdd}
 vcode1 code1 0 {b1*vdd}
 vcode0 code0 0 {b0*vdd}
 vhalf half 0 {bh*vdd}
+vband band 0 {band*vdd}
 xcore vdd 0 rfin rfs rfout iref pd code4 code3 code2 code1 code0 half band vb idac vrep drep filt gref lna_core
 vreplica vdd vrep 0
 """
@@ -98,6 +103,12 @@ def fit_line(codes, currents):
     return float(base), float(step)
 
 
+def fit_scale(reference, currents):
+    """Least-squares factor from a reference line to the same codes in another setting."""
+    reference, currents = np.asarray(reference, float), np.asarray(currents, float)
+    return float(np.dot(reference, currents) / np.dot(reference, reference))
+
+
 def fit_exponential(voltages, currents, centre, thermal_voltage):
     """Slope factor n and I0 of I = I0*exp(V/(n*U_T)) around a current."""
     voltages, currents = np.asarray(voltages, float), np.asarray(currents, float)
@@ -136,27 +147,27 @@ def emf_amplitude(pin_dbm):
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def measure_codes(folder, code):
+def measure_codes(folder, band, code):
     """DAC and replica currents at every code, then at the found code with HALF high."""
     control = ""
     for trial in range(32):
         control += bits(trial) + f'op\necho "code_{trial} = $&i(vdac) $&i(vreplica)"\n'
     control += bits(code, half=1) + 'op\necho "half = $&i(vdac) $&i(vreplica)"\n'
-    text = rf.deck_head("emelna model, DAC codes") + BLOCKS + """
+    text = rf.deck_head(f"emelna model, DAC codes at band {band}", band) + BLOCKS + """
 vdac idac vb 0
 xfilter 0 vb filt pd bias_filter
 vrfin rfin 0 0
 vrfs rfs 0 0
 .control
 """ + control + ".endc\n.end\n"
-    output = simulate(folder, "codes", text)
+    output = simulate(folder, f"codes_{band}", text)
     rows = [read_values(output, f"code_{trial}", 2) for trial in range(32)]
     return [row[0] for row in rows], [row[1] for row in rows], read_values(output, "half", 2)
 
 
-def measure_resistors(folder, drop):
+def measure_resistors(folder, band, drop):
     """R_D and R_rep at the calibrated drop, and R_iso, with PD high."""
-    text = rf.deck_head("emelna model, resistors") + BLOCKS + f"""
+    text = rf.deck_head(f"emelna model, resistors at band {band}", band) + BLOCKS + f"""
 vdac idac vb 0
 vfilt filt 0 0
 vrfin rfin 0 0
@@ -172,7 +183,7 @@ echo "resistor_currents = $&i(vforce_out) $&i(vreplica) $&i(vforce_gate)"
 .endc
 .end
 """
-    output = simulate(folder, "resistors", text)
+    output = simulate(folder, f"resistors_{band}", text)
     load, replica, gate = read_values(output, "resistor_currents", 3)
 
     # The forcing sources sink the load currents and drive the gate's
@@ -181,11 +192,11 @@ echo "resistor_currents = $&i(vforce_out) $&i(vreplica) $&i(vforce_gate)"
     return drop / load, drop / replica, 0.1 / -gate
 
 
-def measure_sweep(folder):
+def measure_sweep(folder, band):
     """Replica current against a forced V_B."""
     data = folder / "sweep.txt"
     data.unlink(missing_ok=True)
-    text = rf.deck_head("emelna model, replica sweep") + BLOCKS + """
+    text = rf.deck_head("emelna model, replica sweep", band) + BLOCKS + """
 vsink idac 0 {vdd/2}
 vbias vb 0 0.5
 xfilter 0 vb filt pd bias_filter
@@ -203,11 +214,11 @@ wrdata sweep.txt i(vreplica)
     return sweep[:, 0], sweep[:, 1]
 
 
-def pair_drive(source, label):
-    """Control lines that drive one current source at 2.4 GHz and print the
-    gate and the cascode's source as label."""
+def pair_drive(source, label, frequency):
+    """Control lines that drive one current source and print the gate and the
+    cascode's source as label."""
     return f"""alter {source} acmag=1
-ac lin 1 {FREQUENCY} {FREQUENCY}
+ac lin 1 {frequency} {frequency}
 let gate_re = real(v(xcore.g))
 let gate_im = imag(v(xcore.g))
 let drain_re = real(v(xcore.dm))
@@ -216,9 +227,10 @@ echo "{label} = $&gate_re $&gate_im $&drain_re $&drain_im"
 """
 
 
-def measure_small_signal(folder, code):
-    """Operating point, and the voltages that each of four drives gives at 2.4 GHz."""
-    text = rf.deck_head("emelna model, small signal") + BLOCKS + f"""
+def measure_small_signal(folder, band, code):
+    """Operating point, and the voltages that each of four drives gives at the band's frequency."""
+    frequency = rf.BANDS[band]["gain_hz"]
+    text = rf.deck_head("emelna model, small signal", band) + BLOCKS + f"""
 vdac idac vb 0
 xfilter 0 vb filt pd bias_filter
 vin rfin 0 dc 0 ac 0
@@ -233,19 +245,19 @@ echo "bias = $&v(vdd) $&v(rfout) $&i(vreplica)"
 
 * Drive RFIN with the gate free
 alter vin acmag=1
-ac lin 1 {FREQUENCY} {FREQUENCY}
+ac lin 1 {frequency} {frequency}
 let gate_re = real(v(xcore.g))
 let gate_im = imag(v(xcore.g))
 echo "drive_input = $&gate_re $&gate_im"
 
 * Drive the gate, then the cascode's source, with RFIN grounded
 alter vin acmag=0
-{pair_drive("igate", "drive_gate")}alter igate acmag=0
-{pair_drive("idrain", "drive_drain")}
+{pair_drive("igate", "drive_gate", frequency)}alter igate acmag=0
+{pair_drive("idrain", "drive_drain", frequency)}
 * Drive RFOUT with the input grounded
 alter idrain acmag=0
 alter vprobe acmag=1
-ac lin 1 {FREQUENCY} {FREQUENCY}
+ac lin 1 {frequency} {frequency}
 let output_re = -real(i(vprobe))
 let output_im = -imag(i(vprobe))
 echo "drive_output = $&output_re $&output_im"
@@ -258,11 +270,11 @@ echo "drive_output = $&output_re $&output_im"
     return values
 
 
-def small_signal_parameters(values, r_d, thermal_voltage):
+def small_signal_parameters(values, frequency, r_d, thermal_voltage):
     """Stage ratio, capacitances and conductances of the model from the drives."""
     supply, output_voltage, replica_current = values["bias"]
     stage_current = (supply - output_voltage) / r_d
-    omega = 2 * math.pi * FREQUENCY
+    omega = 2 * math.pi * frequency
 
     def phasor(name, index):
         return complex(values[name][index], values[name][index + 1])
@@ -288,13 +300,14 @@ def small_signal_parameters(values, r_d, thermal_voltage):
     }
 
 
-def transistor_gain(folder, code):
-    """Gain of the transistors at 2.4 GHz from half the EMF, the found code and HALF high."""
-    text = rf.deck_head("emelna model, transistor gain") + rf.dut(code, 1) + f"""
+def transistor_gain(folder, band, code):
+    """Gain of the transistors at the band's frequency from half the EMF, the found code and HALF high."""
+    frequency = rf.BANDS[band]["gain_hz"]
+    text = rf.deck_head("emelna model, transistor gain", band) + rf.dut(code, 1) + f"""
 vsource emf 0 dc 0 ac 1
 rsource emf antenna 50
 .control
-ac lin 1 {FREQUENCY} {FREQUENCY}
+ac lin 1 {frequency} {frequency}
 let gain_db = 20*log10(2*abs(v(rfout)))
 echo "transistor_gain = $&gain_db"
 .endc
@@ -303,10 +316,11 @@ echo "transistor_gain = $&gain_db"
     return read_values(simulate(folder, "transistor_gain", text), "transistor_gain", 1)[0]
 
 
-def model_head(title, header):
+def model_head(title, header, band):
     head = (f"{title}\n.include \"{header}\"\n"
             f".include \"{ROOT}/spice/core_wiring.spice\"\n"
-            f".include \"{ROOT}/benches/offcore.spice\"\n")
+            f".include \"{ROOT}/benches/offcore.spice\"\n"
+            f".param band={band}\n")
 
     # The model sits on the same board as the transistors, with any board
     # parameter that a row or a sweep sets
@@ -325,7 +339,9 @@ def instance(name, suffix, parameters):
 
 def model_gains(folder, header, parameters):
     """Model gain calibrated and at the reset code, and the model's code."""
-    text = model_head("emelna model gain", header)
+    band = int(parameters["band"])
+    frequency = rf.BANDS[band]["gain_hz"]
+    text = model_head("emelna model gain", header, band)
     text += instance("ncal", "_cal", parameters)
     text += instance("nreset", "_reset", dict(parameters, code=RESET_CODE))
     text += f"""vsource_cal emf_cal 0 dc 0 ac 1
@@ -337,7 +353,7 @@ set num_threads=1
 pre_osdi {OSDI}
 op
 echo "model_code = $&@ncal[code_used] $&@nreset[code_used]"
-ac lin 1 {FREQUENCY} {FREQUENCY}
+ac lin 1 {frequency} {frequency}
 let gain_cal = 20*log10(2*abs(v(rfout_cal)))
 let gain_reset = 20*log10(2*abs(v(rfout_reset)))
 echo "model_gain = $&gain_cal $&gain_reset"
@@ -364,15 +380,15 @@ def hold_temperature():
     return value
 
 
-def search_code_at(folder, temperature):
+def search_code_at(folder, band, temperature):
     """Code of the rf bench's search with the transistors at another temperature."""
     folder.mkdir(exist_ok=True)
 
     # Put a .temp after the header's own, which the last one overrides
     corner_head = rf.deck_head
-    rf.deck_head = lambda title: corner_head(title) + f".temp {temperature:g}\n"
+    rf.deck_head = lambda title, band: corner_head(title, band) + f".temp {temperature:g}\n"
     try:
-        return rf.search_code(folder, rf.TARGET_AT_27C * (temperature + 273.15) / 300.15)
+        return rf.search_code(folder, band, rf.TARGET_AT_27C * (temperature + 273.15) / 300.15)
     finally:
         rf.deck_head = corner_head
 
@@ -382,7 +398,9 @@ def model_held_gain(folder, header, parameters, code):
 
     # A forced code runs with HALF low, so the half cell goes into the DAC base
     held = dict(parameters, code=code, i_base=parameters["i_base"] + parameters["i_half"])
-    text = model_head("emelna model gain at a held code", header) + instance("nheld", "", held)
+    band = int(parameters["band"])
+    frequency = rf.BANDS[band]["gain_hz"]
+    text = model_head("emelna model gain at a held code", header, band) + instance("nheld", "", held)
     text += f"""vsource emf 0 dc 0 ac 1
 rsource emf antenna 50
 .control
@@ -390,7 +408,7 @@ set num_threads=1
 pre_osdi {OSDI}
 op
 echo "held_code = $&@nheld[code_used]"
-ac lin 1 {FREQUENCY} {FREQUENCY}
+ac lin 1 {frequency} {frequency}
 let gain_held = 20*log10(2*abs(v(rfout)))
 echo "held_gain = $&gain_held"
 .endc
@@ -421,9 +439,11 @@ def model_tones(folder, name, header, parameters, levels_dbm, tones, frequencies
 
 def model_tone(folder, name, header, parameters, pin_dbm, tones, frequencies):
     """Output amplitudes at the frequencies of one model instance driven at one level."""
+    band = int(parameters["band"])
+    record, step = TONES[band]["record"], TONES[band]["step"]
     data = folder / f"{name}.txt"
     data.unlink(missing_ok=True)
-    text = model_head("emelna model tones", header) + instance("nlevel", "", parameters)
+    text = model_head("emelna model tones", header, band) + instance("nlevel", "", parameters)
     emf = emf_amplitude(pin_dbm)
     nodes = ["emf"] + [f"tone{index}" for index in range(1, len(tones))] + ["0"]
     for index, tone in enumerate(tones):
@@ -431,14 +451,14 @@ def model_tone(folder, name, header, parameters, pin_dbm, tones, frequencies):
     text += "rsource emf antenna 50\n"
 
     # Settle for 500 ns, nine time constants of C_dc and the bias resistor at
-    # ss_cold, then keep 100 ns, a whole number of periods of every tone and
-    # product. A 1 ps step and reltol of 1e-7 read IIP3 within 0.01 dB of a
+    # ss_cold, then keep a whole number of periods of every tone and product.
+    # At 2.4 GHz a 1 ps step and reltol of 1e-7 read IIP3 within 0.01 dB of a
     # 0.5 ps step at -50 dBm, where 2 ps and 1e-6 read it 0.05 dB low.
     text += f""".options reltol=1e-7 abstol=1e-16 vntol=1e-10 method=gear
 .control
 set num_threads=1
 pre_osdi {OSDI}
-tran 1p 600n 500n 1p
+tran {step:.4g} {500e-9 + record:.6g} 500n {step:.4g}
 linearize v(rfout)
 set wr_singlescale
 wrdata {data.name} v(rfout)
@@ -448,14 +468,20 @@ wrdata {data.name} v(rfout)
     simulate(folder, name, text)
     record = read_table(data, 2, 1000)
 
-    # Drop the repeated end point so that the record spans 100 ns exactly
+    # Drop the repeated end point so that the record spans whole periods exactly
     return tone_amplitudes(record[:-1, 0], record[:-1, 1], frequencies)
+
+
+def third_order(tones):
+    """Frequencies of the two third-order products of two tones."""
+    return (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
 
 
 def model_iip3(folder, header, parameters):
     """IIP3 of the model from two tones at two small levels."""
-    products = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
-    found = model_tones(folder, "model_tones", header, parameters, TONE_LEVELS_DBM, TONES, TONES + products)
+    tones = TONES[int(parameters["band"])]["tones"]
+    found = model_tones(folder, "model_tones", header, parameters, TONE_LEVELS_DBM, tones,
+                        tones + third_order(tones))
     for pin_dbm, amplitudes in zip(TONE_LEVELS_DBM, found):
         print(f"two tones at {pin_dbm:.0f} dBm: tones {amplitudes[0]:.4g} and {amplitudes[1]:.4g} V, "
               f"products {amplitudes[2]:.4g} and {amplitudes[3]:.4g} V", file=sys.stderr)
@@ -470,7 +496,7 @@ def model_iip3(folder, header, parameters):
 
 
 def main():
-    rf.refuse_other_bands("model")
+    band = rf.band_setting()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -479,39 +505,50 @@ def main():
     if not OSDI.is_file():
         fail(f"no {OSDI}; run make model")
     hold_temp = hold_temperature()
+    print(f"band {band}: gain at {rf.BANDS[band]['gain_hz'] / 1e6:g} MHz", file=sys.stderr)
 
     # Search the code as the logic does
-    code = rf.search_code(folder, target)
+    code = rf.search_code(folder, band, target)
     print(f"code_transistors = {code}")
 
-    # Take the DAC line and the half cell
-    dac, replica, (dac_half, replica_half) = measure_codes(folder, code)
-    i_base, i_lsb = fit_line(range(32), dac)
-    i_half = dac_half - dac[code]
+    # Take the DAC line of the 2.4 GHz setting, the sub-GHz setting's share of
+    # it, and the half cell at the band of the run
+    codes = {setting: measure_codes(folder, setting, code) for setting in (0, 1)}
+    i_base, i_lsb = fit_line(range(32), codes[0][0])
+    dac_subghz = fit_scale(i_base + i_lsb * np.arange(32), codes[1][0])
+    dac, replica, (dac_half, replica_half) = codes[band]
+    scale = dac_subghz if band else 1.0
+    i_half = (dac_half - dac[code]) / scale
 
-    # Take the resistors at the calibrated drop
-    r_d, r_rep, r_bias = measure_resistors(folder, target)
+    # Take the resistors of both settings at the calibrated drop
+    r_d, r_rep, r_bias = measure_resistors(folder, 0, target)
+    r_d_subghz, r_rep_subghz, _ = measure_resistors(folder, 1, target)
+    load, string = (r_d_subghz, r_rep_subghz) if band else (r_d, r_rep)
 
     # Take the replica over the DAC current at the codes that straddle the target
-    above = next((trial for trial in range(1, 32) if replica[trial] > target / r_rep), 31)
+    above = next((trial for trial in range(1, 32) if replica[trial] > target / string), 31)
     mirror = (replica[above - 1] / dac[above - 1] + replica[above] / dac[above]) / 2
 
     # Fit the weak-inversion law of the replica around the calibrated current
-    voltages, currents = measure_sweep(folder)
+    voltages, currents = measure_sweep(folder, band)
     n, i0 = fit_exponential(voltages, currents, replica_half, thermal_voltage)
 
-    parameters = {"r_rep": r_rep, "i_base": i_base, "i_lsb": i_lsb, "i_half": i_half, "mirror": mirror,
-                  "n": n, "i0": i0, "r_bias": r_bias, "r_d": r_d}
-    parameters.update(small_signal_parameters(measure_small_signal(folder, code), r_d, thermal_voltage))
+    parameters = {"band": band, "r_rep": r_rep, "r_rep_subghz": r_rep_subghz, "i_base": i_base, "i_lsb": i_lsb,
+                  "i_half": i_half, "dac_subghz": dac_subghz, "mirror": mirror, "n": n, "i0": i0,
+                  "r_bias": r_bias, "r_d": r_d, "r_d_subghz": r_d_subghz}
+    frequency = rf.BANDS[band]["gain_hz"]
+    parameters.update(small_signal_parameters(measure_small_signal(folder, band, code), frequency, load,
+                                              thermal_voltage))
     for key, value in parameters.items():
-        if not value > 0:
+        if key != "band" and not value > 0:
             fail(f"the block simulations gave {key} = {value:.4g}, which the model refuses")
 
     # Compare the gains and run the two tones
-    gain_transistors = transistor_gain(folder, code)
+    gain_transistors = transistor_gain(folder, band, code)
     gain_model, gain_reset, code_model = model_gains(folder, header, parameters)
     iip3, slope = model_iip3(folder, header, parameters)
 
+    print(f"band = {band}")
     print(f"code_model = {code_model}")
     print(f"gain_transistors_db = {gain_transistors:.4f}")
     print(f"gain_model_db = {gain_model:.4f}")
@@ -526,8 +563,11 @@ def main():
     print(f"i_base_ua = {1e6 * i_base:.4f}")
     print(f"i_lsb_ua = {1e6 * i_lsb:.4f}")
     print(f"i_half_ua = {1e6 * i_half:.4f}")
+    print(f"dac_subghz = {dac_subghz:.5f}")
     print(f"r_d_ohm = {r_d:.2f}")
+    print(f"r_d_subghz_ohm = {r_d_subghz:.2f}")
     print(f"r_rep_ohm = {r_rep:.1f}")
+    print(f"r_rep_subghz_ohm = {r_rep_subghz:.1f}")
     print(f"r_bias_kohm = {r_bias / 1e3:.3f}")
     print(f"n_cascode = {parameters['n_cascode']:.4f}")
     print(f"c_dc_pf = {parameters['c_dc'] * 1e12:.4f}")
@@ -538,8 +578,8 @@ def main():
     # Hold the code that a search reaches at another temperature
     if hold_temp is not None:
         held_folder = folder / "held"
-        code_held = search_code_at(held_folder, hold_temp)
-        gain_transistors_held = transistor_gain(held_folder, code_held)
+        code_held = search_code_at(held_folder, band, hold_temp)
+        gain_transistors_held = transistor_gain(held_folder, band, code_held)
         gain_held = model_held_gain(held_folder, header, parameters, code_held)
         print(f"hold_temp_c = {hold_temp:g}")
         print(f"code_held = {code_held}")

@@ -41,8 +41,8 @@ vdd   supply    top of R_D
 vss   supply    ground of the bias, C_dm, C_out and the output conductance
 ===== ========= ===================================================
 
-The instance reports ``code_used``, ``i_replica``, ``v_bias`` and ``gm`` as
-operating-point values, for example ``@nlna[code_used]``.
+The instance reports ``code_used``, ``i_replica``, ``v_bias``, ``gm`` and
+``r_load`` as operating-point values, for example ``@nlna[code_used]``.
 
 Equations
 ---------
@@ -56,7 +56,9 @@ the PTAT target over R_rep, and the half-LSB cell then adds half a step::
 
 ``mirror`` is the replica current over the DAC current. A ``code`` of 0 to 31
 forces that code with HALF low, which models the reset code 16, and the
-default of -1 runs the search. T is the simulator's temperature.
+default of -1 runs the search. T is the simulator's temperature. The
+equations above are those of the 2.4 GHz setting (``band=0``). The sub-GHz
+setting is described in `Band setting`_.
 
 The gate is biased through ``r_bias`` at the voltage that gives the calibrated
 current through the same law as the signal, so the transconductance and the
@@ -79,46 +81,87 @@ carries no DC current. Because the replica's load drop equals the target, the
 stage gain gm * R_D equals target * T / t_target / (n * U_T) and holds against
 resistor spread and temperature.
 
+Band setting
+------------
+
+The BAND strap of lna_core selects the setting. With BAND low (2.4 GHz) a PMOS
+switch bypasses R_D2, so R_D is R_D1 and the switch's on-resistance, about
+242 Ω at tt. With BAND high (sub-GHz, 863 to 928 MHz) R_D is R_D1 and R_D2 in
+series, about 502 Ω, R_rep doubles in the same way, and every DAC current
+halves because the reference diode takes more units. The search then settles
+on about half the current for the same drop, so gm * R_D and the gain stay
+nearly the same.
+
+The model's ``band`` parameter follows the strap. With ``band=1`` the model
+takes ``r_rep_subghz`` in place of ``r_rep``, ``r_d_subghz`` in place of
+``r_d``, and scales every DAC current by ``dac_subghz``::
+
+   I_target  = target * T / t_target / r_rep_subghz
+   code      = floor((I_target / (mirror * dac_subghz) - i_base) / i_lsb)
+   I_replica = mirror * dac_subghz * (i_base + code * i_lsb + i_half)
+
+i_base, i_lsb and i_half keep their 2.4 GHz values. The other parameters (n,
+i0, mirror, the capacitances, n_cascode and g_out) describe one setting at one
+frequency, so a deck of the sub-GHz setting should give them from a model
+bench run at band = 1. The defaults are those of the 2.4 GHz setting.
+
+The board is not part of the model. ``offcore_inductors`` picks its Lg and Ls
+from the global parameter ``band``, so a deck sets ``.param band=1`` after it
+includes ``benches/offcore.spice``, as the model bench does.
+
 Parameters
 ----------
 
 The defaults are the tt values of one run of
-``signoff sim signoff/emelna.toml model --corner tt`` on the extracted core,
-except ``ratio``, which is the drawn 8 where that run measured 8.002. The bench
-measures every parameter at its own corner from the blocks below, with the
+``signoff sim signoff/emelna.toml model --corner tt --schematic`` at band = 0,
+with lna_core and bias_filter from their schematics, except ``ratio``, which
+is the drawn 8 where that run measured 8.002. They follow the DAC of two and a
+half reference units (4 µA a step, a base of 7 units). The bench measures
+every parameter at its own corner and band from the blocks below, with the
 found code and HALF high unless the table says otherwise.
 
-========= =========== =============================================================
-Parameter tt default  Source in the model bench
-========= =========== =============================================================
-target    150 mV      specification, the replica drop at t_target
-t_target  300.15 K    specification
-r_rep     1986.8 Ω    operating point with PD high and DREP forced to the target drop
-i_base    40.357 µA   straight line through the DAC current at all 32 codes, HALF low
-i_lsb     2.5116 µA   the same line
-i_half    1.3265 µA   DAC current with HALF high less HALF low, at the found code
-mirror    0.97215     replica over DAC current, mean of the two codes that straddle the target current
-ratio     8           stage current (drop on R_D over R_D) over the replica current
-n         1.9927      fit of the replica current against a forced V_B, within a factor 1.5 of the calibrated current
-i0        628.2 pA    the same fit
-r_bias    11.908 kΩ   operating point with PD high and the gate forced, which reads R_iso
-c_dc      3.7998 pF   .ac at 2.4 GHz, RFIN driven with the gate free, against the gate driven
-c_gs      396.53 fF   .ac at 2.4 GHz, gate and cascode source driven in turn, RFIN, RFS and RFOUT grounded
-c_gd      109.49 fF   the same two drives
-n_cascode 1.6572      the same two drives, real part at the cascode's source
-c_dm      287.18 fF   the same two drives
-r_d       248.35 Ω    operating point with PD high and RFOUT forced to the target drop
-c_out     96.76 fF    .ac at 2.4 GHz, RFOUT driven with the input grounded
-g_out     185.12 µS   the same drive, less 1/R_D
-========= =========== =============================================================
+============ =========== =============================================================
+Parameter    tt default  Source in the model bench
+============ =========== =============================================================
+target       150 mV      specification, the replica drop at t_target
+t_target     300.15 K    specification
+r_rep        1938.0 Ω    operating point at band 0 with PD high and DREP forced to the target drop
+r_rep_subghz 4018.6 Ω    the same at band 1
+i_base       28.627 µA   straight line through the DAC current at all 32 codes at band 0, HALF low
+i_lsb        4.0659 µA   the same line
+i_half       2.1986 µA   DAC current with HALF high less HALF low, at the found code, over the band's DAC scale
+dac_subghz   0.49646     least-squares factor from the band 0 line to the DAC current at all 32 codes at band 1
+mirror       0.97170     replica over DAC current, mean of the two codes that straddle the target current
+band         0           the row's setting (``SIGNOFF_BAND``)
+ratio        8           stage current (drop on R_D over R_D) over the replica current
+n            2.0044      fit of the replica current against a forced V_B, within a factor 1.5 of the calibrated current
+i0           678.43 pA   the same fit
+r_bias       11.908 kΩ   operating point with PD high and the gate forced, which reads R_iso
+c_dc         3.6361 pF   .ac at the band's frequency, RFIN driven with the gate free, against the gate driven
+c_gs         340.30 fF   .ac at the band's frequency, gate and cascode source driven in turn, RFIN, RFS and RFOUT grounded
+c_gd         95.08 fF    the same two drives
+n_cascode    1.6771      the same two drives, real part at the cascode's source
+c_dm         229.95 fF   the same two drives
+r_d          242.26 Ω    operating point at band 0 with PD high and RFOUT forced to the target drop
+r_d_subghz   502.33 Ω    the same at band 1
+c_out        77.41 fF    .ac at the band's frequency, RFOUT driven with the input grounded
+g_out        192.18 µS   the same drive, less 1/R_D of the band
+============ =========== =============================================================
+
+The band's frequency is 2.4 GHz at band 0 and 915 MHz at band 1. The
+resistors and the DAC line are measured in both settings at every run, so a
+run gives the whole calibration of both. Every other parameter is measured in
+the row's setting only.
 
 The fit of n and i0 stays near the calibrated current because the slope factor
 grows with current towards moderate inversion, and the amplifier sees only the
-local slope. In the replica sweep of the tt run it is 1.84 at 20 µA, 1.99 at
-75 µA and 2.10 at 110 µA. The
+local slope. In the replica sweep of an earlier tt run on the extracted core,
+before the band strap, it was 1.84 at 20 µA, 1.99 at 75 µA and 2.10 at 110 µA.
+In the tt run of the defaults it is 2.0044 at band 0 and 1.9008 at band 1,
+where the calibrated current is about half. The
 capacitances and n_cascode come from the 2 by 2 admittance matrix of the gate
 and the cascode's source, which the bench solves from two current drives at
-2.4 GHz. C_gs holds everything from the gate to an AC ground but the gate-drain
+the band's frequency. C_gs holds everything from the gate to an AC ground but the gate-drain
 capacitance and C_dc, Miller part and wiring included.
 
 The model bench
@@ -126,35 +169,50 @@ The model bench
 
 The bench ``model`` of ``signoff/emelna.toml`` (``benches/model.py``) runs at
 each corner with lna_core from its extracted layout and bias_filter from its
-schematic. It
+schematic, or both from their schematics with ``signoff sim --schematic``. It
+takes the band setting from ``SIGNOFF_BAND`` (a row's ``at = { band = 1 }``),
+drives the BAND pin from it, and puts the transistors and the model on the
+board of that setting. It
 
 1. searches the code of the transistors by operating points with an ideal
    comparison, as the rf bench does,
 2. runs the block simulations of the table above,
 3. simulates the transistors at the found code with HALF high, with the 50 Ω
    source through ``offcore_inductors`` and the 150 fF load, and takes the gain
-   at 2.4 GHz as 20 log10(|V(RFOUT)| / (EMF/2)), the definition of calib,
+   at the band's frequency (2.4 GHz or 915 MHz) as
+   ``20 log10(|V(RFOUT)| / (EMF/2))``, the definition of calib,
 4. simulates the model with the measured parameters on the same board and
    load, calibrated and at the reset code, and
-5. runs two tones at 2.40 and 2.41 GHz on the model at −50 and −45 dBm per
-   tone, available from the 50 Ω source, each level in a deck of its own with
-   a 1 ps step, reltol of 1e-7 and 500 ns of settling, and takes the IIP3 of
-   the worse side from the −50 dBm run after it checks that the products rise
-   by 2.9 to 3.1 dB per dB. At −35 dBm the products rose only 2.90 dB per dB
-   at ss_cold and the intercept read 0.2 dB high, and a strong level in the
-   same deck or a coarser step moved the weak level's products (see the
-   design failures).
+5. runs two tones on the model at −50 and −45 dBm per tone, available from
+   the 50 Ω source, each level in a deck of its own with reltol of 1e-7 and
+   500 ns of settling, and takes the IIP3 of the worse side from the −50 dBm
+   run after it checks that the products rise by 2.9 to 3.1 dB per dB. At
+   −35 dBm the products rose only 2.90 dB per dB at ss_cold and the intercept
+   read 0.2 dB high, and a strong level in the same deck or a coarser step
+   moved the weak level's products (see the design failures).
+
+===== ================== ========= ==========
+Band  Tones              Record    Time step
+===== ================== ========= ==========
+0     2.40 and 2.41 GHz  100 ns    1 ps
+1     915 and 916 MHz    1 µs      2.5 ps
+===== ================== ========= ==========
+
+Each record holds whole periods of both tones and both third-order products.
+At band 1 and tt the 2.5 ps step read IIP3 within 0.001 dB of a 1.25 ps step
+at −50 dBm (−20.586 against −20.586 dBm, model parameters of the tt run
+below).
 
 It prints ``gain_error_db`` and ``iip3_dbm``, which the rows model_gain and
-iip3 read, the two gains, the two codes and the measured parameters. A failed
+iip3 read at band 0 and model_gain_subghz at band 1, the two gains, the two
+codes and the measured parameters. A failed
 simulation, a missing or unreadable number, a parameter that is not positive,
 a parameter that the model refuses or an operating point that falls back to a
 transient one fails the bench. The search of step 1 is the rf bench's own
 (``search_code`` in ``benches/rf.py``), whose operating points terminate the
 antenna in 50 Ω, because with the antenna floating in DC ngspice falls back to
 a transient operating point (see the design failures). Each run
-takes about a minute (66 s at tt in ``signoff run signoff/emelna.toml`` with
-every core busy).
+takes about a minute (the two runs at tt took 69 s on two cores).
 
 A row can also set ``at = { hold_temp = 27 }``, which reaches the bench as
 ``SIGNOFF_HOLD_TEMP``. The bench then searches the code of the transistors once
@@ -171,33 +229,51 @@ setting the bench runs and prints exactly as before, as it does in
 Comparison with the transistors
 -------------------------------
 
-These figures come from the model bench in ``signoff run
-signoff/emelna.toml``, with lna_core simulated from its extracted layout and
-bias_filter from its schematic, on the board of Lg 7.7 nH and Ls 1.9 nH. Gains
-are at 2.4 GHz after the search.
+These figures come from the model bench in ``signoff sim signoff/emelna.toml
+model --corner CORNER --schematic --samples 0 -j 2``, run at tt and then at
+ss_cold, ss_hot and ff_hot, with lna_core and bias_filter simulated from their
+schematics. The 2.4 GHz board has Lg 7.7 nH and Ls 1.9 nH and the sub-GHz
+board Lg 53 nH and Ls 0.5 nH. Gains are after the search, at 2.4 GHz for
+band 0 and at 915 MHz for band 1.
 
-======= ============ ============ ================ ========== ========== ===========
-Corner  Code of the  Code of the  Transistors (dB) Model (dB) Error (dB) IIP3 of the
-        transistors  model                                               model (dBm)
-======= ============ ============ ================ ========== ========== ===========
-tt      14           14           12.808           12.691     0.117      −12.94
-ss_cold 9            9            12.579           12.420     0.159      −14.83
-ss_hot  15           15           12.538           12.382     0.156      −13.02
-ff_hot  22           22           12.841           12.751     0.091      −10.37
-======= ============ ============ ================ ========== ========== ===========
+==== ======= ============ ============ ================ ========== ========== ===========
+Band Corner  Code of the  Code of the  Transistors (dB) Model (dB) Error (dB) IIP3 of the
+             transistors  model                                               model (dBm)
+==== ======= ============ ============ ================ ========== ========== ===========
+0    tt      12           12           13.757           13.893     0.137      −12.44
+0    ss_cold 8            8            13.521           13.630     0.109      −14.55
+0    ss_hot  12           12           13.493           13.615     0.122      −12.75
+0    ff_hot  17           17           13.580           13.717     0.137      −9.97
+1    tt      11           11           21.030           21.357     0.327      −20.59
+1    ss_cold 8            8            20.874           21.222     0.348      −21.75
+1    ss_hot  12           12           20.958           21.301     0.343      −19.83
+1    ff_hot  16           16           21.267           21.501     0.234      −19.00
+==== ======= ============ ============ ================ ========== ========== ===========
 
-The model is within 0.159 dB of the transistors at every corner against the
-1 dB of model_gain, and its IIP3 meets the stretch bound of −15 dBm at every
-corner, with the least margin, 0.17 dB, at ss_cold. There n·U_T is smallest (46 mV
-against 52 mV at tt), so the exponential bends at the smallest gate swing.
-On the earlier board, with Lg of 8 nH and Ls of 1.5 nH, the errors were 0.008
-to 0.061 dB and the IIP3 at ss_cold, read then at −35 dBm per tone, was
-−15.30 dBm, which missed the stretch bound; the design failures give the runs
-that led to the new board. With the larger Ls the error grew by up to 0.1 dB,
-always with the model low; where that comes from was not traced.
+The model finds the transistors' code at every corner in both settings. It is
+within 0.137 dB of the transistors at band 0 against the 1 dB of model_gain,
+and within 0.348 dB at band 1 against the 1 dB of model_gain_subghz, always
+with the model high. Its IIP3 at band 0 meets the stretch bound of −15 dBm at
+every corner, with the least margin, 0.45 dB, at ss_cold. Where the larger
+error at band 1 comes from was not traced. The gain of the sub-GHz setting
+is about 7.3 dB above that of the 2.4 GHz setting on these boards, and its
+IIP3 is lower by about as much, because the gate swing that the input match
+gives is larger at 915 MHz.
+
+Before the band strap, with the earlier DAC (four reference units and a base
+of 16) and lna_core from its extracted layout, the same bench gave errors of
+0.091 to 0.159 dB at band 0 with the model low, and an IIP3 of −14.83 dBm at
+ss_cold. On the board before that, with Lg of 8 nH and Ls of 1.5 nH, the
+errors were 0.008 to 0.061 dB and the IIP3 at ss_cold, read then at −35 dBm
+per tone, was −15.30 dBm, which missed the stretch bound. The design failures
+give the runs that led to the present board.
 
 A slip that the model shows
 ---------------------------
+
+The figures of this section and the next two come from runs on the core
+before the band strap, with the earlier DAC and lna_core from its extracted
+layout.
 
 The planted fault ``tests/faults/rrep_unit_short.patch`` is a deliberate test
 bug: it shorts one of the eight units of the replica's resistor string, in the
@@ -327,34 +403,43 @@ Linearity
 ---------
 
 ``make model-linearity`` runs the model bench at the four corners of
-``signoff/emelna.toml`` for their parameters, then sweeps the model alone.
-Two tones at 2.40 and 2.41 GHz go from −50 to 0 dBm per tone in 2.5 dB steps,
-and one tone at 2.40 GHz from −40 to 0 dBm in 1 dB steps. It writes
-``build/model/linearity.csv`` with the weaker tone and the stronger
-third-order product of each two-tone level, as the power that the output
-amplitude would give in 50 Ω, and prints the 1 dB points and the IIP3 taken at
-−50 dBm.
+``signoff/emelna.toml`` in both band settings for their parameters, then
+sweeps the model alone. Two tones at 2.40 and 2.41 GHz (band 0) or 915 and
+916 MHz (band 1) go from −50 to 0 dBm per tone in 2.5 dB steps, and one tone
+at 2.40 GHz or 915 MHz from −40 to 0 dBm in 1 dB steps. The records and time
+steps are those of the bench. It writes ``build/model/linearity.csv`` with the
+band, the weaker tone and the stronger third-order product of each two-tone
+level, as the power that the output amplitude would give in 50 Ω, and prints
+the 1 dB points and the IIP3 taken at −50 dBm.
 
-The figures below come from one run of ``make model-linearity`` on the board
-of Lg 7.7 nH and Ls 1.9 nH, with each level in a deck of its own and two
-levels at once. Gains are from the one-tone sweep at −40 dBm, and the IIP3 is
-taken at −50 dBm per tone as in the bench.
+You can narrow the run with ``--corners`` and ``--bands`` (for example
+``--bands 1``), and simulate lna_core from its schematic with
+``--schematic``. Each corner in each band takes 6 to 8 minutes on two cores.
 
-======= ================= ====================== ============= ==============
-Corner  Gain at −40 dBm   Gain 1 dB higher at    P1dB          IIP3 (dBm)
-======= ================= ====================== ============= ==============
-tt      12.70 dB          −20.06 dBm             none to 0 dBm −12.94
-ss_cold 12.43 dB          −21.84 dBm             none to 0 dBm −14.83
-ss_hot  12.39 dB          −20.03 dBm             none to 0 dBm −13.02
-ff_hot  12.76 dB          −17.67 dBm             none to 0 dBm −10.37
-======= ================= ====================== ============= ==============
+The figures below come from ``python3 model/linearity.py --cores 2
+--schematic --corners tt``, with lna_core and bias_filter from their
+schematics, on the boards of `Comparison with the transistors`_. They come
+from the model, with its parameters from the transistors at tt. Gains are from
+the one-tone sweep at −40 dBm, and the IIP3 is taken at −50 dBm per tone as in
+the bench.
 
-The model has no compression within the sweep. Its gate bias is held by
-r_bias, so the average current grows with the swing, and it has no headroom
-limit at RFOUT, so the exponential keeps expanding the gain. The
-transistors would leave weak inversion and meet the supply before such
+==== ====== ============== ================= ====================== ============= ==========
+Band Corner Frequency      Gain at −40 dBm   Gain 1 dB higher at    P1dB          IIP3 (dBm)
+==== ====== ============== ================= ====================== ============= ==========
+0    tt     2.40 GHz       13.90 dB          −19.79 dBm             none to 0 dBm −12.44
+1    tt     915 MHz        21.45 dB          −29.20 dBm             none to 0 dBm −20.59
+==== ====== ============== ================= ====================== ============= ==========
+
+The other corners were not swept in this run. Their IIP3 at −50 dBm per tone
+is the one that the model bench prints, given in `Comparison with the
+transistors`_.
+
+The model has no compression within the sweep in either setting. Its gate
+bias is held by r_bias, so the average current grows with the swing, and it
+has no headroom limit at RFOUT, so the exponential keeps expanding the gain.
+The transistors would leave weak inversion and meet the supply before such
 levels, and they were not swept, so the record above the 1 dB expansion point
-describes the model alone.
+describes the model alone, and the model gives no P1dB.
 
 Calibration equations in Python
 -------------------------------
@@ -363,7 +448,9 @@ Calibration equations in Python
 of the logic: the DAC current at a code, the replica drop at a code, the PTAT
 target at a temperature, the settled code, and the comparator, which gives 1
 when the replica drop exceeds the target. It reads its parameter values from
-the defaults in ``model/emelna.va``, so the two cannot drift apart. Load it by
+the defaults in ``model/emelna.va``, so the two cannot drift apart. Each
+function takes ``band`` as a keyword (0 by default), which selects R_rep and
+the DAC scale of the setting as the model does. Load it by
 its path, because ``benches/model.py`` shadows the name ``model`` where the
 benches are importable.
 
@@ -374,11 +461,18 @@ Tests
 checks the compiled model in ngspice and the bench's readers:
 
 - the gain at 2.4 GHz of 8 × 65 µA at n = 1.5 into 250 Ω and 150 fF with the
-  gate driven directly, against gm times the load,
+  gate driven directly, against gm times the load, and at 915 MHz in the
+  sub-GHz setting with half the current into 500 Ω,
+- the code and replica current of the model's search with its defaults, at
+  0, 27 and 70 °C in both settings, against the Python equations,
 - the IIP3 of the bare exponential against sqrt(8)·n·U_T, within 0.2 dB,
 - parameters out of range, unknown or unreadable, which must fail the bench,
-- the fit of n and I0 on synthetic exponentials, the DAC line, the tone
-  amplitudes of a known signal, the IIP3 with unequal tones and products in
-  both orders, and readers given missing or garbled ngspice output,
+- the fit of n and I0 on synthetic exponentials, the DAC line and its
+  sub-GHz scale, the tone records of both settings, the board of each
+  setting, the tone amplitudes of a known signal, the IIP3 with unequal tones
+  and products in both orders, and readers given missing or garbled ngspice
+  output,
 - the Python equations against known values and against a search with the
-  comparator at six temperatures.
+  comparator at six temperatures, in both settings,
+- the code held from another temperature and the gain at that code, in both
+  settings.

@@ -27,6 +27,6 @@ model-temperature: python-packages netlists layout model
 		build/model/temperature.csv || status=1; \
 	exit $$status
 
-# Sweep the input power of the model at the four corners
+# Sweep the input power of the model at the four corners in both band settings
 model-linearity: python-packages netlists layout model
 	python3 model/linearity.py --cores $(MODEL_CORES)

@@ -79,9 +79,28 @@ def test_exponential_fit_needs_points_in_its_window():
 
 def test_dac_line():
     codes = np.arange(32)
-    base, step = bench.fit_line(codes, 40e-6 + 2.5e-6 * codes)
-    assert base == pytest.approx(40e-6)
-    assert step == pytest.approx(2.5e-6)
+    base, step = bench.fit_line(codes, 28e-6 + 4e-6 * codes)
+    assert base == pytest.approx(28e-6)
+    assert step == pytest.approx(4e-6)
+
+
+def test_sub_ghz_share_of_the_dac_line():
+    # Every DAC current halves in the sub-GHz setting, less a small offset
+    line = 28e-6 + 4e-6 * np.arange(32)
+    print("fitting the sub-GHz DAC against the 2.4 GHz line")
+    assert bench.fit_scale(line, 0.5 * line) == pytest.approx(0.5)
+    assert bench.fit_scale(line, 0.5 * line + 0.1e-6) == pytest.approx(0.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("band", sorted(bench.TONES))
+def test_tone_records_hold_whole_periods(band):
+    setting = bench.TONES[band]
+    tones = setting["tones"]
+    print(f"band {band}: tones {tones} over {setting['record'] * 1e9:g} ns")
+    assert bench.rf.BANDS[band]["gain_hz"] == pytest.approx(tones[0], rel=0.01)
+    for frequency in tones + bench.third_order(tones):
+        assert frequency * setting["record"] == pytest.approx(round(frequency * setting["record"]), abs=1e-6)
+    assert 300 <= 1 / (tones[0] * setting["step"]) <= 500
 
 
 def test_tone_amplitudes_of_a_known_signal():
@@ -117,8 +136,18 @@ def test_available_power_of_the_source():
 def test_the_model_board_takes_the_board_parameters_of_a_sweep(monkeypatch):
     monkeypatch.setenv("SIGNOFF_L_GATE", "7.4n")
     monkeypatch.setenv("SIGNOFF_L_SOURCE", "1.8n")
-    head = bench.model_head("title", "header.spice")
+    monkeypatch.setenv("SIGNOFF_L_GATE_SUBGHZ", "54n")
+    head = bench.model_head("title", "header.spice", 0)
     offcore = head.index("offcore.spice")
     assert head.index(".param l_gate=7.4n") > offcore
     assert head.index(".param l_source=1.8n") > offcore
+    assert head.index(".param l_gate_subghz=54n") > offcore
     assert "r_input_loop" not in head
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_the_model_board_follows_the_band(band):
+    head = bench.model_head("title", "header.spice", band)
+    assert head.index(f".param band={band}\n") > head.index("offcore.spice")
+    assert "vband band 0 {band*vdd}" in bench.BLOCKS
+    assert " half band vb idac " in bench.BLOCKS

@@ -14,6 +14,9 @@ CASES = ROOT / "tests" / "cases" / "model"
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
+EQUATIONS_SPEC = importlib.util.spec_from_file_location("model_equations", ROOT / "model" / "equations.py")
+equations = importlib.util.module_from_spec(EQUATIONS_SPEC)
+EQUATIONS_SPEC.loader.exec_module(equations)
 
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 
@@ -35,16 +38,28 @@ def ngspice(deck):
     return done
 
 
-def test_gain_at_a_stated_transconductance(tmp_path):
-    done = ngspice(prepare(tmp_path, "gain_known"))
+@pytest.mark.parametrize("band, current, r_d, frequency", [(0, 65e-6, 250, 2.4e9), (1, 32.5e-6, 500, 915e6)])
+def test_gain_at_a_stated_transconductance(tmp_path, band, current, r_d, frequency):
+    done = ngspice(prepare(tmp_path, "gain_known", band=str(band), frequency=f"{frequency:g}"))
     assert done.returncode == 0, done.stderr
-    gm = 8 * 65e-6 / (1.5 * THERMAL_VOLTAGE)
-    load = abs(250 / (1 + 2j * math.pi * 2.4e9 * 250 * 150e-15))
+    gm = 8 * current / (1.5 * THERMAL_VOLTAGE)
+    load = abs(r_d / (1 + 2j * math.pi * frequency * r_d * 150e-15))
     assert bench.read_values(done.stdout, "gm", 1)[0] == pytest.approx(gm, rel=1e-5)
-    assert bench.read_values(done.stdout, "output", 1)[0] == pytest.approx(1.2 - 250 * 8 * 65e-6, abs=1e-6)
+    assert bench.read_values(done.stdout, "output", 1)[0] == pytest.approx(1.2 - r_d * 8 * current, abs=1e-6)
     assert bench.read_values(done.stdout, "bias", 1)[0] == pytest.approx(
-        1.5 * THERMAL_VOLTAGE * math.log(65e-6 / 1e-9), rel=1e-5)
+        1.5 * THERMAL_VOLTAGE * math.log(current / 1e-9), rel=1e-5)
     assert bench.read_values(done.stdout, "gain_db", 1)[0] == pytest.approx(20 * math.log10(gm * load), abs=0.01)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("temperature_c", [0, 27, 70])
+def test_search_of_the_model_follows_its_equations(tmp_path, band, temperature_c):
+    done = ngspice(prepare(tmp_path, "search", band=str(band), temp=f"{temperature_c:g}"))
+    assert done.returncode == 0, done.stderr
+    code = equations.settled_code(temperature_c, band=band)
+    current = equations.DEFAULTS["mirror"] * equations.dac_current(code, True, band=band)
+    assert bench.read_values(done.stdout, "code", 1)[0] == code
+    assert bench.read_values(done.stdout, "replica", 1)[0] == pytest.approx(current, rel=1e-5)
 
 
 def test_iip3_of_a_pure_exponential(tmp_path):
@@ -67,7 +82,8 @@ def test_valid_parameters_run(tmp_path):
     assert bench.read_values(done.stdout, "output", 1)[0] < 1.2
 
 
-@pytest.mark.parametrize("parameter", ["n=0.5", "c_gs=-400f", "code=32", "r_d=0", "n=abc", "slope=1.8"])
+@pytest.mark.parametrize("parameter", ["n=0.5", "c_gs=-400f", "code=32", "r_d=0", "n=abc", "slope=1.8", "band=2",
+                                       "dac_subghz=0"])
 def test_refused_parameters_fail_the_bench(tmp_path, parameter, capsys):
     deck = prepare(tmp_path, "refused", parameter=parameter)
     with pytest.raises(SystemExit) as stop:
