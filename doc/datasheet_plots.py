@@ -24,8 +24,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from emelna_rf import RfReadError, read_touchstone  # noqa: E402
+from emelna_rf.__main__ import BANDS as READER_BANDS  # noqa: E402
+from emelna_rf.noise import noise_figure, read_noise  # noqa: E402
 from emelna_rf.textfile import read_complete_text, read_numbers  # noqa: E402
-from emelna_rf.touchstone import BAND_HZ  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "emelna.limits.toml"
 DEFAULT_RUN = ROOT / "build" / "signoff" / "emelna"
@@ -34,9 +35,6 @@ DEFAULT_SEARCH = ROOT / "build" / "datasheet" / "search"
 DEFAULT_OUT = ROOT / "doc" / "datasheet"
 
 REFERENCE_OHMS = 50.0
-PLOT_HZ = (1e9, 4e9)
-CHANNELS_HZ = (2.405e9, 2.480e9)
-GAIN_HZ = 2.4e9
 SEARCH_CORNER = "tt"
 # Run folder of make search-transient: the corner with its --at setting
 SEARCH_FOLDER = "tt_write_search_1.0"
@@ -48,7 +46,10 @@ TEMPERATURE_COLUMNS = (
 TEMPERATURE_OPTIONAL = ("gain_transistors_db", "gain_transistors_held_db")
 CALIB_FIGURES = {"calib.gain_db": "gain_db", "calib.gain_uncal_db": "reset_gain_db"}
 SPREAD_FIGURES = {"gain_db": "calibrated_gain_spread_db", "reset_gain_db": "uncalibrated_gain_spread_db"}
+SUBGHZ_SPREAD_FIGURE = "calibrated_gain_spread_subghz_db"
 SPREAD_TOLERANCE_DB = 5e-4
+# The rf bench prints its noise figure to six digits
+NOISE_TOLERANCE_DB = 5e-4
 CORNER_COLOURS = ("#222222", "#1f77b4", "#d62728", "#9467bd", "#2ca02c", "#ff7f0e", "#8c564b", "#e377c2")
 CORNER_DASHES = ("-", (0, (5, 2)), "-", (0, (6, 2, 1.5, 2)))
 LIMIT_COLOUR = "#c0392b"
@@ -124,6 +125,40 @@ def finite_number(text, where):
     return value
 
 
+# Band settings
+
+@dataclass(frozen=True)
+class Band:
+    setting: int
+    title: str
+    plot_hz: tuple
+    shaded_hz: tuple
+    shaded_label: str
+    s11_hz: tuple
+    gain_hz: float
+    noise_hz: tuple
+    gain_figure: str
+
+    def where(self, corner):
+        """The run of a corner in this setting, as values.csv names it."""
+        return corner if self.setting == 0 else f"{corner} band={self.setting}"
+
+
+def hertz_text(hertz):
+    return f"{hertz / 1e9:g} GHz" if hertz >= 1e9 else f"{hertz / 1e6:g} MHz"
+
+
+# The 2.4 GHz gain limit is a row of the whole circuit (calib), the sub-GHz one a row of the rf bench
+BANDS = (
+    Band(0, "2.4 GHz setting (BAND = 0)", (1e9, 4e9), (2.405e9, 2.480e9), "802.15.4 channels, 2.405 to 2.480 GHz",
+         READER_BANDS["2.4g"]["s11_hz"], 2.4e9, READER_BANDS["2.4g"]["noise_hz"], "calib.gain_db"),
+    Band(1, "Sub-GHz setting (BAND = 1)", (0.7e9, 1.1e9), READER_BANDS["subghz"]["s11_hz"],
+         "802.15.4 sub-GHz bands, 863 to 928 MHz", READER_BANDS["subghz"]["s11_hz"], 915e6,
+         READER_BANDS["subghz"]["noise_hz"], "rf.gain_db"),
+)
+MAIN_BAND, SUBGHZ_BAND = BANDS
+
+
 # Specification
 
 @dataclass(frozen=True)
@@ -168,20 +203,36 @@ class Specification:
     def dashes(self, name):
         return CORNER_DASHES[self.index(name) % len(CORNER_DASHES)]
 
-    def rows_of_figure(self, figure):
-        return [name for name, row in self.rows.items() if row.get("figure") == figure]
+    def rows_of_figure(self, figure, band=0):
+        """Rows that judge a figure in one band setting (a row without band in its at is BAND = 0)."""
+        return [name for name, row in self.rows.items() if row.get("figure") == figure and row_band(row) == band]
 
-    def first_row(self, figure):
-        rows = self.rows_of_figure(figure)
+    def first_row(self, figure, band=0):
+        rows = self.rows_of_figure(figure, band)
         if not rows:
-            raise PlotInputError(f"no row of the specification judges {figure}")
+            raise PlotInputError(f"no row of the specification judges {figure} at band = {band}")
         return rows[0]
+
+    def row_corners(self, rows):
+        """Corners that any of the rows runs at, in the specification's order."""
+        named = set()
+        for row in rows:
+            named.update(self.rows[row].get("corners") or [corner.name for corner in self.corners])
+        return [corner.name for corner in self.corners if corner.name in named]
 
     def bound(self, row, key):
         value = self.rows.get(row, {}).get(key)
         if not isinstance(value, (int, float)):
             raise PlotInputError(f"the specification's row {row} has no {key} bound")
         return float(value)
+
+
+def row_band(row):
+    at = row.get("at", {})
+    band = at.get("band", 0) if isinstance(at, dict) else 0
+    if band not in (0, 1):
+        raise PlotInputError(f"the specification's row {row.get('name')} sets band = {band!r}, which no plot knows")
+    return int(band)
 
 
 def read_specification(path=LIMITS):
@@ -252,6 +303,14 @@ class Value:
 
 
 @dataclass(frozen=True)
+class GainRun:
+    corner: str
+    where: str
+    sample: int
+    gain_db: float
+
+
+@dataclass(frozen=True)
 class CalibRun:
     corner: str
     where: str
@@ -304,7 +363,7 @@ def calib_runs(values, specification):
     """
     fields = {}
     for figure, field in CALIB_FIGURES.items():
-        rows = specification.rows_of_figure(figure)
+        rows = specification.rows_of_figure(figure, MAIN_BAND.setting)
         if not rows:
             raise PlotInputError(f"no row of the specification judges {figure}")
         fields.update((row, field) for row in rows)
@@ -345,12 +404,8 @@ def calib_runs(values, specification):
     return groups, sorted(left_out)
 
 
-def corner_figures(values, specification, figure):
-    """One value of a figure at each corner of the specification."""
-    rows = specification.rows_of_figure(figure)
-    if not rows:
-        raise PlotInputError(f"no row of the specification judges {figure}")
-
+def band_values(values, rows, figure):
+    """Each run's value of a figure over the rows that judge it, which must agree where rows share a run."""
     found = {}
     for value in values:
         if value.row not in rows:
@@ -359,11 +414,58 @@ def corner_figures(values, specification, figure):
         if value.where in found and found[value.where] != number:
             raise PlotInputError(f"{value.origin}: two values of {figure} at {value.where}")
         found[value.where] = number
+    return found
 
-    missing = [corner.name for corner in specification.corners if corner.name not in found]
+
+def corner_figures(values, specification, figure, band=MAIN_BAND):
+    """One value of a figure at each corner that its rows name, in one band setting."""
+    rows = specification.rows_of_figure(figure, band.setting)
+    if not rows:
+        raise PlotInputError(f"no row of the specification judges {figure} at band = {band.setting}")
+    found = band_values(values, rows, figure)
+
+    corners = specification.row_corners(rows)
+    missing = [band.where(corner) for corner in corners if band.where(corner) not in found]
     if missing:
         raise PlotInputError(f"no {figure} at {', '.join(missing)}")
-    return {corner.name: found[corner.name] for corner in specification.corners}, rows
+    return {corner: found[band.where(corner)] for corner in corners}, rows
+
+
+def sampled_gains(values, specification, band=SUBGHZ_BAND):
+    """Calibrated gain of every mismatch sample in a band setting, grouped by corner.
+
+    Every corner that the rows name must hold the same samples, numbered from 1 without a gap.
+    """
+    rows = specification.rows_of_figure(band.gain_figure, band.setting)
+    if not rows:
+        raise PlotInputError(f"no row of the specification judges {band.gain_figure} at band = {band.setting}")
+    found = band_values(values, rows, band.gain_figure)
+
+    # Group the runs by corner
+    groups = {corner: [] for corner in specification.row_corners(rows)}
+    for where, number in found.items():
+        corner, settings, sample = parse_where(where)
+        if sample is None or set(settings) != {"band"} or finite_number(settings["band"], where) != band.setting:
+            raise PlotInputError(f"{band.gain_figure} at {where} is not a mismatch sample of band = {band.setting}")
+        if corner not in groups:
+            raise PlotInputError(f"{band.gain_figure} at {where}, a corner that its rows do not name")
+        groups[corner].append(GainRun(corner, where, sample, number))
+
+    # Check that no corner lacks a sample
+    expected = None
+    for corner, runs in groups.items():
+        runs.sort(key=lambda run: run.sample)
+        samples = [run.sample for run in runs]
+        if not samples:
+            raise PlotInputError(f"no {band.gain_figure} at {band.where(corner)} in any sample")
+        if samples != list(range(1, len(samples) + 1)):
+            raise PlotInputError(f"{band.gain_figure} at {band.where(corner)} has samples "
+                                 f"{', '.join(map(str, samples))}, not 1 to {len(samples)}")
+        if expected is not None and samples != expected:
+            raise PlotInputError(f"{band.where(corner)} has {len(samples)} samples of {band.gain_figure}, "
+                                 f"other corners {len(expected)}")
+        expected = samples
+    return groups
 
 
 def read_report_figures(run):
@@ -554,80 +656,126 @@ def save(figure, path):
     progress(f"wrote {shown(path)} ({path.stat().st_size / 1000:.0f} kB)")
 
 
+def mark_band(axis, band):
+    axis.axvspan(band.shaded_hz[0] / 1e9, band.shaded_hz[1] / 1e9, color="#f5c542", alpha=0.35, lw=0)
+    if band.setting == SUBGHZ_BAND.setting:
+        for hertz in band.noise_hz:
+            axis.axvline(hertz / 1e9, color="#777777", lw=0.9, ls=":", zorder=1)
+
+
 def draw_rf(job, specification, path):
-    figure, (gain_axis, reflection_axis) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(12, 5.8), sharex="col", gridspec_kw={"width_ratios": [1.5, 1]})
 
-    # Draw each corner over the plotted span
-    for corner in specification.corners:
-        response = job["responses"][corner.name]
-        keep = (response.frequencies >= PLOT_HZ[0]) & (response.frequencies <= PLOT_HZ[1])
-        gigahertz = response.frequencies[keep] / 1e9
-        dashes = specification.dashes(corner.name)
-        style = {"color": specification.colour(corner.name), "ls": dashes, "lw": 1.5, "zorder": 2 if dashes == "-" else 3}
-        gain_axis.plot(gigahertz, to_db(response.gain[keep]), label=corner.label, **style)
-        reflection_axis.plot(gigahertz, to_db(response.reflection[keep]), **style)
+    for column, band in enumerate(BANDS):
+        gain_axis, reflection_axis = axes[0, column], axes[1, column]
+        low, high = band.plot_hz
 
-    # Mark the channels and the limits
-    for axis in (gain_axis, reflection_axis):
-        axis.axvspan(CHANNELS_HZ[0] / 1e9, CHANNELS_HZ[1] / 1e9, color="#f5c542", alpha=0.35, lw=0)
-    gain_limit = job["gain_limit"]
-    reflection_limit = job["reflection_limit"]
-    gain_axis.plot(GAIN_HZ / 1e9, gain_limit, color=LIMIT_COLOUR, marker="^", ms=9, ls="none", zorder=5)
-    reflection_axis.plot([BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9], [reflection_limit, reflection_limit],
-                         color=LIMIT_COLOUR, lw=2.5, zorder=5)
+        # Draw each corner over the plotted span
+        for corner in specification.corners:
+            response = job["responses"][band.setting][corner.name]
+            keep = (response.frequencies >= low) & (response.frequencies <= high)
+            gigahertz = response.frequencies[keep] / 1e9
+            dashes = specification.dashes(corner.name)
+            style = {"color": specification.colour(corner.name), "ls": dashes, "lw": 1.5,
+                     "zorder": 2 if dashes == "-" else 3}
+            gain_axis.plot(gigahertz, to_db(response.gain[keep]), label=corner.label, **style)
+            reflection_axis.plot(gigahertz, to_db(response.reflection[keep]), **style)
 
-    gain_axis.set_ylabel("Gain (dB)")
-    reflection_axis.set_ylabel("S11 (dB)")
-    reflection_axis.set_xlabel("Frequency (GHz)")
-    reflection_axis.set_xlim(PLOT_HZ[0] / 1e9, PLOT_HZ[1] / 1e9)
-    gain_axis.set_title("Gain into 150 fF and S11, output open, rf bench at its trimmed code")
+        # Mark the band and the limits
+        for axis in (gain_axis, reflection_axis):
+            mark_band(axis, band)
+        gain_limit = job["gain_limits"][band.setting]
+        reflection_limit = job["reflection_limits"][band.setting]
+        gain_axis.plot(band.gain_hz / 1e9, gain_limit, color=LIMIT_COLOUR, marker="^", ms=9, ls="none", zorder=5)
+        reflection_axis.plot([band.s11_hz[0] / 1e9, band.s11_hz[1] / 1e9], [reflection_limit, reflection_limit],
+                             color=LIMIT_COLOUR, lw=2.5, zorder=5)
 
-    # Explain the markings once
-    marks = [
-        plt.Rectangle((0, 0), 1, 1, color="#f5c542", alpha=0.35, lw=0),
-        Line2D([], [], color=LIMIT_COLOUR, marker="^", ms=8, ls="none"),
-        Line2D([], [], color=LIMIT_COLOUR, lw=2.5),
-    ]
-    mark_labels = [
-        f"802.15.4 channels, {CHANNELS_HZ[0] / 1e9:.3f} to {CHANNELS_HZ[1] / 1e9:.3f} GHz",
-        f"gain limit, at least {gain_limit:g} dB at {GAIN_HZ / 1e9:g} GHz",
-        f"S11 limit, at most {reflection_limit:g} dB from {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz",
-    ]
-    gain_axis.legend(loc="lower center", ncol=2, framealpha=0.9)
-    reflection_axis.legend(marks, mark_labels, loc="lower right", framealpha=0.9)
+        gain_axis.set_title(band.title)
+        gain_axis.set_ylabel("Gain (dB)")
+        reflection_axis.set_ylabel("S11 (dB)")
+        reflection_axis.set_xlabel("Frequency (GHz)")
+        reflection_axis.set_xlim(low / 1e9, high / 1e9)
 
+        # Explain the markings of the band
+        marks = [
+            plt.Rectangle((0, 0), 1, 1, color="#f5c542", alpha=0.35, lw=0),
+            Line2D([], [], color=LIMIT_COLOUR, marker="^", ms=8, ls="none"),
+            Line2D([], [], color=LIMIT_COLOUR, lw=2.5),
+        ]
+        mark_labels = [
+            band.shaded_label,
+            f"gain limit, at least {gain_limit:g} dB at {hertz_text(band.gain_hz)}",
+            f"S11 limit, at most {reflection_limit:g} dB from {hertz_text(band.s11_hz[0])} to {hertz_text(band.s11_hz[1])}",
+        ]
+        if band.setting == SUBGHZ_BAND.setting:
+            marks.append(Line2D([], [], color="#777777", lw=0.9, ls=":"))
+            mark_labels.append(" and ".join(hertz_text(hertz) for hertz in band.noise_hz))
+        # Let matplotlib place the marks where the sub-GHz board's curves leave room
+        location = "lower right" if band.setting == MAIN_BAND.setting else "best"
+        reflection_axis.legend(marks, mark_labels, loc=location, fontsize=7.5, framealpha=0.9)
+
+    axes[0, 0].legend(loc="lower center", ncol=2, framealpha=0.9)
+    figure.suptitle("Gain into 150 fF and S11, output open, rf bench at its trimmed code", fontsize=11)
     add_caption(figure, job["caption"])
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
 
 
 def draw_nf(job, specification, path):
-    figure, axis = plt.subplots(figsize=(7, 4.2))
+    figure, (main_axis, subghz_axis) = plt.subplots(1, 2, figsize=(12, 4.4), gridspec_kw={"width_ratios": [1, 1.4]})
     names = [corner.name for corner in specification.corners]
-    values = [job["nf"][name] for name in names]
+    labels = [corner.label.replace(" (", "\n(") for corner in specification.corners]
     positions = np.arange(len(names))
+    limits = job["limits"]
+    top = max(max(limits.values()), max(job["nf"].values()),
+              max(value for figures in job["nf_subghz"].values() for value in figures.values())) * 1.18
 
-    # Draw one bar per corner with its value
-    bars = axis.bar(positions, values, width=0.6, color=[specification.colour(name) for name in names])
+    # Draw one bar per corner at 2.4 GHz
+    values = [job["nf"][name] for name in names]
+    bars = main_axis.bar(positions, values, width=0.6, color=[specification.colour(name) for name in names])
     for bar, value in zip(bars, values):
-        axis.text(bar.get_x() + bar.get_width() / 2, value + 0.08, f"{value:.2f} dB", ha="center", va="bottom", fontsize=9)
+        main_axis.text(bar.get_x() + bar.get_width() / 2, value + 0.08, f"{value:.2f}", ha="center", va="bottom",
+                       fontsize=9)
+    main_axis.set_title(f"{MAIN_BAND.title}, at {hertz_text(MAIN_BAND.noise_hz[0])}")
 
-    limit = job["limit"]
-    axis.axhline(limit, color=LIMIT_COLOUR, lw=1.8, ls="--", label=f"limit, {limit:g} dB")
-    axis.set_xticks(positions, [corner.label.replace(" (", "\n(") for corner in specification.corners])
-    axis.set_ylim(0, max(limit, max(values)) * 1.18)
-    axis.set_ylabel("Noise figure (dB)")
-    axis.set_title(f"Noise figure at {GAIN_HZ / 1e9:g} GHz, source at 290 K")
-    axis.grid(axis="x", visible=False)
-    axis.legend(loc="upper right", framealpha=0.9)
+    # Draw a pair of bars per corner, one for each sub-GHz frequency
+    width = 0.8 / len(SUBGHZ_BAND.noise_hz)
+    hatches = ("", "//", "..")
+    for index, hertz in enumerate(SUBGHZ_BAND.noise_hz):
+        offsets = positions + (index - (len(SUBGHZ_BAND.noise_hz) - 1) / 2) * width
+        values = [job["nf_subghz"][name][hertz] for name in names]
+        bars = subghz_axis.bar(offsets, values, width=width * 0.92, color=[specification.colour(name) for name in names],
+                               alpha=1.0 if index == 0 else 0.6, hatch=hatches[index % len(hatches)], edgecolor="white")
+        for bar, value in zip(bars, values):
+            subghz_axis.text(bar.get_x() + bar.get_width() / 2, value + 0.08, f"{value:.2f}", ha="center",
+                             va="bottom", fontsize=8)
+    subghz_axis.set_title(f"{SUBGHZ_BAND.title}, at " + " and ".join(hertz_text(hertz) for hertz in SUBGHZ_BAND.noise_hz))
 
+    # Name the frequency of each bar of the pair
+    pairs = [plt.Rectangle((0, 0), 1, 1, fc="#444444", alpha=1.0 if index == 0 else 0.6,
+                           hatch=hatches[index % len(hatches)], ec="white")
+             for index in range(len(SUBGHZ_BAND.noise_hz))]
+    pair_labels = [hertz_text(hertz) for hertz in SUBGHZ_BAND.noise_hz]
+
+    for band, axis in zip(BANDS, (main_axis, subghz_axis)):
+        limit = limits[band.setting]
+        line = axis.axhline(limit, color=LIMIT_COLOUR, lw=1.8, ls="--")
+        axis.set_xticks(positions, labels)
+        axis.set_ylim(0, top)
+        axis.set_ylabel("Noise figure (dB)")
+        axis.grid(axis="x", visible=False)
+        handles, texts = [line], [f"limit, {limit:g} dB"]
+        if band.setting == SUBGHZ_BAND.setting:
+            handles, texts = pairs + handles, pair_labels + texts
+        axis.legend(handles, texts, loc="upper right", ncol=len(handles), framealpha=0.9)
+
+    figure.suptitle("Noise figure, rf bench at its trimmed code, source at 290 K", fontsize=11)
     add_caption(figure, job["caption"])
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path)
 
 
-def draw_calib(job, specification, path):
-    figure, axis = plt.subplots(figsize=(8, 5))
+def draw_main_calib(job, specification, axis):
     groups = job["groups"]
     supplies = sorted({run.vdd for runs in groups.values() for run in runs if run.vdd is not None})
     shapes = {None: "o"}
@@ -650,15 +798,11 @@ def draw_calib(job, specification, path):
 
     limit = job["limit"]
     axis.axhline(limit, color=LIMIT_COLOUR, lw=1.8, ls="--")
-    axis.set_xticks(range(len(specification.corners)),
-                    [corner.label.replace(" (", "\n(") for corner in specification.corners])
-    axis.set_xlim(-0.6, len(specification.corners) - 0.4)
-    axis.grid(axis="x", visible=False)
-    axis.set_ylabel(f"Gain at {GAIN_HZ / 1e9:g} GHz (dB)")
     low = min(limit, min(run.reset_gain_db for runs in groups.values() for run in runs)) - 0.5
     high = max(max(run.reset_gain_db, run.gain_db) for runs in groups.values() for run in runs) + 1.6
     axis.set_ylim(low, high)
-    axis.set_title(f"Gain at {GAIN_HZ / 1e9:g} GHz at the reset code and after the search, {job['count']} mismatch runs")
+    axis.set_ylabel(f"Gain at {hertz_text(MAIN_BAND.gain_hz)} (dB)")
+    axis.set_title(f"{MAIN_BAND.title}, calib bench, {job['count']} mismatch runs")
 
     # Print the spreads
     axis.text(0.01, 0.97,
@@ -680,6 +824,57 @@ def draw_calib(job, specification, path):
     labels.append(f"limit, {limit:g} dB")
     axis.legend(handles, labels, loc="upper right", ncol=2, framealpha=0.9)
 
+
+def draw_subghz_calib(job, specification, axis):
+    groups = job["groups"]
+
+    # Spread each corner's samples across its column
+    for index, corner in enumerate(specification.corners):
+        runs = groups.get(corner.name, [])
+        colour = specification.colour(corner.name)
+        jitter = np.linspace(-0.18, 0.18, len(runs)) if len(runs) > 1 else [0.0]
+        for offset, run in zip(jitter, runs):
+            axis.plot(index + offset, run.gain_db, marker="o", ms=5.5, mfc=colour, mec=colour, ls="none")
+
+    # Mark the whole circuit's runs beside them
+    for corner, gain in job["circuit"].items():
+        index = specification.index(corner)
+        axis.plot(index + 0.3, gain, marker="*", ms=12, mfc="white", mec=specification.colour(corner), mew=1.4,
+                  ls="none", zorder=4)
+
+    limit = job["limit"]
+    axis.axhline(limit, color=LIMIT_COLOUR, lw=1.8, ls="--")
+    gains = [run.gain_db for runs in groups.values() for run in runs] + list(job["circuit"].values())
+    axis.set_ylim(min(limit, min(gains)) - 0.5, max(gains) + 1.6)
+    axis.set_ylabel(f"Gain at {hertz_text(SUBGHZ_BAND.gain_hz)} (dB)")
+    axis.set_title(f"{SUBGHZ_BAND.title}, rf bench, {job['count']} mismatch runs")
+    axis.text(0.01, 0.97,
+              f"after the search: {job['spread']:.2f} dB spread ({job['lowest']:.2f} to {job['highest']:.2f} dB)",
+              transform=axis.transAxes, va="top", ha="left", fontsize=9,
+              bbox={"boxstyle": "round,pad=0.3", "fc": "white", "ec": "#bbbbbb"})
+
+    handles = [
+        Line2D([], [], marker="o", ls="none", mfc="#444444", mec="#444444", ms=6),
+        Line2D([], [], marker="*", ls="none", mfc="white", mec="#444444", mew=1.4, ms=11),
+        Line2D([], [], color=LIMIT_COLOUR, lw=1.8, ls="--"),
+    ]
+    labels = ["rf bench, trim search with an ideal comparison", "calib bench, whole circuit, no mismatch",
+              f"limit, {limit:g} dB"]
+    axis.legend(handles, labels, loc="lower right", framealpha=0.9)
+
+
+def draw_calib(job, specification, path):
+    figure, (main_axis, subghz_axis) = plt.subplots(1, 2, figsize=(13, 5.2), gridspec_kw={"width_ratios": [1.6, 1]})
+    draw_main_calib(job["bands"][MAIN_BAND.setting], specification, main_axis)
+    draw_subghz_calib(job["bands"][SUBGHZ_BAND.setting], specification, subghz_axis)
+
+    labels = [corner.label.replace(" (", "\n(") for corner in specification.corners]
+    for axis in (main_axis, subghz_axis):
+        axis.set_xticks(range(len(specification.corners)), labels)
+        axis.set_xlim(-0.6, len(specification.corners) - 0.4)
+        axis.grid(axis="x", visible=False)
+
+    figure.suptitle("Calibrated gain over the corners and mismatch samples", fontsize=11)
     add_caption(figure, job["caption"])
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
@@ -743,7 +938,7 @@ def draw_temperature(job, specification, path):
 
     limit = job["limit"]
     gain_axis.axhline(limit, color=LIMIT_COLOUR, lw=1.8, ls=":")
-    gain_axis.set_ylabel(f"Gain at {GAIN_HZ / 1e9:g} GHz (dB)")
+    gain_axis.set_ylabel(f"Gain at {hertz_text(MAIN_BAND.gain_hz)} (dB)")
     gain_axis.set_title("Gain against temperature, model")
     code_axis.set_ylabel("Code")
     code_axis.set_xlabel("Temperature (C)")
@@ -772,56 +967,98 @@ def draw_temperature(job, specification, path):
 
 # Reading each plot's inputs
 
+def bench_folder(run, bench, where):
+    folder = Path(run) / "spec" / bench / run_folder_name(where)
+    if not folder.is_dir():
+        raise PlotInputError(f"no run folder {shown(folder)} of the {bench} bench at {where}")
+    return folder
+
+
 def load_rf(run, model, specification, search_run):
-    folders = [Path(run) / "spec" / "rf" / corner.name for corner in specification.corners]
     responses = {}
-    for corner, folder in zip(specification.corners, folders):
-        touchstone = folder / "rf.s2p"
-        progress(f"reading {shown(touchstone)}")
-        response = open_port_response(touchstone)
-        if response.frequencies[0] > PLOT_HZ[0] or response.frequencies[-1] < PLOT_HZ[1]:
-            raise PlotInputError(f"{touchstone} does not cover {PLOT_HZ[0] / 1e9:g} to {PLOT_HZ[1] / 1e9:g} GHz")
-        responses[corner.name] = response
+    folders = []
+    for band in BANDS:
+        low, high = band.plot_hz
+        responses[band.setting] = {}
+        for corner in specification.corners:
+            folder = bench_folder(run, "rf", band.where(corner.name))
+            touchstone = folder / "rf.s2p"
+            progress(f"reading {shown(touchstone)}")
+            response = open_port_response(touchstone)
+            if response.frequencies[0] > low or response.frequencies[-1] < high:
+                raise PlotInputError(f"{touchstone} does not cover {hertz_text(low)} to {hertz_text(high)}")
+            responses[band.setting][corner.name] = response
+            folders.append(folder)
     return {
         "responses": responses,
-        "gain_limit": specification.bound(specification.first_row("calib.gain_db"), "min"),
-        "reflection_limit": specification.bound(specification.first_row("rf.s11_db"), "max"),
+        "gain_limits": {band.setting: specification.bound(specification.first_row(band.gain_figure, band.setting), "min")
+                        for band in BANDS},
+        "reflection_limits": {band.setting: specification.bound(specification.first_row("rf.s11_db", band.setting), "max")
+                              for band in BANDS},
         "caption": run_caption(run, core_view(folders)),
     }
+
+
+def band_noise_figures(folder, band, temp_c):
+    """Noise figure at each noise frequency of a band setting, from the rf bench's noisy and quiet runs."""
+    figures = {}
+    for hertz in band.noise_hz:
+        try:
+            total = read_noise(folder / "noise_total.txt", hertz)
+            quiet = read_noise(folder / "noise_quiet.txt", hertz)
+            figures[hertz] = noise_figure(total, quiet, temp_c, REFERENCE_OHMS).nf_db
+        except RfReadError as error:
+            raise PlotInputError(str(error)) from None
+    return figures
 
 
 def load_nf(run, model, specification, search_run):
     values_path = Path(run) / "spec" / "values.csv"
     progress(f"reading noise figures from {shown(values_path)}")
-    figures, rows = corner_figures(read_values(values_path), specification, "rf.nf_db")
-    check_report_figure(read_report_figures(run), f"spec.{rows[0]}", max(figures.values()))
-    folders = [Path(run) / "spec" / "rf" / name for name in figures]
+    values = read_values(values_path)
+    report = read_report_figures(run)
+    figures, rows = corner_figures(values, specification, "rf.nf_db", MAIN_BAND)
+    check_report_figure(report, f"spec.{rows[0]}", max(figures.values()))
+    folders = [bench_folder(run, "rf", MAIN_BAND.where(name)) for name in figures]
+
+    # Work out the sub-GHz figure at each frequency, whose worse one the row judges
+    worst, subghz_rows = corner_figures(values, specification, "rf.nf_db", SUBGHZ_BAND)
+    check_report_figure(report, f"spec.{subghz_rows[0]}", max(worst.values()))
+    subghz = {}
+    for corner, value in worst.items():
+        folder = bench_folder(run, "rf", SUBGHZ_BAND.where(corner))
+        progress(f"reading the noise runs in {shown(folder)}")
+        subghz[corner] = band_noise_figures(folder, SUBGHZ_BAND, specification.corner(corner).temp_c)
+        if abs(max(subghz[corner].values()) - value) > NOISE_TOLERANCE_DB:
+            raise PlotInputError(f"the noise runs in {shown(folder)} give {max(subghz[corner].values()):.4f} dB at worst, "
+                                 f"but the values give {value:.4f} dB at {SUBGHZ_BAND.where(corner)}")
+        folders.append(folder)
+
     return {
         "nf": figures,
-        "limit": specification.bound(rows[0], "max"),
+        "nf_subghz": subghz,
+        "limits": {MAIN_BAND.setting: specification.bound(rows[0], "max"),
+                   SUBGHZ_BAND.setting: specification.bound(subghz_rows[0], "max")},
         "caption": run_caption(run, core_view(folders)),
     }
 
 
-def load_calib(run, model, specification, search_run):
-    values_path = Path(run) / "spec" / "values.csv"
-    progress(f"reading calib gains from {shown(values_path)}")
-    groups, left_out = calib_runs(read_values(values_path), specification)
+def main_calib(run, values, report, specification):
+    groups, left_out = calib_runs(values, specification)
     runs = [member for members in groups.values() for member in members]
     if left_out:
         progress(f"left out, as they are not plain mismatch samples: {', '.join(left_out)}")
 
     # Compare the spreads with the goals in report.json
-    report = read_report_figures(run)
     spreads = {}
     for field, goal in SPREAD_FIGURES.items():
         levels = [getattr(member, field) for member in runs]
         spreads[field] = max(levels) - min(levels)
         check_report_figure(report, goal, spreads[field])
 
-    folders = [Path(run) / "spec" / "calib" / run_folder_name(member.where) for member in runs]
+    folders = [bench_folder(run, "calib", member.where) for member in runs]
     gains = [member.gain_db for member in runs]
-    progress(f"{len(runs)} runs, calibrated spread {spreads['gain_db']:.3f} dB")
+    progress(f"{len(runs)} runs at {hertz_text(MAIN_BAND.gain_hz)}, calibrated spread {spreads['gain_db']:.3f} dB")
     return {
         "groups": groups,
         "count": len(runs),
@@ -829,8 +1066,44 @@ def load_calib(run, model, specification, search_run):
         "reset_spread": spreads["reset_gain_db"],
         "lowest": min(gains),
         "highest": max(gains),
-        "limit": specification.bound(specification.first_row("calib.gain_db"), "min"),
-        "caption": run_caption(run, core_view(folders)),
+        "limit": specification.bound(specification.first_row(MAIN_BAND.gain_figure, MAIN_BAND.setting), "min"),
+    }, folders
+
+
+def subghz_calib(run, values, report, specification):
+    groups = sampled_gains(values, specification, SUBGHZ_BAND)
+    runs = [member for members in groups.values() for member in members]
+    gains = [member.gain_db for member in runs]
+    spread = max(gains) - min(gains)
+    check_report_figure(report, SUBGHZ_SPREAD_FIGURE, spread)
+
+    # Take the whole circuit's gain in the same setting from calib
+    circuit, _ = corner_figures(values, specification, "calib.gain_db", SUBGHZ_BAND)
+
+    folders = [bench_folder(run, "rf", member.where) for member in runs]
+    folders += [bench_folder(run, "calib", SUBGHZ_BAND.where(corner)) for corner in circuit]
+    progress(f"{len(runs)} runs at {hertz_text(SUBGHZ_BAND.gain_hz)}, calibrated spread {spread:.3f} dB")
+    return {
+        "groups": groups,
+        "circuit": circuit,
+        "count": len(runs),
+        "spread": spread,
+        "lowest": min(gains),
+        "highest": max(gains),
+        "limit": specification.bound(specification.first_row(SUBGHZ_BAND.gain_figure, SUBGHZ_BAND.setting), "min"),
+    }, folders
+
+
+def load_calib(run, model, specification, search_run):
+    values_path = Path(run) / "spec" / "values.csv"
+    progress(f"reading calibrated gains from {shown(values_path)}")
+    values = read_values(values_path)
+    report = read_report_figures(run)
+    main, main_folders = main_calib(run, values, report, specification)
+    subghz, subghz_folders = subghz_calib(run, values, report, specification)
+    return {
+        "bands": {MAIN_BAND.setting: main, SUBGHZ_BAND.setting: subghz},
+        "caption": run_caption(run, core_view(main_folders + subghz_folders)),
     }
 
 

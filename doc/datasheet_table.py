@@ -5,12 +5,14 @@ import argparse
 import csv
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = ROOT / "build" / "signoff" / "emelna"
 DEFAULT_FLOW = ROOT / "build" / "flow" / "flow_report.txt"
 DEFAULT_OUT = ROOT / "doc" / "datasheet" / "characteristics.rst"
+LIMITS = ROOT / "signoff" / "emelna.limits.toml"
 
 # Label, rows whose values are pooled, unit, limit, source, digits
 CHARACTERISTICS = [
@@ -31,7 +33,19 @@ CHARACTERISTICS = [
      "extracted", 0),
     ("Main gate movement during steady checks", ["track_gate_step"], "mV", "at most 1", "extracted", 2),
     ("Supply current with PD high", ["pd_current"], "nA", "none (own row at most 1000)", "extracted", 2),
+    ("Gain at 915 MHz after the search, sub-GHz setting", ["function_subghz_tt"], "dB", "at least 10",
+     "extracted", 2),
+    ("Gain at 915 MHz after the trim search of the rf bench, sub-GHz setting", ["gain_subghz"], "dB",
+     "at least 10", "extracted", 2),
+    ("Noise figure, worse of 868 and 915 MHz, sub-GHz setting", ["nf_subghz"], "dB", "at most 6", "extracted", 2),
+    ("Worst S11, 863 to 928 MHz, sub-GHz setting", ["s11_subghz"], "dB", "at most -7", "extracted", 1),
+    ("Least Rollett K, 0.1 to 10 GHz, sub-GHz setting", ["stability_k_subghz"], "", "above 1", "extracted", 2),
+    ("Greatest abs(delta), 0.1 to 10 GHz, sub-GHz setting", ["stability_delta_subghz"], "", "below 1",
+     "extracted", 2),
+    ("Analog supply power at 1.2 V, 27 C, sub-GHz setting", ["power_subghz"], "mW", "at most 0.6", "extracted", 3),
     ("Model gain against the transistors", ["model_gain"], "dB", "at most 1", "model", 2),
+    ("Model gain at 915 MHz against the transistors, sub-GHz setting", ["model_gain_subghz"], "dB", "at most 1",
+     "model", 2),
     ("IIP3 per tone, from the 50 ohm source", ["iip3"], "dBm", "at least -15 (stretch)", "model", 1),
     ("Comparator offset, magnitude", ["strongarm_offset"], "mV", "none (own row at most 2.3)",
      "schematic", 2),
@@ -48,6 +62,8 @@ GOALS = [
      ["gain_peak", "gain_peak_low_supply"]),
     ("Spread of the gain at the reset code", "uncalibrated_gain_spread_db", "dB", "none, printed beside it",
      ["uncal_floor", "uncal_floor_low_supply"]),
+    ("Spread of the gain at 915 MHz after the trim search, sub-GHz setting", "calibrated_gain_spread_subghz_db",
+     "dB", "at most 2.5", ["gain_subghz"]),
 ]
 TYPICAL = "tt"
 
@@ -74,9 +90,17 @@ def read_values(path):
     return values
 
 
+def without_band(where):
+    """A run's name without its band setting ('tt band=1 sample 2' gives 'tt sample 2')."""
+    return " ".join(word for word in where.split() if not word.startswith("band="))
+
+
 def summarise(values, rows):
-    """Least, typical and greatest value over the rows, with the typical one at tt alone."""
-    pooled = [(where, value) for row, where, value in values if row in rows]
+    """Least, typical and greatest value over the rows, with the typical one at tt alone.
+
+    A sub-GHz run at tt counts as typical, since its band is the row's own setting.
+    """
+    pooled = [(without_band(where), value) for row, where, value in values if row in rows]
     if not pooled:
         raise TableInputError(f"no values for {', '.join(rows)}")
     numbers = [value for _, value in pooled]
@@ -85,6 +109,32 @@ def summarise(values, rows):
         samples = [value for where, value in pooled if where.startswith(TYPICAL + " sample")]
         typical = [sum(samples) / len(samples)] if samples else []
     return min(numbers), (typical[0] if typical else None), max(numbers), len(pooled)
+
+
+def read_row_corners(path=LIMITS):
+    """Corners that each row of the specification runs at."""
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableInputError(f"cannot read {path}: {error}") from None
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    return {row["name"]: row.get("corners", corners) for row in data.get("spec", [])}
+
+
+def check_corners(values, rows, row_corners):
+    """Fail on a row of the specification that lacks a value at one of its corners.
+
+    Rows of the project's own configuration are not in the specification and are left to their bench.
+    """
+    for row in rows:
+        if row not in row_corners:
+            continue
+        seen = {where.split()[0] for name, where, _ in values if name == row}
+        if not seen:
+            raise TableInputError(f"no values for {row}")
+        missing = [corner for corner in row_corners[row] if corner not in seen]
+        if missing:
+            raise TableInputError(f"row {row} has no value at {', '.join(missing)}")
 
 
 def read_flow(path):
@@ -170,6 +220,11 @@ def main(argv=None):
     try:
         print(f"datasheet_table: reading {run}", flush=True)
         values = read_values(run / "spec" / "values.csv")
+        row_corners = read_row_corners()
+        for _, rows, *_ in CHARACTERISTICS:
+            check_corners(values, rows, row_corners)
+        for *_, rows in GOALS:
+            check_corners(values, rows, row_corners)
         report = run / "report.json"
         if not report.is_file():
             raise TableInputError(f"no {report}")
