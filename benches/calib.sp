@@ -57,6 +57,8 @@ xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe pr
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)
 bsine out_sine 0 v = v(rfout)*sin(2*3.14159265*frf*time)
+bcarrier_cosine carrier_cosine 0 v = cos(2*3.14159265*frf*time)
+bcarrier_sine carrier_sine 0 v = sin(2*3.14159265*frf*time)
 bemf_cosine emf_cosine 0 v = v(emf)*cos(2*3.14159265*frf*time)
 bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
@@ -64,7 +66,7 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
-save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
+save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine carrier_cosine carrier_sine
 tran 1n 15.8u
 
 * Gain of each tone over whole cycles in its last 10 ns
@@ -81,8 +83,21 @@ meas tran emf_cos_uncal integ v(emf_cosine) from=$&uncal_start to=$&uncal_end
 meas tran emf_sin_uncal integ v(emf_sine) from=$&uncal_start to=$&uncal_end
 meas tran emf_cos_cal integ v(emf_cosine) from=$&cal_start to=$&cal_end
 meas tran emf_sin_cal integ v(emf_sine) from=$&cal_start to=$&cal_end
-let gain_uncal_db = 20*log10(2*sqrt(cos_uncal^2 + sin_uncal^2)/sqrt(emf_cos_uncal^2 + emf_sin_uncal^2))
-let gain_db = 20*log10(2*sqrt(cos_cal^2 + sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
+* Take the output's DC out of each sum. RFOUT sits about 90 times above the
+* tone, and a window edge that falls between time points leaks that DC into
+* the sums by up to a few dB at 915 MHz.
+meas tran out_dc_uncal avg v(rfout) from=$&uncal_start to=$&uncal_end
+meas tran out_dc_cal avg v(rfout) from=$&cal_start to=$&cal_end
+meas tran carrier_cos_uncal integ v(carrier_cosine) from=$&uncal_start to=$&uncal_end
+meas tran carrier_sin_uncal integ v(carrier_sine) from=$&uncal_start to=$&uncal_end
+meas tran carrier_cos_cal integ v(carrier_cosine) from=$&cal_start to=$&cal_end
+meas tran carrier_sin_cal integ v(carrier_sine) from=$&cal_start to=$&cal_end
+let tone_cos_uncal = cos_uncal - out_dc_uncal*carrier_cos_uncal
+let tone_sin_uncal = sin_uncal - out_dc_uncal*carrier_sin_uncal
+let tone_cos_cal = cos_cal - out_dc_cal*carrier_cos_cal
+let tone_sin_cal = sin_cal - out_dc_cal*carrier_sin_cal
+let gain_uncal_db = 20*log10(2*sqrt(tone_cos_uncal^2 + tone_sin_uncal^2)/sqrt(emf_cos_uncal^2 + emf_sin_uncal^2))
+let gain_db = 20*log10(2*sqrt(tone_cos_cal^2 + tone_sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
 
 * Main gate against V_B before each tone
 meas tran gate_uncal find v(xdut.xcore.g) at=4.19u

@@ -69,6 +69,8 @@ xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe pr
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)
 bsine out_sine 0 v = v(rfout)*sin(2*3.14159265*frf*time)
+bcarrier_cosine carrier_cosine 0 v = cos(2*3.14159265*frf*time)
+bcarrier_sine carrier_sine 0 v = sin(2*3.14159265*frf*time)
 bemf_cosine emf_cosine 0 v = v(emf)*cos(2*3.14159265*frf*time)
 bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
@@ -76,7 +78,7 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
-save vdd emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g done probe_low probe_high code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
+save vdd emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g done probe_low probe_high code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine carrier_cosine carrier_sine
 * The step is capped only to keep the logic's edges resolved; the tone's own
 * truncation error sets the fine steps inside it.
 tran 1n $&t_stop 0 $&t_max
@@ -123,7 +125,13 @@ meas tran cos_cal integ v(out_cosine) from=$&tone_start to=$&tone_end
 meas tran sin_cal integ v(out_sine) from=$&tone_start to=$&tone_end
 meas tran emf_cos_cal integ v(emf_cosine) from=$&tone_start to=$&tone_end
 meas tran emf_sin_cal integ v(emf_sine) from=$&tone_start to=$&tone_end
-let gain_db = 20*log10(2*sqrt(cos_cal^2 + sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
+* Take the output's DC out of the sums, as calib does
+meas tran out_dc_cal avg v(rfout) from=$&tone_start to=$&tone_end
+meas tran carrier_cos_cal integ v(carrier_cosine) from=$&tone_start to=$&tone_end
+meas tran carrier_sin_cal integ v(carrier_sine) from=$&tone_start to=$&tone_end
+let tone_cos_cal = cos_cal - out_dc_cal*carrier_cos_cal
+let tone_sin_cal = sin_cal - out_dc_cal*carrier_sin_cal
+let gain_db = 20*log10(2*sqrt(tone_cos_cal^2 + tone_sin_cal^2)/sqrt(emf_cos_cal^2 + emf_sin_cal^2))
 meas tran gate_tone find v(xdut.xcore.g) at=$&t_before_tone
 meas tran vb_tone find v(xdut.vb) at=$&t_before_tone
 let gate_offset_mv = 1000*(gate_tone - vb_tone)
