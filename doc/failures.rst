@@ -335,6 +335,16 @@ the run leaves. The breakpoints made each run 2.5 times as long (193 against
 75 s), which the 40 calib runs of CI cannot afford, so calib is left without
 them and its spreads carry this error.
 
+The sub-GHz setting showed the cause. At 915 MHz the same sums read 22.7 dB with
+a 20 ns tone and 14.1 dB with a 40 ns tone at tt on the schematic, while the
+waveform's own peak-to-peak ratio gave 21.4 dB from 4 ns into the tone on. RFOUT
+sits about 90 times above the tone, and a window edge that falls between two
+time points leaks that DC into the sums. calib and track now subtract the
+output's mean over the window times the sums of the bare carrier. The gain then
+reads 21.06 and 21.14 dB with the 40 ns and 20 ns tones, and 13.690 dB at
+2.4 GHz with both, at tt on the schematic, where function_tt and
+function_en_at_release, which run the same circuit, now agree within 0.001 dB.
+
 DAC range too short at the top
 ------------------------------
 
