@@ -87,26 +87,31 @@ proc core_dac_draw {x y} {
     set ys 12.055
     set yin [expr {$yp - 1.4}]
 
-    # Assign the units, bottom row first. Digits are code bits, R the reference,
-    # B the base, C the I_C units and H the half unit. Every group
-    # but C and H is point-symmetric about the centre unit (MU0), which cancels
-    # a linear gradient. The pairs were also chosen so that both sides of each
+    # Assign the units, bottom row first. Digits are code bits, R the reference
+    # and P its half cell, r and p the reference units that BAND adds, B the
+    # base, C and c the I_C units (c added by BAND), H the half unit and X a
+    # dummy. Every group is point-symmetric about the centre unit (MU0),
+    # which cancels a linear gradient, except for the half cells and the
+    # seventh base unit. The two references' half cells mirror each other
+    # beside MU0, and so do H and the seventh base unit. The pairs were also chosen so that both sides of each
     # carry hold nearly equal sums of squared distance from the centre, which
     # cancels most of a bowl-shaped gradient as well.
     set map {
-        {B 3 4 B 3 R B 4 1 2 H}
-        {4 B 3 4 B 2 4 3 B 4 C}
-        {B R 4 B 4 0 4 B 4 R B}
-        {C 4 B 3 4 2 B 4 3 B 4}
-        {C 2 1 4 B R 3 B 4 3 B}
+        {X C 2 3 4 3 4 2 1 3 X}
+        {4 B B 4 R B r 4 B 4 c}
+        {X 4 3 4 P 0 p 4 3 4 X}
+        {c 4 B 4 r H R 4 B B 4}
+        {X 3 1 2 4 3 4 3 2 C X}
     }
-    set source {R SR B SBASE C SC H SH 4 S4 3 S3 2 S2 1 S1 0 S0}
-    set drain {R GREF B VB C VC H VB 4 VB 3 VB 2 VB 1 VB 0 VB}
-    set order {GREF VB VC SR SBASE SC S4 S3 S2 S1 S0 SH}
+    set source {R SR P SR r SR2 p SR2 B SBASE C SC c SC2 H SH X GREF
+        4 S4 3 S3 2 S2 1 S1 0 S0}
+    set drain {R GREF P GREF r GREF p GREF B VB C VC c VC H VB X GREF
+        4 VB 3 VB 2 VB 1 VB 0 VB}
+    set order {GREF VB VC SR SR2 SBASE SC SC2 S4 S3 S2 S1 S0 SH}
 
     # Give every net its own metal3 bus column
     set bus {GREF 9.78 VB 14.28 VC 16.28 SR 20.32 SBASE 24.32 SC 32.64
-        S4 36.04 S3 46.6 S2 51.44 S1 55.34 S0 58.22 SH 61.12}
+        S4 36.04 S3 46.6 S2 51.44 S1 55.34 S0 58.22 SH 61.12 SR2 64.34 SC2 68.34}
 
     # Paint one n-well under the array, the switches and the inverter pfets
     dac_paint nwell [expr {$ax - 4.7}] [expr {$yp - 1.0}] [expr {$right + 4.7}] [expr {$top + 4.34}]
@@ -171,7 +176,7 @@ proc core_dac_draw {x y} {
             set last $cx
             set snet [dict get $source $letter]
             set dnet [dict get $drain $letter]
-            if {$letter eq "H"} {
+            if {$letter in {H P p}} {
                 dac_place dac_unit_${r}_$c $half [expr {$cx - 1.645}] $cy
                 set strips [list [expr {$cx - 3.29}] $snet $cx $dnet]
             } else {
@@ -211,21 +216,23 @@ proc core_dac_draw {x y} {
     dac_paint m1 [expr {$right + 3.9}] $yvr [expr {$right + 4.4}] [expr {$ay - 4.22}]
 
     # Draw the VSS substrate tap rail along the bottom
-    dac_tap psd psc 0.645 [expr {$yvss - 0.085}] 62.355 [expr {$yvss + 0.085}] 1
-    dac_paint m1 0.2 [expr {$yvss - 0.3}] 62.5 [expr {$yvss + 0.3}]
+    dac_tap psd psc 0.645 [expr {$yvss - 0.085}] 69.355 [expr {$yvss + 0.085}] 1
+    dac_paint m1 0.2 [expr {$yvss - 0.3}] 69.5 [expr {$yvss + 0.3}]
 
     # Draw the source switches, one finger per unit and one device per group.
     # Even strips carry the group's source node and odd strips VDD.
     set switches {
-        SR 4 19.0 VSS
-        SBASE 16 23.0 VSS
-        SC 3 31.8 VSS
+        SR 2 19.0 VSS
+        SBASE 7 23.0 VSS
+        SC 2 31.8 VSS
         S4 16 35.2 CODE4
         S3 8 44.8 CODE3
         S2 4 50.6 CODE2
         S1 2 54.5 CODE1
         S0 1 57.4 CODE0
         SH 1 60.3 HALF
+        SR2 2 63.5 BAND
+        SC2 2 67.5 BANDB
     }
     foreach {net nf bar input} $switches {
         set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
@@ -275,6 +282,15 @@ proc core_dac_draw {x y} {
             continue
         }
 
+        # Take BANDB over from the BAND inverter, which drives both added groups
+        if {$input eq "BANDB"} {
+            dac_via1 $bar [expr {$yp + 0.18}]
+            dac_paint m2 [expr {$band_bar - 0.13}] [expr {$yp + 0.05}] [expr {$bar + 0.13}] [expr {$yp + 0.31}]
+            dac_paint m2 [expr {$bar - 0.13}] [expr {$yp + 0.05}] [expr {$bar + 0.13}] [expr {$ys - 0.9}]
+            continue
+        }
+        set band_bar $bar
+
         # Place the group's inverter below, with its drain under the gate bar
         set xi [expr {$bar + 0.22}]
         set name [string tolower $input]
@@ -292,7 +308,15 @@ proc core_dac_draw {x y} {
         dac_via1 [expr {$xi + 0.8}] $yin
         dac_paint m2 [expr {$xi + 0.67}] 0 [expr {$xi + 0.93}] $yin
         dac_label $input m2 [expr {$xi + 0.67}] 0 [expr {$xi + 0.93}] 0.5
+        if {$input eq "BAND"} {
+            set band_x [expr {$xi + 0.8}]
+        }
     }
+
+    # Carry BAND to the right of the DAC and up to the bypass switches
+    dac_via2 $band_x 3.0
+    dac_paint m3 [expr {$band_x - 0.2}] 2.8 106.6 3.2
+    dac_paint m3 106.2 2.8 106.6 $height
 
     # Place the power-down pair, MOFF to pull GREF up and MISO to open IREF
     set xb 10.0

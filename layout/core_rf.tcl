@@ -35,13 +35,13 @@ proc rf_device {name device x y args} {
 }
 
 # Place an lvt nfet of fingers w wide with contacts on both gate ends.
-# Even diffusion strips carry metal at the bottom (source) and odd strips
-# at the top (drain), so source and drain metal never run side by side.
-# Half-height diffusion contacts keep the drain strips short, which takes
-# about a third off the drain-to-source coupling at little source resistance.
-proc rf_nfet {name x y w nf} {
+# Even diffusion strips carry metal at the bottom and odd strips higher up,
+# so the two nets' metal never runs side by side. The via coverage of each
+# set of strips is given with its anchor, as the kit's procedure takes it
+# (the kit calls the even strips the drain).
+proc rf_nfet {name x y w nf {even +50} {odd -30}} {
     rf_device $name sky130_fd_pr__nfet_01v8_lvt $x $y w $w l 0.15 nf $nf guard 0 \
-        min_allc 0 diffcov 50 viadrn +50 viasrc -30
+        min_allc 0 diffcov 50 viadrn $even viasrc $odd
 }
 
 # Close the gaps between the gate contact heads of a device
@@ -53,18 +53,23 @@ proc rf_heads {x y w nf} {
     }
 }
 
-# Strap the source strips (bottom) and drain strips (top) of a device to metal2
-proc rf_straps {x y w nf} {
+# Strap the even strips (lower band) and the odd strips (upper band) of a
+# device to metal2, bands given from the device's lower edge
+proc rf_straps {x y w nf {bands {}}} {
+    if {$bands eq ""} {
+        set bands [list 0.6 1.7 [expr {$w - 0.85}] [expr {$w + 0.25}]]
+    }
     set x2 [expr {$x + 0.77 + 0.48 * ($nf - 1)}]
-    set bands [list [expr {$y + 0.6}] [expr {$y + 1.7}] [expr {$y + $w - 0.85}] [expr {$y + $w + 0.25}]]
+    set ys {}
+    foreach offset $bands {lappend ys [expr {$y + $offset}]}
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set xs [expr {$x + 0.145 + 0.48 * $strip}]
-        set y1 [lindex $bands [expr {2 * ($strip % 2)}]]
-        set y2 [lindex $bands [expr {2 * ($strip % 2) + 1}]]
+        set y1 [lindex $ys [expr {2 * ($strip % 2)}]]
+        set y2 [lindex $ys [expr {2 * ($strip % 2) + 1}]]
         rf_paint m1 [expr {$xs - 0.16}] $y1 [expr {$xs + 0.16}] $y2
         rf_paint via1 [expr {$xs - 0.13}] [expr {$y1 + 0.1}] [expr {$xs + 0.13}] [expr {$y2 - 0.1}]
     }
-    foreach {y1 y2} $bands {
+    foreach {y1 y2} $ys {
         rf_paint m2 [expr {$x - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
     }
 }
@@ -91,8 +96,13 @@ proc core_rf_draw {x y} {
         rf_paint m3 $x1 2.0 $x2 6.9
     }
 
-    # M1 array: two rows, dummies at the ends, M1R and M_b halves crossed at the centre
+    # M1 array: two rows, dummies at the ends, M1R and M_b halves crossed at the centre.
+    # The drain band sits mid-finger, 1.8 um from the gate bar above and with
+    # the source band between it and the bar below, because drain-to-gate
+    # coupling is multiplied by the stage gain and costs the most noise.
     set gap 1.0
+    set bands {0.75 1.55 2.15 2.75}
+    lassign $bands src_1 src_2 drn_1 drn_2
     set row_a 8.3
     set row_b 13.78
     set slots {dummy 1.25 2 unit 6.05 12 unit 6.05 12 half 3.17 6 half 3.17 6 unit 6.05 12 unit 6.05 12 dummy 1.25 2}
@@ -106,9 +116,9 @@ proc core_rf_draw {x y} {
     }
     foreach row {a b} yrow [list $row_a $row_b] {
         foreach {kind cell nf} $slots name $names($row) xcell $xs {
-            rf_nfet $name $xcell $yrow 4 $nf
+            rf_nfet $name $xcell $yrow 4 $nf +30 10
             rf_heads $xcell $yrow 4 $nf
-            if {$kind ne "dummy"} {rf_straps $xcell $yrow 4 $nf}
+            if {$kind ne "dummy"} {rf_straps $xcell $yrow 4 $nf $bands}
         }
     }
     set pair_left [list [lindex $xs 1] [expr {[lindex $xs 2] + 6.05}]]
@@ -119,8 +129,8 @@ proc core_rf_draw {x y} {
     foreach pair [list $pair_left $pair_right] {
         lassign $pair x1 x2
         foreach yrow [list $row_a $row_b] {
-            rf_paint m2 $x1 [expr {$yrow + 0.6}] $x2 [expr {$yrow + 1.7}]
-            rf_paint m2 $x1 [expr {$yrow + 3.15}] $x2 [expr {$yrow + 4.25}]
+            rf_paint m2 $x1 [expr {$yrow + $src_1}] $x2 [expr {$yrow + $src_2}]
+            rf_paint m2 $x1 [expr {$yrow + $drn_1}] $x2 [expr {$yrow + $drn_2}]
         }
     }
 
@@ -162,10 +172,13 @@ proc core_rf_draw {x y} {
         set xc [expr {$xcell + 3.025}]
         set x1 [expr {$xc - 1.0}]
         set x2 [expr {$xc + 1.0}]
-        rf_paint m3 $x1 2.0 $x2 [expr {$row_b + 1.7}]
+        rf_paint m3 $x1 2.0 $x2 6.9
+        rf_paint m3 [expr {$xc - 0.5}] 6.9 [expr {$xc + 0.5}] [expr {$row_b + $src_2}]
+        rf_paint m3 $x1 [expr {$row_a + $src_1}] $x2 [expr {$row_a + $src_2}]
+        rf_paint m3 $x1 [expr {$row_b + $src_1}] $x2 [expr {$row_b + $src_2}]
         rf_paint via2 [expr {$x1 + 0.1}] 2.2 [expr {$x2 - 0.1}] 6.7
-        foreach yv [list [expr {$row_a + 0.75}] [expr {$row_b + 0.75}]] {
-            rf_paint via2 [expr {$x1 + 0.1}] $yv [expr {$x2 - 0.1}] [expr {$yv + 0.8}]
+        foreach yv [list [expr {$row_a + $src_1}] [expr {$row_b + $src_1}]] {
+            rf_paint via2 [expr {$x1 + 0.1}] [expr {$yv + 0.1}] [expr {$x2 - 0.1}] [expr {$yv + 0.6}]
         }
     }
 
@@ -175,22 +188,32 @@ proc core_rf_draw {x y} {
     set m2_right [expr {([lindex $pair_right 0] + [lindex $pair_right 1]) / 2.0 - 1.585}]
     set m2b_x [lindex $xs 3]
     set m2r_x 58.48
-    foreach {name xcell w nf} [list rf_m2_0 $m2_left 10 6 rf_m2_1 $m2_right 10 6 \
-            rf_m2b $m2b_x 7.5 6 rf_m2r $m2r_x 7.5 2] {
+    foreach {name xcell w nf} [list rf_m2b $m2b_x 7.5 6 rf_m2r $m2r_x 7.5 2] {
         rf_nfet $name $xcell $row_m $w $nf
         rf_heads $xcell $row_m $w $nf
         rf_straps $xcell $row_m $w $nf
     }
 
-    # Drop the M1 drains (DM) up to the M2 sources at the centre of each pair
+    # Put M2's sources on the odd strips, which hold no end strip, to keep
+    # junction capacitance off DM
+    foreach name {rf_m2_0 rf_m2_1} xcell [list $m2_left $m2_right] {
+        rf_nfet $name $xcell $row_m 10 6 -50 +30
+        rf_heads $xcell $row_m 10 6
+        rf_straps $xcell $row_m 10 6 {9.15 10.25 1.5 2.5}
+    }
+
+    # Take the M1 drains (DM) up to the M2 sources at the centre of each pair
     foreach pair [list $pair_left $pair_right] {
         set xc [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]
-        set x1 [expr {$xc - 0.6}]
-        set x2 [expr {$xc + 0.6}]
-        rf_paint m3 $x1 [expr {$row_a + 3.15}] $x2 [expr {$row_m + 1.7}]
-        foreach yv [list [expr {$row_a + 3.3}] [expr {$row_b + 3.3}] [expr {$row_m + 0.75}]] {
-            rf_paint via2 [expr {$x1 + 0.1}] $yv [expr {$x2 - 0.1}] [expr {$yv + 0.8}]
+        set x1 [expr {$xc - 0.4}]
+        set x2 [expr {$xc + 0.4}]
+        rf_paint m3 [expr {$xc - 0.15}] [expr {$row_a + $drn_1}] [expr {$xc + 0.15}] [expr {$row_m + 2.5}]
+        foreach yv [list [expr {$row_a + $drn_1}] [expr {$row_b + $drn_1}]] {
+            rf_paint m3 $x1 $yv $x2 [expr {$yv + 0.6}]
+            rf_paint via2 [expr {$x1 + 0.1}] [expr {$yv + 0.1}] [expr {$x2 - 0.1}] [expr {$yv + 0.5}]
         }
+        rf_paint m3 $x1 [expr {$row_m + 1.5}] $x2 [expr {$row_m + 2.5}]
+        rf_paint via2 [expr {$x1 + 0.1}] [expr {$row_m + 1.6}] [expr {$x2 - 0.1}] [expr {$row_m + 2.4}]
     }
 
     # Join the drains of both pairs on metal4 above the tap stripe
@@ -198,7 +221,7 @@ proc core_rf_draw {x y} {
         set xc [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]
         rf_via via3 [expr {$xc - 0.45}] 21.35 [expr {$xc + 0.45}] 22.05
     }
-    rf_paint m4 [expr {[lindex $xs 1] + 6.55 - 0.6}] 21.2 [expr {[lindex $xs 5] + 6.55 + 0.6}] 22.2
+    rf_paint m4 [expr {[lindex $xs 1] + 6.55 - 0.45}] 21.35 [expr {[lindex $xs 5] + 6.55 + 0.45}] 22.05
     rf_label DM m3 45.3 21.0 46.3 21.5
 
     # Quad lines: replica ground down, DR1 and NB up, crossed by two metal2 jogs
@@ -208,12 +231,12 @@ proc core_rf_draw {x y} {
     set line_b {1.29 1.89}
     set line_c {2.33 2.93}
     foreach {xcell offsets y1 y2 taps} [list \
-            $q1 $line_a 2.05 [expr {$row_b + 1.7}] [list 2.1 [expr {$row_a + 0.75}] [expr {$row_b + 0.75}]] \
-            $q2 $line_c 2.05 [expr {$row_b + 1.7}] [list 2.1 [expr {$row_a + 0.75}] [expr {$row_b + 0.75}]] \
-            $q1 $line_b [expr {$row_a + 3.15}] [expr {$row_m + 1.7}] [list [expr {$row_a + 3.3}] [expr {$row_m + 0.75}]] \
-            $q2 $line_b [expr {$row_a + 3.15}] [expr {$row_m + 1.7}] [list [expr {$row_a + 3.3}] [expr {$row_m + 0.75}]] \
-            $q1 $line_c [expr {$row_b + 3.15}] 20.25 [list [expr {$row_b + 3.3}]] \
-            $q2 $line_a [expr {$row_b + 3.15}] 21.1 [list [expr {$row_b + 3.3}]]] {
+            $q1 $line_a 2.05 [expr {$row_b + $src_2}] [list 2.1 [expr {$row_a + 0.85}] [expr {$row_b + 0.85}]] \
+            $q2 $line_c 2.05 [expr {$row_b + $src_2}] [list 2.1 [expr {$row_a + 0.85}] [expr {$row_b + 0.85}]] \
+            $q1 $line_b [expr {$row_a + $drn_1}] [expr {$row_m + 1.7}] [list [expr {$row_a + 2.2}] [expr {$row_m + 0.75}]] \
+            $q2 $line_b [expr {$row_a + $drn_1}] [expr {$row_m + 1.7}] [list [expr {$row_a + 2.2}] [expr {$row_m + 0.75}]] \
+            $q1 $line_c [expr {$row_b + $drn_1}] 20.25 [list [expr {$row_b + 2.2}]] \
+            $q2 $line_a [expr {$row_b + $drn_1}] 21.1 [list [expr {$row_b + 2.2}]]] {
         set x1 [expr {$xcell + [lindex $offsets 0]}]
         set x2 [expr {$xcell + [lindex $offsets 1]}]
         rf_paint m3 $x1 $y1 $x2 $y2
@@ -250,19 +273,21 @@ proc core_rf_draw {x y} {
     rf_label VB m2 $vb_x1 [expr {$height - 1.0}] $vb_x2 $height
 
     # M2C with R_C below V_C
-    rf_device rf_m2c sky130_fd_pr__nfet_01v8_lvt 73.0 $row_m w 1.67 l 0.15 nf 1 guard 0 \
+    set wc 1.6
+    rf_device rf_m2c sky130_fd_pr__nfet_01v8_lvt 73.0 $row_m w $wc l 0.15 nf 1 guard 0 \
         viadrn -50 viasrc -50
-    rf_paint m1 72.5 [expr {$row_m + 1.13}] 73.26 [expr {$row_m + 2.025}]
-    rf_paint m1 73.13 [expr {$row_m + 2.27}] 73.6 [expr {$row_m + 2.5}]
-    rf_paint m1 72.5 $vc_y1 72.85 [expr {$row_m + 2.025}]
-    rf_paint m1 73.44 [expr {$row_m + 1.13}] 73.8 [expr {$row_m + 2.025}]
-    rf_paint via1 73.47 [expr {$row_m + 1.2}] 73.77 [expr {$row_m + 1.9}]
-    rf_paint m2 73.44 [expr {$row_m + 1.15}] 73.8 33.1
-    rf_device rf_rc sky130_fd_pr__res_high_po_0p35 78.0 4.0 l 26 guard 0
+    set strip_top [expr {$row_m + $wc + 0.355}]
+    rf_paint m1 72.5 [expr {$row_m + 1.13}] 73.26 $strip_top
+    rf_paint m1 73.13 [expr {$row_m + $wc + 0.6}] 73.6 [expr {$row_m + $wc + 0.83}]
+    rf_paint m1 72.5 $vc_y1 72.85 $strip_top
+    rf_paint m1 73.44 [expr {$row_m + 1.13}] 73.8 $strip_top
+    rf_paint via1 73.47 [expr {$row_m + 1.2}] 73.77 [expr {$strip_top - 0.1}]
+    rf_paint m2 73.44 [expr {$row_m + 1.15}] 73.8 31.65
+    rf_device rf_rc sky130_fd_pr__res_high_po_0p35 78.0 4.0 l 24.3 guard 0
     rf_paint m1 77.95 2.0 78.4 4.5
-    rf_paint m1 77.9 32.2 78.45 33.2
-    rf_paint via1 77.95 32.3 78.4 33.1
-    rf_paint m2 73.44 32.3 78.45 33.1
+    rf_paint m1 77.9 30.75 78.45 31.75
+    rf_paint via1 77.95 30.85 78.4 31.65
+    rf_paint m2 73.44 30.85 78.45 31.65
 
     # C_VC with its top plate to the cascode gates and the VC pin
     rf_device rf_cvc sky130_fd_pr__cap_mim_m3_1 80.5 4.0 w 30 l 30
@@ -320,74 +345,138 @@ proc core_rf_draw {x y} {
     rf_paint m3 $m2_left 35.6 $width 36.9
     rf_label RFOUT m3 [expr {$width - 1.0}] 35.6 $width 36.9
 
-    # Load row: dummy, four R_rep, R_D, four R_rep, dummy
-    set row_r 37.5
+    # Load rows: R_D1 with R_rep1 below, R_D2 with R_rep2 above, each row a
+    # dummy, four R_rep units, R_D, four R_rep units and a dummy
     set pitch 6.9
-    set length 3.1
     set rx {}
     for {set unit 0} {$unit < 11} {incr unit} {
         lappend rx [expr {38.0 + $pitch * $unit}]
-        rf_device rf_r_$unit sky130_fd_pr__res_high_po_5p73 [lindex $rx end] $row_r l $length guard 0
     }
-    set pad_b1 [expr {$row_r + 0.3}]
-    set pad_b2 [expr {$row_r + 1.9}]
-    set pad_t1 [expr {$row_r + 2.3 + $length}]
-    set pad_t2 [expr {$row_r + 3.9 + $length}]
-
-    # Chain R_rep from DREP (left of R_D) to VREP, jumping R_D on metal4
-    foreach {left pad} {3 top 2 bottom 1 top 6 top 7 bottom 8 top} {
-        set x1 [expr {[lindex $rx $left] + 5.6}]
-        set x2 [expr {[lindex $rx [expr {$left + 1}]] + 0.13}]
-        if {$pad eq "top"} {
-            rf_paint m1 $x1 $pad_t1 $x2 $pad_t2
-        } else {
-            rf_paint m1 $x1 $pad_b1 $x2 $pad_b2
+    set rows {}
+    foreach row {1 2} row_r {38.2 45.9} length {2.5 3.8} {
+        for {set unit 0} {$unit < 11} {incr unit} {
+            rf_device rf_r${row}_$unit sky130_fd_pr__res_high_po_5p73 [lindex $rx $unit] $row_r l $length guard 0
         }
+        set pads($row) [list [expr {$row_r + 0.3}] [expr {$row_r + 1.9}] \
+            [expr {$row_r + 2.3 + $length}] [expr {$row_r + 3.9 + $length}]]
     }
-    foreach unit {1 6} {
-        set xc [expr {[lindex $rx $unit] + 2.865}]
-        foreach via {via1 via2 via3} {
-            rf_via $via [expr {$xc - 1.5}] $pad_b1 [expr {$xc + 1.5}] $pad_b2
+
+    # Chain each row's R_rep units around R_D, jumping it on metal4
+    foreach row {1 2} {
+        lassign $pads($row) pad_b1 pad_b2 pad_t1 pad_t2
+        foreach {left pad} {3 top 2 bottom 1 top 6 top 7 bottom 8 top} {
+            set x1 [expr {[lindex $rx $left] + 5.6}]
+            set x2 [expr {[lindex $rx [expr {$left + 1}]] + 0.13}]
+            if {$pad eq "top"} {
+                rf_paint m1 $x1 $pad_t1 $x2 $pad_t2
+            } else {
+                rf_paint m1 $x1 $pad_b1 $x2 $pad_b2
+            }
         }
+        foreach unit {1 6} {
+            set xc [expr {[lindex $rx $unit] + 2.865}]
+            foreach via {via1 via2 via3} {
+                rf_via $via [expr {$xc - 1.5}] $pad_b1 [expr {$xc + 1.5}] $pad_b2
+            }
+        }
+        rf_paint m4 [expr {[lindex $rx 1] + 1.2}] [expr {$pad_b1 - 0.1}] [expr {[lindex $rx 6] + 4.5}] [expr {$pad_b2 + 0.1}]
     }
-    rf_paint m4 [expr {[lindex $rx 1] + 1.2}] [expr {$pad_b1 - 0.1}] [expr {[lindex $rx 6] + 4.5}] [expr {$pad_b2 + 0.1}]
+    lassign $pads(1) r1_b1 r1_b2 r1_t1 r1_t2
+    lassign $pads(2) r2_b1 r2_b2 r2_t1 r2_t2
 
-    # DREP from M2R's drain to the string and the top edge
-    rf_paint m2 58.8 [expr {$row_m + 7.0}] 59.4 37.2
-    rf_paint m2 58.8 36.6 68.4 37.2
-    rf_paint m2 67.6 36.6 68.4 $height
-    rf_via via1 67.77 $pad_b1 68.23 $pad_b2
-    rf_label DREP m2 67.6 [expr {$height - 1.0}] 68.4 $height
+    # Bypass switches over the load rows, MBYR in the middle of MBY's eight
+    # parts, each in its own well and tap ring
+    set row_s 55.6
+    set sx {}
+    for {set cell 0} {$cell < 9} {incr cell} {
+        set xcell [expr {37.28 + $pitch * $cell}]
+        lappend sx $xcell
+        set name [expr {$cell == 4 ? "rf_mbyr" : "rf_mby_$cell"}]
+        rf_device $name sky130_fd_pr__pfet_01v8_lvt $xcell $row_s w 5 l 0.35 nf 6 guard 1 full_metal 1
 
-    # VREP from the far end of the string to the top edge
-    rf_paint m2 102.5 $pad_b1 103.5 $height
-    rf_via via1 102.67 $pad_b1 103.33 $pad_b2
-    rf_label VREP m2 102.5 [expr {$height - 1.0}] 103.5 $height
+        # Join the lower gate heads, strap the odd strips low and the even
+        # strips high with the tap ring
+        for {set strip 0} {$strip <= 6} {incr strip} {
+            set xs [expr {$xcell + 0.57 + 0.64 * $strip}]
+            set y1 [expr {$row_s + ($strip % 2 ? 1.0 : 4.6)}]
+            rf_paint m1 [expr {$xs - 0.16}] $y1 [expr {$xs + 0.16}] [expr {$y1 + 1.0}]
+            rf_paint via1 [expr {$xs - 0.13}] [expr {$y1 + 0.1}] [expr {$xs + 0.13}] [expr {$y1 + 0.9}]
+        }
+        rf_paint m1 [expr {$xcell + 0.735}] [expr {$row_s + 0.395}] [expr {$xcell + 4.245}] [expr {$row_s + 0.625}]
+        rf_paint m2 [expr {$xcell + 1.0}] [expr {$row_s + 1.0}] [expr {$xcell + 3.98}] [expr {$row_s + 2.0}]
+        rf_paint m2 [expr {$xcell - 0.27}] [expr {$row_s + 4.6}] [expr {$xcell + 4.62}] [expr {$row_s + 5.6}]
+        rf_via mcon [expr {$xcell - 0.085}] [expr {$row_s + 4.9}] [expr {$xcell + 0.085}] [expr {$row_s + 5.07}]
+        rf_via via1 [expr {$xcell - 0.13}] [expr {$row_s + 4.86}] [expr {$xcell + 0.13}] [expr {$row_s + 5.12}]
+        if {$cell == 4} continue
 
-    # R_D between the RFOUT bus and VDD
+        # Drop MBY's drains to the DX bus and lift its sources to the VDD bus
+        rf_paint via2 [expr {$xcell + 1.2}] [expr {$row_s + 1.1}] [expr {$xcell + 3.8}] [expr {$row_s + 1.9}]
+        rf_via via2 [expr {$xcell + 0.6}] [expr {$row_s + 4.75}] [expr {$xcell + 3.9}] [expr {$row_s + 5.45}]
+        rf_via via3 [expr {$xcell + 0.6}] [expr {$row_s + 4.75}] [expr {$xcell + 3.9}] [expr {$row_s + 5.45}]
+    }
+    set dx_bus [list [expr {$row_s + 1.0}] [expr {$row_s + 2.0}]]
+    rf_paint m3 [lindex $sx 0] [lindex $dx_bus 0] [expr {[lindex $sx 8] + 4.0}] [lindex $dx_bus 1]
+    rf_paint m4 37.0 [expr {$row_s + 4.5}] 116.5 [expr {$row_s + 5.7}]
+
+    # Join the gates to BAND, which rises from the bottom edge on metal2
+    set band_y [expr {$row_s + 6.035}]
+    rf_paint m1 [expr {[lindex $sx 0] + 0.735}] $band_y 106.6 [expr {$band_y + 0.23}]
+    rf_via via1 106.27 [expr {$band_y - 0.015}] 106.53 [expr {$band_y + 0.245}]
+    rf_paint m2 106.2 0.38 106.6 [expr {$band_y + 0.3}]
+    rf_via via2 106.26 0.42 106.54 0.88
+
+    # R_D1 from the RFOUT bus to DX, R_D2 from DX to VDD
     set xd [lindex $rx 5]
-    rf_paint m3 [expr {$xd + 1.0}] 35.6 [expr {$xd + 4.7}] $pad_b2
-    rf_via via1 [expr {$xd + 1.1}] $pad_b1 [expr {$xd + 4.6}] $pad_b2
-    rf_via via2 [expr {$xd + 1.1}] $pad_b1 [expr {$xd + 4.6}] $pad_b2
-    foreach via {via1 via2 via3} {
-        rf_via $via [expr {$xd + 1.1}] $pad_t1 [expr {$xd + 4.6}] $pad_t2
+    rf_paint m3 [expr {$xd + 1.0}] 35.6 [expr {$xd + 4.7}] $r1_b2
+    rf_via via1 [expr {$xd + 1.1}] $r1_b1 [expr {$xd + 4.6}] $r1_b2
+    rf_via via2 [expr {$xd + 1.1}] $r1_b1 [expr {$xd + 4.6}] $r1_b2
+    foreach {y1 y2} [list $r1_t1 $r1_t2 $r2_b1 $r2_b2] {
+        rf_via via1 [expr {$xd + 0.3}] $y1 [expr {$xd + 1.8}] $y2
+        rf_via via2 [expr {$xd + 0.3}] $y1 [expr {$xd + 1.8}] $y2
     }
-    rf_paint m4 [expr {$xd + 0.8}] [expr {$pad_t1 - 0.2}] [expr {$xd + 4.9}] 49.5
-    rf_paint m4 [expr {$xd + 0.8}] 46.0 116.5 49.5
-    rf_paint m4 113.5 0.3 116.5 49.5
+    rf_paint m3 [expr {$xd + 0.2}] $r1_t1 [expr {$xd + 1.9}] [lindex $dx_bus 1]
+    foreach via {via1 via2 via3} {
+        rf_via $via [expr {$xd + 3.0}] $r2_t1 [expr {$xd + 5.5}] $r2_t2
+    }
+    rf_paint m4 [expr {$xd + 2.9}] $r2_t1 [expr {$xd + 5.6}] [expr {$row_s + 5.7}]
+
+    # VDD down the right edge to its pin
+    rf_paint m4 113.5 0.3 116.5 [expr {$row_s + 5.7}]
     rf_via via3 113.7 0.4 116.3 1.4
     rf_paint m3 113.5 0.0 116.5 1.6
     rf_label VDD m3 113.5 0.0 116.5 1.0
 
+    # DXR joins the two R_rep strings at their R_D end and MBYR's drain
+    set mbyr [lindex $sx 4]
+    set xr [expr {$mbyr + 2.2}]
+    rf_paint m2 $xr $r1_b1 [expr {$xr + 0.6}] [expr {$row_s + 2.0}]
+    foreach {y1 y2} [list $r1_b1 $r1_b2 $r2_b1 $r2_b2] {
+        rf_via via1 [expr {$xr + 0.07}] $y1 [expr {$xr + 0.53}] $y2
+    }
+
+    # DREP from M2R's drain to the far end of the lower string and the top edge
+    rf_paint m2 58.8 [expr {$row_m + 7.0}] 59.4 38.0
+    rf_paint m2 58.8 37.6 104.6 38.0
+    rf_paint m2 104.0 37.6 104.6 $height
+    rf_via via1 104.07 $r1_b1 104.53 $r1_b2
+    rf_label DREP m2 104.0 [expr {$height - 1.0}] 104.6 $height
+
+    # VREP from the far end of the upper string and MBYR's source to the top edge
+    rf_paint m2 102.5 $r2_b1 103.5 $height
+    rf_via via1 102.67 $r2_b1 103.33 $r2_b2
+    rf_paint m2 $xr [expr {$row_s + 4.6}] [expr {$xr + 0.6}] [expr {$row_s + 8.0}]
+    rf_paint m2 $xr [expr {$row_s + 7.4}] 103.5 [expr {$row_s + 8.0}]
+    rf_label VREP m2 102.5 [expr {$height - 1.0}] 103.5 $height
+
     # Tie the load-row dummies to ground
     set x0 [lindex $rx 0]
-    rf_paint m1 37.0 20.4 38.25 $pad_t2
-    rf_paint m1 $x0 $pad_b1 [expr {$x0 + 5.73}] $pad_t2
+    rf_paint m1 37.0 20.4 38.25 $r2_t2
+    rf_paint m1 $x0 $r1_b1 [expr {$x0 + 5.73}] $r2_t2
     set x10 [lindex $rx 10]
-    rf_paint m1 $x10 $pad_b1 [expr {$x10 + 5.73}] $pad_t2
-    rf_paint m4 111.5 34.0 112.34 [expr {$pad_b2 + 0.1}]
+    rf_paint m1 $x10 $r1_b1 [expr {$x10 + 5.73}] $r2_t2
+    rf_paint m4 111.5 34.0 112.34 [expr {$r1_b2 + 0.1}]
     foreach via {via1 via2 via3} {
-        rf_via $via 111.6 $pad_b1 112.2 $pad_b2
+        rf_via $via 111.6 $r1_b1 112.2 $r1_b2
     }
 
     return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]

@@ -36,9 +36,12 @@ core_join 16.28 85.5 $dac_top 71.5 [expr {$rf_y + 1.0}] 0.8
 core_join 1.0 100.0 $dac_top 73.5 [expr {$rf_y + 1.0}] 2.0
 core_join 71.0 115.0 $dac_top 76.5 [expr {$rf_y + 1.0}] 2.0
 
+# Carry BAND straight up the right side to the bypass switches
+core_paint m3 106.2 $dac_top 106.6 [expr {$rf_y + 0.9}]
+
 # Number the ports in the schematic's order
 set index 1
-foreach net {VDD VSS RFIN RFS RFOUT IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF VB IDAC VREP DREP FILT GREF} {
+foreach net {VDD VSS RFIN RFS RFOUT IREF PD CODE4 CODE3 CODE2 CODE1 CODE0 HALF BAND VB IDAC VREP DREP FILT GREF} {
     findlabel $net
     port make $index
     incr index
