@@ -10,7 +10,7 @@ from pathlib import Path
 TOTAL = re.compile(r"^onoise[._](?:([a-z])\.)?(\S+?) = (\S+)$")
 PART = re.compile(r"(_thermal|_1overf|_shot|\.(id|rd|rs|rg|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|1overf|flicker))$")
 SPECTRUM = re.compile(r"^onoise_spectrum = (\S+)$", re.M)
-GROUPS = ("source", "Lg loss", "Ls loss", "input-loop estimate", "M1", "M2", "R_D", "R_iso", "the rest")
+GROUPS = ("source", "Lg loss", "Ls loss", "input-loop estimate", "M1", "M2", "R_D", "R_D bypass", "R_iso", "the rest")
 
 
 def read_core(cells):
@@ -37,14 +37,21 @@ def read_core(cells):
 
 def core_group(nets, device):
     """Name the block of one lna_core device from its nets."""
+    # The extraction names the amplifier's inner node DX after its instance
+    nets = ["dx" if net == "xamp_dx" else net for net in nets]
     if "nfet" in device and len(nets) == 4:
         drain, gate, source = nets[:3]
         if gate == "g" and {drain, source} == {"dm", "rfs"}:
             return "M1"
         if gate == "vc" and {drain, source} == {"rfout", "dm"}:
             return "M2"
+    if "pfet" in device and len(nets) == 4:
+        drain, gate, source = nets[:3]
+        if gate == "band" and {drain, source} == {"vdd", "dx"}:
+            return "R_D bypass"
     if "res_" in device and len(nets) >= 2:
-        if set(nets[:2]) == {"vdd", "rfout"}:
+        # R_D is one resistor, or R_D1 and R_D2 in series through DX
+        if set(nets[:2]) in ({"vdd", "rfout"}, {"dx", "rfout"}, {"vdd", "dx"}):
             return "R_D"
         if set(nets[:2]) == {"filt", "g"}:
             return "R_iso"

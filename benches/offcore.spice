@@ -3,7 +3,7 @@
 * Gate and wiring resistance of the input loop, which the capacitance-only
 * extraction cannot show. It is estimated from the drawn core and placed in
 * series at RFIN, where in the series input loop it acts nearly as at the gate.
-.param r_input_loop=4.4
+.param r_input_loop=4.6
 
 * 2.4 GHz board (BAND low): each inductor has a Q of 15 at 2.4 GHz. Lg centres
 * the input match in the band, and Ls sets the real part of the input,
@@ -13,9 +13,12 @@
 
 * Sub-GHz board (BAND high): each inductor has a Q of 15 at 900 MHz. Lg resonates
 * the gate's own capacitance near 900 MHz with no capacitor added at the gate,
-* and its loss already gives much of the real part, so Ls is small.
-.param l_gate_subghz=53n
-.param l_source_subghz=0.5n
+* and its loss already gives much of the real part, so Ls is small. Both were
+* chosen on the extracted core by rf runs at every corner with Lg from 56 to
+* 72 nH and Ls of 0.3 and 0.6 nH: 58 nH puts the worst S11 from 863 to 928 MHz
+* at -12.3 dB (ff_hot), and Ls of 0.3 nH reads a little less noise than 0.6 nH.
+.param l_gate_subghz=58n
+.param l_source_subghz=0.3n
 
 * The board of the band setting that the bench selects with band (0 by default)
 .param band=0

@@ -158,17 +158,20 @@ wrs2p rf.s2p
     noise_points = setting["noise_hz"]
     sweep = f"lin {len(noise_points)} {noise_points[0]:.6g} {noise_points[-1]:.6g}"
     gain_hz = setting["gain_hz"]
-    # More than one point adds a plot of the integrated noise after the spectra
+    # More than one point adds a plot of the integrated noise after the spectra.
+    # With one point the noisy run also prints each device's share, which
+    # benches/noise_table.py groups by block.
     quiet_plot = "noise2" if len(noise_points) == 1 else "noise3"
+    summary, listing = (" 1", "\nprint all") if len(noise_points) == 1 else ("", "")
     output = simulate(folder, "noise", deck_head("emelna rf noise", band) + dut(code, 1) + f"""
 vsource source 0 dc 0 ac 1
 rsource source antenna 50
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) vsource {sweep}
+noise v(rfout) vsource {sweep}{summary}
 setplot noise1
-wrdata noise_total.txt onoise_spectrum inoise_spectrum
+wrdata noise_total.txt onoise_spectrum inoise_spectrum{listing}
 alter rsource noisy=0
 noise v(rfout) vsource {sweep}
 setplot {quiet_plot}
