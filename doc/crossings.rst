@@ -240,100 +240,127 @@ rows of the sweep (``doc/sweep.rst``) at this one crossing::
 
    make crossing-samples
 
-The figures below come from one run of that target at commit f405967, on the
-same board, IREF mirror and extracted core as the crossings above, and before
-the tracking probes and the gated comparator strobe were added. It took
-10 min 56 s of wall time on four cores, with 2530 s of CPU time. The console
-output is in ``build/crossing_samples.log`` and the figures in
+The figures below come from one run of that target on the drawing with the
+BAND strap, whose DAC has a reference of two units and a half cell with 7 base
+units, with lna_core extracted, the boards of Lg 7.7 nH and Ls 1.9 nH (2.4 GHz)
+and Lg 58 nH and Ls 0.3 nH (sub-GHz), and IREF sunk through the kit NMOS
+mirror. The configuration now also runs the sub-GHz setting (rows
+final_code_subghz and function_subghz). The spec check took 1751 s of wall
+time on four cores for the 60 runs. The console output is in
+``build/crossing_samples.log`` and the figures in
 ``build/signoff/crossing_samples/spec/values.csv``.
 
-.. warning::
-
-   This is a miss. Sample 13 ended its search on code 31, the top of the code
-   range, which leaves no trim above it. Its calibrated gain is 12.69 dB and its
-   drop error 1.41 mV, so this sample still met its gain and drop rows, but a
-   slightly hotter die, lower resistors or a larger mismatch would leave the
-   replica drop below its target with no code to raise it. The run ended
-   SIGNOFF PASS only because every row but logic_loaded is a stretch row, and
-   its row final_code (3 to 28) reads missed.
-
-No other sample ended within two codes of an end. The final code of every
-sample:
+Every sample ends its search between codes 15 and 22, at least nine codes from
+either end of the range:
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - Final code
+     - Final code, 2.4 GHz
+     - Final code, sub-GHz
    * - 1
-     - 24
+     - 19
+     - 19
    * - 2
-     - 25
+     - 20
+     - 20
    * - 3
-     - 28
+     - 21
+     - 22
    * - 4
-     - 26
+     - 18
+     - 18
    * - 5
-     - 26
+     - 19
+     - 20
    * - 6
-     - 26
+     - 15
+     - 16
    * - 7
-     - 27
+     - 19
+     - 19
    * - 8
-     - 26
+     - 17
+     - 18
    * - 9
-     - 27
+     - 18
+     - 19
    * - 10
-     - 28
+     - 17
+     - 17
    * - 11
-     - 26
+     - 15
+     - 15
    * - 12
-     - 23
+     - 17
+     - 18
    * - 13
-     - 31
+     - 15
+     - 16
    * - 14
-     - 23
+     - 16
+     - 17
    * - 15
-     - 27
+     - 18
+     - 18
    * - 16
-     - 24
+     - 19
+     - 19
    * - 17
-     - 27
+     - 19
+     - 20
    * - 18
-     - 25
+     - 17
+     - 17
    * - 19
-     - 25
+     - 16
+     - 17
    * - 20
-     - 25
+     - 17
+     - 17
    * - 21
-     - 25
+     - 16
+     - 16
    * - 22
-     - 27
+     - 18
+     - 18
    * - 23
-     - 23
+     - 17
+     - 18
    * - 24
-     - 25
+     - 21
+     - 21
    * - 25
-     - 25
+     - 19
+     - 19
    * - 26
-     - 25
+     - 16
+     - 17
    * - 27
-     - 26
+     - 20
+     - 20
    * - 28
-     - 26
+     - 16
+     - 16
    * - 29
-     - 27
+     - 18
+     - 19
    * - 30
-     - 24
+     - 18
+     - 19
 
-The codes span 23 to 31. Samples 1 to 8, the seeds of CI, end on codes 24 to
-28 here, where the earlier board's 8-sample run ended on 22 to 28. The
-calibrated gain spans 11.75 to 12.91 dB (1.16 dB) against 10.52 to 11.44 dB at
-the reset code, the worst drop error is 2.53 mV (sample 9) and the search time
-is 7.902 µs in every run. Sample 13 also ends highest at every corner of the
-sweep, four or five codes above each corner's median, so the code of this
-crossing without mismatch (27) sits too close to the top for the mismatch that
-the samples show.
+The calibrated gain spans 12.02 to 12.94 dB at 2.4 GHz (0.93 dB) against 11.41
+to 12.41 dB at the reset code, and 20.61 to 22.04 dB at 915 MHz. The worst drop
+error is 3.71 mV (sample 23) and the search time 7.902 µs in every run. The run
+ended SIGNOFF PASS with every row met.
+
+The earlier record of this crossing, at commit f405967 on the DAC of a
+reference of four units and 16 base units, ended its searches on codes 23 to
+31, and sample 13 on code 31, the top of the range, which was listed as a miss.
+The DAC's range was widened at the top when the core was redrawn for the
+sub-GHz setting (see the design failures, doc/failures.rst), and sample 13 now
+ends on code 15.
 
 Results on the schematic
 ------------------------

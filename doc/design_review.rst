@@ -324,9 +324,9 @@ Review of the modes plan
 ------------------------
 
 The plan for temperature tracking and the sub-GHz band was reviewed by reading
-the specification, the plan and the as-built records. Findings M2 and M6 belong
-to the sub-GHz setting and stay open until it is built. M7 is closed for the
-2.4 GHz setting here, and its sub-GHz half comes with that setting.
+the specification, the plan and the as-built records. Findings M2, M6 and M7
+are closed with the sub-GHz setting as built, on the extracted lna_core of the
+drawing with the BAND strap.
 
 .. list-table::
    :header-rows: 1
@@ -349,10 +349,16 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
    * - M2
      - A switched capacitor at the gate fails the sub-GHz noise row.
      - serious
-     - No capacitor at the gate. The sub-GHz setting doubles R_D and R_rep and
-       halves the DAC.
-     - Open: belongs to the sub-GHz setting (rows nf_subghz, s11_subghz,
-       gain_subghz and power_subghz, pending).
+     - No capacitor at the gate. The sub-GHz setting adds R_D2 and R_rep2
+       (R_D and R_rep about 2.3 times their 2.4 GHz values) and halves the
+       DAC, and its board of Lg 58 nH and Ls 0.3 nH sets the match.
+     - rf with band = 1 at the four corners (``signoff sim
+       signoff/emelna.toml rf --corner tt,ss_cold,ss_hot,ff_hot``): nf_subghz
+       3.95 to 4.66 dB (ss_hot worst, at most 6), s11_subghz -12.2 dB at worst
+       (ff_hot, at most -7), gain_subghz 20.47 to 21.66 dB over 8 samples a
+       corner. calib with band = 1 at tt (``signoff sim sweeps/quick.toml
+       calib --corner tt --at band=1``): 20.73 dB at 915 MHz and 0.462 mW
+       (power_subghz, at most 0.6 mW). Closed.
    * - M3
      - A one-step window toggles on comparator noise.
      - serious
@@ -382,16 +388,23 @@ to the sub-GHz setting and stay open until it is built. M7 is closed for the
    * - M6
      - BAND static while EN is high conflicts with tracking, which needs DONE.
      - minor
-     - BAND is a strap, changed only while PD is high.
-     - Open: belongs to the sub-GHz setting.
+     - BAND is a strap, changed only while PD is high. It reaches only
+       lna_core (the bypass switches and the DAC's second reference and I_C
+       groups), not the logic, so a search and tracking run as in the
+       2.4 GHz setting.
+     - calib and rf hold BAND static from the start of each run, and every
+       row of the sub-GHz setting is met with it (M2). The ports table of the
+       datasheet states the rule. Closed.
    * - M7
      - calib's 10 ns DFT window holds 9.15 cycles at 915 MHz.
      - minor
      - calib and track take their DFT windows as whole cycles of the band's
        frequency, the longest that fits in 10 ns (24 cycles at 2.4 GHz).
      - 2.4 GHz: calib and track read the same window as before (row
-       function_tt unchanged by the window). 915 MHz: open with the sub-GHz
-       setting, because calib still refuses band = 1.
+       function_tt unchanged by the window). 915 MHz: 9 cycles in 9.84 ns.
+       With the output's DC taken out of the sums (see the design failures),
+       calib at tt on the schematic read 21.06 and 21.14 dB with 40 ns and
+       20 ns tones, against 22.7 and 14.1 dB before. Closed.
 
 Review of tracking as built
 ---------------------------

@@ -364,3 +364,67 @@ ends. The reference is now two units and a half cell (4 µA a unit) with 7 base
 units, which gave 0.35 to 0.43 at code 0 and 1.83 to 2.16 at code 31 in the same
 run. The rf trim search then ends on codes 8 to 17 at the four corners without
 mismatch, in both band settings.
+
+On the extracted core of the drawing with the BAND strap, dac_steps at tt over
+8 samples gives 0.32 to 0.42 at code 0 and 1.71 to 2.12 at code 31 (``signoff
+sim signoff/emelna.toml dac_steps --corner tt``), so dac_range_high is met. Over
+30 samples the rf trim search ends on codes 6 to 21 at the four corners in both
+band settings (``make sweep-codes``, see the sweep notes), and calib at the
+crossing ss 1.08 V 70 °C with low resistors on codes 15 to 22 in both
+(``make crossing-samples``, see the crossing notes).
+
+Noise figure at 2.4 GHz short of 5.5 dB at ss_hot
+-------------------------------------------------
+
+The drawing with the BAND strap was to bring the noise figure at 2.4 GHz to
+5.5 dB or less at every corner, 0.5 dB under the 6 dB limit. The drawing before
+it read 5.70 dB at ss_hot with 54.5 fF added on DM, the cascode node, and the
+noise table put the cascode M2 at 27% of the output noise: its channel noise
+reaches the output through the capacitance on DM. Runs in the order made, all
+at ss_hot on the extracted core with the rf bench (``signoff sim
+signoff/emelna.toml rf --corner ss_hot``) unless said otherwise:
+
+#. Terms were taken out of the extracted netlist of the earlier drawing by
+   hand, to find the costly ones: the 14.1 fF from DM to G was worth 0.19 dB,
+   the same capacitance moved from G to VSS 0.12 dB, and the 24.1 fF from DM
+   to RFS 0.06 dB. A cascode of half the width in the same netlist read
+   0.22 dB worse.
+#. The redraw put the M1 drain straps at mid-finger, 1.8 um from the gate bar
+   above with the source straps between them and the bar below, put M2's
+   sources on its inner strips so that no end strip is on DM, and narrowed the
+   DM risers. DM now carries 43 fF added, of which 8.2 fF to G, and the noise
+   figure read 5.531 dB with the earlier 4.4 ohm input-loop estimate.
+#. The DM diffusion contacts were cut to a quarter of the finger, three cuts a
+   strip, with the RFS contacts kept at half the finger. DM to G fell only from
+   8.18 to 7.33 fF and DM to RFS from 22.3 to 17.0 fF, and the noise figure
+   read 5.509 dB. One M1 unit extracted on its own gives 0.646 fF from drain
+   to gate with contacts over half the finger, 0.539 fF over a quarter and
+   0.518 fF over an eighth, so about 0.5 fF a unit does not come from the
+   contacts' length. The shorter contacts also double the contact resistance
+   at DM, from 0.64 to 1.3 ohm, in series with M2's source, which the
+   extraction does not show: a resistor of 1.3 ohm placed by hand between the
+   M1 drains and DM in the extracted netlist read 0.016 dB worse, and one of
+   0.64 ohm 0.008 dB worse. The net gain of about 0.006 dB did not pay for a
+   kit device edited in its own cell, so the contacts were put back to half
+   the finger.
+#. A cascode of two thirds of the width (M2 80 um, M2R 10 um, M2B 30 um) on the
+   schematic read 5.220 against 5.227 dB (``--schematic``), 0.006 dB, because
+   the cascode sits near weak inversion, where its gm barely moves with width.
+   It was not kept.
+#. The board: with Ls of 1.9 nH, Lg of 7.2, 7.7 and 8.2 nH read 5.534, 5.531
+   and 5.567 dB, so 7.7 nH stays. A smaller Ls lowers the noise (5.468 dB at
+   1.6 nH with 7.7 nH) but the model's IIP3 at ss_cold falls to -15.09 dBm at
+   1.7 nH and -15.26 dBm at 1.6 nH (model bench, ``--at
+   l_source=1.9n,1.7n,1.6n``), below the stretch goal of -15 dBm, against
+   -14.77 dBm at 1.9 nH. Ls stays at 1.9 nH.
+
+The new RFS straps are shorter, so the input-loop estimate rose from 4.4 to
+4.6 ohm (see the layout notes). With it the noise figure at 2.4 GHz reads
+5.548 dB at ss_hot, 4.626 dB at tt, 4.656 dB at ss_cold and 4.811 dB at ff_hot
+(``signoff sim signoff/emelna.toml rf --corner tt,ss_cold,ss_hot,ff_hot``,
+band 0, extracted lna_core). The DM contact resistance of 0.64 ohm, which the
+benches do not carry, adds 0.008 dB at ss_hot (5.556 dB). ss_hot misses 5.5 dB
+by about 0.05 dB, so the margin there is 0.45 dB and not the 0.5 dB asked for;
+before the redraw it was 0.30 dB. What is left is in the devices more than in
+the wiring: the schematic reads 5.23 dB at ss_hot, and the whole 43 fF on DM
+is worth 0.20 dB.

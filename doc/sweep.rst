@@ -216,3 +216,27 @@ code spans 6 to 8 codes.
 The worst drop error is 3.87 mV (ss_cold, sample 20). The search time is the
 same 7.902 µs in every run, because the search takes a fixed number of CLK
 periods.
+
+Trim search codes in both band settings
+---------------------------------------
+
+``make sweep-codes`` runs only the rf bench of ``sweeps/sweep.toml`` over the
+same 30 samples at the four corners, in both band settings (rows search_code
+and search_code_subghz, codes 3 to 28). The rf bench's trim search finds the
+code whose replica drop is nearest the target from operating points, which is
+the code that calib's search ends on within a step, in a few seconds a run.
+It was run on the drawing with the BAND strap, the DAC of a reference of two
+units and a half cell with 7 base units, and the boards of Lg 7.7 nH and Ls
+1.9 nH (2.4 GHz) and Lg 58 nH and Ls 0.3 nH (sub-GHz), with lna_core
+extracted:
+
+======= ============== ==============
+Corner  2.4 GHz codes  sub-GHz codes
+======= ============== ==============
+tt      10 to 15       9 to 14
+ss_cold 6 to 11        6 to 11
+ss_hot  10 to 15       10 to 14
+ff_hot  15 to 21       13 to 19
+======= ============== ==============
+
+Every search of the 240 ends at least six codes from either end of the range.
