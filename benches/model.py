@@ -248,7 +248,9 @@ alter vin acmag=1
 ac lin 1 {frequency} {frequency}
 let gate_re = real(v(xcore.g))
 let gate_im = imag(v(xcore.g))
-echo "drive_input = $&gate_re $&gate_im"
+let input_re = -real(i(vin))
+let input_im = -imag(i(vin))
+echo "drive_input = $&gate_re $&gate_im $&input_re $&input_im"
 
 * Drive the gate, then the cascode's source, with RFIN grounded
 alter vin acmag=0
@@ -266,7 +268,7 @@ echo "drive_output = $&output_re $&output_im"
 """
     output = simulate(folder, "small_signal", text)
     values = {name: read_values(output, name, count) for name, count in
-              (("bias", 3), ("drive_input", 2), ("drive_gate", 4), ("drive_drain", 4), ("drive_output", 2))}
+              (("bias", 3), ("drive_input", 4), ("drive_gate", 4), ("drive_drain", 4), ("drive_output", 2))}
     return values
 
 
@@ -288,7 +290,13 @@ def small_signal_parameters(values, frequency, r_d, thermal_voltage):
 
     # RFIN drives the gate through C_dc alone, as a current j*w*C_dc into z
     c_dc = (phasor("drive_input", 0) / z[0, 0]).imag / omega
+
+    # What RFIN draws beyond C_dc's current is its capacitance to ground:
+    # the bottom plates of C_dc and their wiring
+    gate = phasor("drive_input", 0)
+    c_in = (phasor("drive_input", 2) / (1j * omega) - c_dc * (1 - gate)).real
     return {
+        "c_in": max(c_in, 0.0),
         "ratio": stage_current / replica_current,
         "c_dc": c_dc,
         "c_gs": (y[0, 0] + y[0, 1]).imag / omega - c_dc,
@@ -571,7 +579,7 @@ def main():
     print(f"r_bias_kohm = {r_bias / 1e3:.3f}")
     print(f"n_cascode = {parameters['n_cascode']:.4f}")
     print(f"c_dc_pf = {parameters['c_dc'] * 1e12:.4f}")
-    for key in ("c_gs", "c_gd", "c_dm", "c_out"):
+    for key in ("c_in", "c_gs", "c_gd", "c_dm", "c_out"):
         print(f"{key}_ff = {parameters[key] * 1e15:.2f}")
     print(f"g_out_us = {parameters['g_out'] * 1e6:.2f}")
 

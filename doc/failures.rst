@@ -428,3 +428,31 @@ by about 0.05 dB, so the margin there is 0.45 dB and not the 0.5 dB asked for;
 before the redraw it was 0.30 dB. What is left is in the devices more than in
 the wiring: the schematic reads 5.23 dB at ss_hot, and the whole 43 fF on DM
 is worth 0.20 dB.
+
+Model gain in the sub-GHz setting off by more than 1 dB on the new board
+------------------------------------------------------------------------
+
+With the sub-GHz board of Lg 58 nH and Ls 0.3 nH, chosen on the extracted core
+to centre S11 in the band, the clean-clone CI run failed model_gain_subghz: the
+model read 0.91 to 1.19 dB above the transistors at 915 MHz (ff_hot worst),
+where on the earlier board of 53 nH and 0.5 nH it read at most 0.35 dB high on
+the schematic. The new board puts 915 MHz on the peak of the input loop's
+resonance, where the gain follows the loop's loss and reactance most closely.
+An ac sweep of both decks of that run at tt (model bench folder, 0.80 to
+1.04 GHz) put the transistors' peak near 855 MHz and the model's near 905 MHz,
+and the input impedance at the antenna at 915 MHz at 57.3 + j15.4 ohm for the
+transistors against 51.9 - j12.2 ohm for the model. The model held no
+capacitance from RFIN to ground, while the extraction gives RFIN 33 fF to VSS,
+the bottom plates of C_dc and their wiring. A 45 fF capacitor at the model's
+RFIN by hand matched the reactance but left the resistance 9 ohm low.
+
+The model now has ``c_in`` from RFIN to VSS, which the bench takes from the
+current that RFIN draws beyond C_dc's in its RFIN drive (35.7 fF at tt). The
+model bench at the four corners (``signoff sim signoff/emelna.toml model
+--corner tt,ss_cold,ss_hot,ff_hot``) then reads 0.60 to 0.91 dB high at
+915 MHz (ff_hot worst), which meets model_gain_subghz by 0.09 dB, and 0.23 to
+0.31 dB low at 2.4 GHz, where it read 0.11 to 0.16 dB low without ``c_in``. The
+transistors' input keeps about 9 ohm more loss at 915 MHz than the model's.
+Their gm at 915 MHz reads 6.47 mS with a phase of -3.7 degrees in the model
+bench's two-port fit at tt, against the model's real 5.98 mS, which accounts
+for part of it through C_gd; the rest was not traced.

@@ -74,7 +74,7 @@ loads that node::
 
    I_M2 = ratio * I_replica * exp(-V(dm) / (n_cascode * U_T))
 
-``c_dc`` joins RFIN to the gate, ``c_gs`` joins the gate to RFS and ``c_gd``
+``c_in`` loads RFIN, ``c_dc`` joins RFIN to the gate, ``c_gs`` joins the gate to RFS and ``c_gd``
 the gate to the cascode's source. R_D runs from VDD to RFOUT, ``c_out`` loads
 RFOUT, and ``g_out`` is the cascode's output conductance about its bias, which
 carries no DC current. Because the replica's load drop equals the target, the
@@ -138,6 +138,7 @@ n            2.0044      fit of the replica current against a forced V_B, within
 i0           678.43 pA   the same fit
 r_bias       11.908 kΩ   operating point with PD high and the gate forced, which reads R_iso
 c_dc         3.6361 pF   .ac at the band's frequency, RFIN driven with the gate free, against the gate driven
+c_in         33.0 fF     the same RFIN drive: what RFIN draws beyond C_dc's current, C_dc's bottom plates and their wiring to VSS
 c_gs         340.30 fF   .ac at the band's frequency, gate and cascode source driven in turn, RFIN, RFS and RFOUT grounded
 c_gd         95.08 fF    the same two drives
 n_cascode    1.6771      the same two drives, real part at the cascode's source

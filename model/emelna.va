@@ -41,6 +41,7 @@ module emelna_lna(rfin, rfs, rfout, vdd, vss);
     // Input loop
     (* type = "instance" *) parameter real r_bias = 11.908e3 from (0:inf);
     (* type = "instance" *) parameter real c_dc = 3.6361e-12 from (0:inf);
+    (* type = "instance" *) parameter real c_in = 33.0e-15 from [0:inf);
     (* type = "instance" *) parameter real c_gs = 340.30e-15 from (0:inf);
 
     // Load
@@ -90,6 +91,7 @@ module emelna_lna(rfin, rfs, rfout, vdd, vss);
         I(b, g) <+ V(b, g) / r_bias;
 
         // Input loop
+        I(rfin, vss) <+ c_in * ddt(V(rfin, vss));
         I(rfin, g) <+ c_dc * ddt(V(rfin, g));
         I(g, rfs) <+ c_gs * ddt(V(g, rfs));
 
