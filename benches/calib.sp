@@ -57,8 +57,6 @@ xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe pr
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)
 bsine out_sine 0 v = v(rfout)*sin(2*3.14159265*frf*time)
-bcarrier_cosine carrier_cosine 0 v = cos(2*3.14159265*frf*time)
-bcarrier_sine carrier_sine 0 v = sin(2*3.14159265*frf*time)
 bemf_cosine emf_cosine 0 v = v(emf)*cos(2*3.14159265*frf*time)
 bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
@@ -66,8 +64,14 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
-save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine carrier_cosine carrier_sine
+save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
 tran 1n 15.8u
+
+* The bare carrier on the run's own time points, for taking the output's DC out
+* of the sums below. Computed here rather than by sources in the circuit, which
+* gives the same sums and took a third of a calib run's time.
+let carrier_cosine = cos(2*3.14159265*frf*time)
+let carrier_sine = sin(2*3.14159265*frf*time)
 
 * Gain of each tone over whole cycles in its last 10 ns
 let dft_window = floor(1e-8*frf)/frf

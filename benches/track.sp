@@ -69,8 +69,6 @@ xlogic vdd clk en pd track cmp code4 code3 code2 code1 code0 done half strobe pr
 * Products for the DFT of the output
 bcosine out_cosine 0 v = v(rfout)*cos(2*3.14159265*frf*time)
 bsine out_sine 0 v = v(rfout)*sin(2*3.14159265*frf*time)
-bcarrier_cosine carrier_cosine 0 v = cos(2*3.14159265*frf*time)
-bcarrier_sine carrier_sine 0 v = sin(2*3.14159265*frf*time)
 bemf_cosine emf_cosine 0 v = v(emf)*cos(2*3.14159265*frf*time)
 bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
@@ -78,10 +76,16 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 
 .control
 set num_threads=1
-save vdd emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g done probe_low probe_high code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine carrier_cosine carrier_sine
+save vdd emf rfout vtgt xdut.drep xdut.vb xdut.xcore.g done probe_low probe_high code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
 * The step is capped only to keep the logic's edges resolved; the tone's own
 * truncation error sets the fine steps inside it.
 tran 1n $&t_stop 0 $&t_max
+
+* The bare carrier on the run's own time points, for taking the output's DC out
+* of the sums below. Computed here rather than by sources in the circuit, which
+* gives the same sums and took a third of a calib run's time.
+let carrier_cosine = cos(2*3.14159265*frf*time)
+let carrier_sine = sin(2*3.14159265*frf*time)
 
 * Instants of the run
 let t_tracked = t_tone - 0.6e-6

@@ -456,3 +456,18 @@ transistors' input keeps about 9 ohm more loss at 915 MHz than the model's.
 Their gm at 915 MHz reads 6.47 mS with a phase of -3.7 degrees in the model
 bench's two-port fit at tt, against the model's real 5.98 mS, which accounts
 for part of it through C_gd; the rest was not traced.
+
+CI over its time limits with the sub-GHz rows
+---------------------------------------------
+
+With every row of the sub-GHz setting running, the clean-clone CI run took
+1919 s on 8 cores and 197 minutes of CPU time, over the 30 minutes and
+3 hours allowed. Each calib run took 135 to 152 s of ngspice time, against 62
+to 99 s before the band setting. Hand runs of the tt deck of that run, one at a
+time: as it was, 145 s; with the two sources that give the bare carrier for
+taking the output's DC out of the sums removed, 100 s. The carrier is now
+computed after the run on the run's own time points (``let`` in the control
+block of calib and track), which gives the same sums to every printed digit
+(gain 12.7231 dB and the same carrier integrals at tt) in 100 s. Moving the
+output and EMF products out of the circuit as well took 121 s and moved the
+gain by 0.001 dB, so they stay as sources.
