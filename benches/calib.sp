@@ -65,7 +65,10 @@ bemf_sine emf_sine 0 v = v(emf)*sin(2*3.14159265*frf*time)
 .control
 set num_threads=1
 save vdd i(vdd) emf rfout vtgt iref xdut.drep xdut.vb xdut.xcore.g en done code4 code3 code2 code1 code0 out_cosine out_sine emf_cosine emf_sine
-tran 1n 15.8u
+* The step is capped at 5 ns only to keep the logic's edges resolved, as in
+* track; the tones' own truncation error sets the fine steps inside them. A cap
+* of 1 ns gave the same figures within 0.0002 dB at tt in half again the time.
+tran 1n 15.8u 0 5n
 
 * The bare carrier on the run's own time points, for taking the output's DC out
 * of the sums below. Computed here rather than by sources in the circuit, which

@@ -471,3 +471,14 @@ block of calib and track), which gives the same sums to every printed digit
 (gain 12.7231 dB and the same carrier integrals at tt) in 100 s. Moving the
 output and EMF products out of the circuit as well took 121 s and moved the
 gain by 0.001 dB, so they stay as sources.
+
+The next clean-clone run still took 2055 s and 212 minutes of CPU time, with
+calib runs of 97 to 188 s and track runs of 243 to 313 s, though track's
+figures and time points were those of the run before: the machine ran slower
+in that run, and CI had no margin for it. calib now caps its step at 5 ns, as
+track does, where it capped it at 1 ns through the whole run. The tt deck then
+took 65 s against 100 s, with the gain 12.7229 against 12.7231 dB, the
+uncalibrated gain 13.6107 against 13.6109 dB, the same code, drop error and
+power, and the gate offset within 0.3 µV; the deck of the sub-GHz setting at
+tt took 77 against 110 s, with 20.7275 against 20.7282 dB. Each tone's own
+truncation error still sets the fine steps inside it.
