@@ -2,7 +2,8 @@ emelna datasheet
 ================
 
 emelna is a 2.4 GHz low-noise amplifier for the IEEE 802.15.4 receiver of a
-low-power radio SoC, built in SKY130. It keeps its gain against process,
+low-power radio SoC, built in SKY130, with a second band setting for the
+IEEE 802.15.4 sub-GHz bands from 863 to 928 MHz at half the power. It keeps its gain against process,
 supply, temperature and mismatch by trimming its own bias. One inductively
 degenerated cascode stage amplifies, with an nfet_01v8_lvt input at the edge of
 weak inversion and a res_high_po load. A 1:8 replica of the stage carries the
@@ -22,15 +23,16 @@ Block diagram
 
 .. code-block:: text
 
-    antenna 50 ohm -- Lg -- RFIN -- C_dc --+-- G                 VDD -- R_D --+-- RFOUT -- next stage
+    antenna 50 ohm -- Lg -- RFIN -- C_dc --+-- G     VDD -- R_D2 -- DX -- R_D1 --+-- RFOUT -- next stage
+                                           |        (MBY, gate BAND, across R_D2)
     (off-core, Q 15)                       |                                  M2 (gate V_C)
                                          R_iso                                |
                                            |                      G -------- M1 (8 units)
                 V_B -- R_f --+-------------+                                  |
                             C_f                                              RFS -- Ls -- VSS
 
-    IREF -- bias_dac --+-- I_DAC -- M2B / M_b -- V_B -- M1R -- M2R -- D_rep -- R_rep (8 R_D) -- VDD
-      CODE, HALF ------+
+    IREF -- bias_dac --+-- I_DAC -- M2B / M_b -- V_B -- M1R -- M2R -- D_rep -- R_rep1 -- R_rep2 -- VDD
+      CODE, HALF, BAND +                                               (MBYR across R_rep2)
                        +-- I_C ---- M2C on R_C -------- V_C -- gates of M2, M2R and M2B
 
     GREF -- track_probe (PROBE_LOW, PROBE_HIGH) -- D_rep
@@ -48,8 +50,9 @@ Block diagram
      - Contents
    * - lna_core
      - drawn in Magic
-     - amplifier (M1, M2, R_D, C_dc, R_iso), replica (M1R, M2R, M_b, M2B,
-       R_rep, V_C stack) and the bias DAC
+     - amplifier (M1, M2, R_D1, R_D2 with its bypass MBY, C_dc, R_iso), replica
+       (M1R, M2R, M_b, M2B, R_rep1, R_rep2 with its bypass MBYR, V_C stack) and
+       the bias DAC with its second reference group for BAND
    * - bias_filter
      - xschem schematic
      - R_f, C_f on cap_mim_m3_1, power-down pull-down
@@ -129,6 +132,11 @@ Ports
      - CMOS
      - high turns every branch off and resets the logic, and must be high
        until VDD is valid
+   * - BAND
+     - in
+     - CMOS strap
+     - low for 2.4 GHz, high for 863 to 928 MHz; change it only while PD is
+       high
    * - CODE[4:0]
      - out
      - CMOS
@@ -174,6 +182,21 @@ overshoot for about a microsecond. The supply current peaks at 2.03 mA at tt and
 ss_cold it rises to its settled value without overshoot (calib bench, figures
 inrush_peak_ma and inrush_time_us). Size the supply's decoupling for that peak.
 
+Band setting
+~~~~~~~~~~~~
+
+BAND selects the band. Low, R_D is R_D1 alone and R_rep eight R_D1 units,
+because PMOS switches at the VDD end (MBY in the amplifier, MBYR at an eighth of
+its width in the replica) bypass R_D2 and R_rep2. High, the switches open, so
+R_D is R_D1 + R_D2 and R_rep eight units of each, about 2.3 times the 2.4 GHz
+values, near the reactance of the load at 915 MHz as R_D1 is at 2.4 GHz. BAND
+also switches a second reference group into the DAC, which halves every
+current that the code sets, while the cascode bias I_C is kept by units that
+BAND adds. The search then sets about half the current for the same drop, the
+code stays near that of the 2.4 GHz setting, and gm·R_D holds as calibrated.
+Each band needs its own off-core board (see Integration). Change BAND only
+while PD is high, and run a search after PD falls.
+
 Search
 ~~~~~~
 
@@ -207,8 +230,12 @@ idle period, so the code follows a large change of temperature at three periods
 a step, and the code never goes below 0 or above 31.
 
 The window of a check is 1.5 steps wide around the operating point, so a target
-near an edge cannot make the code toggle. One step is about 3.9 to 5.4 mV of
-drop, or 0.14 to 0.22 dB of gain at 2.4 GHz. The first check comes 16 periods
+near an edge cannot make the code toggle. One step is about 4.06 µA of DAC
+current at tt (model bench parameter i_lsb), 1.6 times the 2.5 µA of the DAC
+before the BAND strap, so about 6 to 9 mV of drop, or 0.2 to 0.35 dB of gain at
+2.4 GHz, scaled from the earlier record of 3.9 to 5.4 mV and 0.14 to 0.22 dB;
+these were not run again. In the sub-GHz setting the step is half as large in
+current across about 2.1 times the resistance, so about the same in drop. The first check comes 16 periods
 after DONE rises (or after TRACK rises with DONE high). EN falling clears DONE
 and ends tracking, and a rising edge of EN starts a new search.
 
@@ -222,8 +249,11 @@ on the replica alone.
 
 A held code moves only when both decisions of a check read the same way, so
 comparator noise could make it wander. The comparator's input-referred noise,
-estimated from .noise with the core extracted in the same CI run (own stretch
-row strongarm_noise, at most 0.15 step), is 0.13 to 0.19 mV, or 0.027 to 0.045 step. With each
+estimated from .noise with the core extracted (own stretch row
+strongarm_noise, at most 0.15 step), is 0.016 to 0.029 step in the CI run of
+the README. With the DAC before the BAND strap, whose step was smaller, it was
+0.13 to 0.19 mV, or 0.027 to 0.045 step, and the move rates below were worked
+out for that larger share, so they bound the present ones. With each
 decision taken as its true sign
 plus Gaussian noise of that size and every check that steps repeated, the code
 moves less than once in 10⁹ checks at tt, ss_cold and ss_hot, even with the
@@ -310,7 +340,8 @@ ff_hot (1.32 V, 70 °C), with 8 fixed-seed mismatch samples at each corner where
 the row asks for them and the tt and ff_hot samples again at 1.08 V. Typical
 is the tt corner without mismatch, or the mean of the tt samples where no such
 run exists. The gain is the voltage gain from the available source voltage
-(half the EMF of the 50 Ω source) to RFOUT at 2.4 GHz with the 150 fF load.
+(half the EMF of the 50 Ω source) to RFOUT with the 150 fF load, at 2.4 GHz
+with BAND low and at 915 MHz with BAND high, each on its own board.
 "Extracted" means lna_core simulated from its extracted layout (capacitance
 only), with the bias filter and the comparator from their schematics; "model"
 means the Verilog-A model with its parameters from block simulations of the
@@ -327,8 +358,15 @@ Gain and match
 
 .. image:: datasheet/gain_s11.png
 
-The S11 minimum sits near 2.41 GHz, and S11 stays below −24 dB from 2.35 to
-2.45 GHz at every corner with the real load on the output.
+The plot shows both band settings, each on its own board. At 2.4 GHz S11 stays
+below −21.8 dB from 2.35 to 2.45 GHz at every corner, and in the sub-GHz
+setting below −12.2 dB from 863 to 928 MHz, with the real load on the output
+(rf bench, ``signoff sim signoff/emelna.toml rf --corner
+tt,ss_cold,ss_hot,ff_hot``, extracted lna_core). The gain at 915 MHz after the
+search is about 8 dB above that at 2.4 GHz, 20.5 to 21.7 dB over every corner
+and sample of that run, because the series input loop has a higher Q there and
+the load's reactance is larger: the search fixes gm·R_D in both bands, not the
+gain at the band's frequency.
 
 .. image:: datasheet/calibrated_gain.png
 
@@ -341,7 +379,12 @@ Noise
 
 .. image:: datasheet/noise_figure.png
 
-The noise figure comes from .noise at 2.4 GHz with T0 = 290 K. It includes the
+The noise figure comes from .noise at 2.4 GHz, and in the sub-GHz setting at
+868 and 915 MHz, the worse of the two, with T0 = 290 K. At 2.4 GHz it reads
+4.63 dB at tt and 5.55 dB at ss_hot, and in the sub-GHz setting 4.10 dB at tt
+and 4.66 dB at ss_hot (same rf run). The 2.4 GHz figure at ss_hot keeps 0.45 dB
+under the 6 dB limit, short of the 0.5 dB that the design review asked for (see
+the design failures, doc/failures.rst). It includes the
 estimated input-loop resistance (see below). ngspice has no periodic noise
 analysis, and the amplifier is not clocked after the search, so .noise covers
 its operation.
@@ -351,32 +394,46 @@ Temperature
 
 .. image:: datasheet/gain_temperature.png
 
-The model, with its parameters taken again from the extracted core at each
-temperature, holds the calibrated gain within 0.23 dB from 0 to 70 °C at each
-process corner when the search runs at each temperature. The searched code
-moves by 6 steps at tt and ss and 7 at ff over that range. A code found by a
-search at 27 °C and held over the range lets the model's gain fall by 1.50 to
+This section and its plot come from the record of the drawing before the BAND
+strap, in the 2.4 GHz setting, and were not run again. The model, with its
+parameters taken again from the extracted core at each temperature, held the calibrated gain within 0.23 dB from 0 to 70 °C at each
+process corner when the search ran at each temperature. The searched code
+moved by 6 steps at tt and ss and 7 at ff over that range. A code found by a
+search at 27 °C and held over the range let the model's gain fall by 1.50 to
 1.67 dB, and the reset code by 1.5 to 1.6 dB (``make model-temperature``, see
 the model notes, doc/model.rst). The plot comes from the model. The
-transistors' gain at the same points, in the same record, stays within 0.18 dB
-of the model at the searched code, but falls only 1.17 to 1.33 dB at the held
-code, where the model reads up to 0.39 dB low. With TRACK high the checks keep
+transistors' gain at the same points, in the same record, stayed within 0.18 dB
+of the model at the searched code, but fell only 1.17 to 1.33 dB at the held
+code, where the model read up to 0.39 dB low. With TRACK high the checks keep
 the code within one step of a search at the die's temperature (see Tracking),
 which keeps most of the searched line.
 
 Linearity
 ~~~~~~~~~
 
-IIP3 comes from a two-tone run on the model at 2.40 and 2.41 GHz, referred to
+IIP3 comes from a two-tone run on the model at 2.40 and 2.41 GHz (in the
+sub-GHz setting at 915 and 916 MHz), referred to
 the available power of the 50 Ω source per tone, taken at −50 dBm per tone,
 where the third-order products rise 3 dB per dB. The model's only nonlinearity
 is the exponential law of M1 and of its cascode, so IIP3 is set by the
 weak-inversion law (an intercept of √8·n·U_T at the gate) and by the voltage
-gain of the input network ahead of the gate. It is least at ss_cold, where U_T
-is smallest, and meets the stretch goal of −15 dBm there by 0.17 dB. Ls
-of 1.9 nH was chosen for it: with 1.5 nH the IIP3 missed the goal, and with
-1.8 nH it met it at ss_cold by only 0.015 dB (see the design failures,
-doc/failures.rst).
+gain of the input network ahead of the gate. At 2.4 GHz it is least at
+ss_cold, where U_T is smallest. Ls of 1.9 nH was chosen for it: with 1.5 nH the
+IIP3 missed the goal, and with 1.7 nH it read −15.09 dBm (see the design
+failures, doc/failures.rst). The stretch goal of −15 dBm is set for 2.4 GHz
+only, and the sub-GHz setting has no IIP3 row. In the sub-GHz setting the IIP3
+is about 9 dB lower, because the input loop's higher Q at 915 MHz raises the
+gate's swing, and with it the gain. From the model bench of the CI run of the
+README:
+
+========= ================ =================
+Corner    IIP3 at 2.4 GHz  IIP3 at 915 MHz
+========= ================ =================
+tt        −12.60 dBm       −22.18 dBm
+ss_cold   −14.62 dBm       −23.40 dBm
+ss_hot    −12.82 dBm       −21.52 dBm
+ff_hot    −10.17 dBm       −20.52 dBm
+========= ================ =================
 
 The model does not compress up to 0 dBm of one tone: its gain rises by 1 dB at
 −21.8 dBm at ss_cold and at −17.7 dBm at ff_hot (``make model-linearity``),
@@ -394,7 +451,10 @@ after the search at 1.2 V, 27 °C and the tt corner. The co-simulated logic draw
 nothing from VDD in that bench. The routed logic draws under a microwatt at
 1 MHz (flow power report at the slow library and 1.28 V, and 0.35 µA during a
 search at 1.08 V in the gate-level SPICE run at ss_cold). Add it to the analog figure for
-the block's total, which stays under 1.0 mW.
+the block's total, which stays under 1.0 mW in the 2.4 GHz setting and under
+0.6 mW in the sub-GHz one. At tt the calib bench reads 0.932 mW in the 2.4 GHz
+setting and 0.462 mW in the sub-GHz one (rows power and power_subghz of the CI
+run of the README, extracted lna_core).
 
 Area
 ----
@@ -449,20 +509,31 @@ VTGT
    drop_error_source_range and the comparator's kickback row).
 
 RF input and the off-core inductors
-   Place Lg = 7.7 nH between the antenna and RFIN, and Ls = 1.9 nH between RFS
-   and VSS, each with a Q of at least 15 at 2.4 GHz. Lg was chosen on the
-   extracted core to centre the input match, and Ls sets both the real part
-   of the input and the IIP3; a smaller Ls raises the gain and lowers the
-   IIP3. Keep the RFS loop short. RFIN
-   carries no DC current and needs no DC path.
+   Each band setting needs its own board:
+
+   ========================= ======================= =======================
+   Board                     Lg (antenna to RFIN)    Ls (RFS to VSS)
+   ========================= ======================= =======================
+   2.4 GHz, BAND low         7.7 nH, Q 15 at 2.4 GHz 1.9 nH, Q 15 at 2.4 GHz
+   863 to 928 MHz, BAND high 58 nH, Q 15 at 900 MHz  0.3 nH, Q 15 at 900 MHz
+   ========================= ======================= =======================
+
+   A Q of at least 15 is assumed in every bench. Both Lg were chosen on the
+   extracted core to centre the input match in their band. At 2.4 GHz Ls sets
+   both the real part of the input and the IIP3; a smaller Ls raises the gain
+   and lowers the IIP3. In the sub-GHz setting the loss of the large Lg gives
+   most of the real part, so Ls is small, and no capacitor is added at the
+   gate. Keep the RFS loop short. RFIN carries no DC current and needs no DC
+   path.
 
 Input-loop resistance
    The extraction gives capacitance only. The gate and wiring resistance of the
-   input loop is estimated from the drawing at 4.4 Ω (2.2 Ω of gate poly,
-   1.0 Ω of gate wiring, 0.67 Ω of RFS wiring and 0.55 Ω of source contacts, see
+   input loop is estimated from the drawing at 4.6 Ω (2.2 Ω of gate poly,
+   1.0 Ω of gate wiring, 0.83 Ω of RFS wiring and 0.55 Ω of source contacts, see
    the layout notes, doc/layout.rst), and every bench that judges gain, noise or
    S11 places it in series at RFIN. Wiring that you add between the pads and
-   RFIN or RFS adds to it at about 0.075 dB of noise figure per ohm.
+   RFIN or RFS adds to it at about 0.085 dB of noise figure per ohm at ss_hot
+   (4.6 against 4.4 Ω, rf bench).
 
 RF output
    After the search RFOUT sits about 150 mV·T/300.15 K below VDD. The figures hold for a load of 150 fF;
@@ -479,17 +550,16 @@ Clock and logic
 Verification status
 -------------------
 
-Every row of the 2.4 GHz setting and of tracking, the stretch IIP3 included, is
-met on the run above, which ended SIGNOFF OPEN only on the rows of the sub-GHz
-setting. That setting is not built yet, so its rows stand open in
-signoff/pending, and the benches refuse band = 1. ``signoff run
-signoff/lna_core.toml`` ends SIGNOFF PASS on the drawn core's DRC, LVS and
-core_gain. One of the project's own stretch rows is missed and listed in
-signoff/pending: the DAC's range at code 31 (1.44 of the nominal 75 µA at worst,
-against at least 1.65). Over the corners and samples of the run every search
-ends on codes 8 to 26, but at the crossing ss 1.08 V 70 °C with low resistors
-one sample of 30 ends on code 31, the top of the range (see the crossing notes,
-doc/crossings.rst), which is also listed as a miss. The layout covers lna_core
-only. The bias filter, the comparator and the tracking probes are simulated from
-their schematics with estimated wire loads, and the search logic co-simulates
-from its RTL in the whole-circuit benches.
+Every row of the 2.4 GHz setting, of tracking and of the sub-GHz setting, the
+stretch IIP3 included, is met on the run above, which ended SIGNOFF PASS.
+``signoff run signoff/lna_core.toml`` ends SIGNOFF PASS on the drawn core's
+DRC, LVS and core_gain. Every project's own stretch row is met, the DAC's range
+at code 31 included (1.71 of the nominal at worst, at least 1.65). One figure of
+the design review is not met and is listed in signoff/pending: the 2.4 GHz noise
+figure at ss_hot is 5.548 dB, 0.45 dB under the 6 dB limit where the review
+asked for 0.5 dB (see the design failures, doc/failures.rst). The model reads
+0.60 to 0.92 dB high at 915 MHz, within the 1 dB of model_gain_subghz but with
+little margin. The layout covers lna_core only. The bias filter, the comparator
+and the tracking probes are simulated from their schematics with estimated wire
+loads, and the search logic co-simulates from its RTL in the whole-circuit
+benches.
