@@ -349,9 +349,12 @@ extracted core at the same corner.
 
 .. include:: datasheet/characteristics.rst
 
-The figures come from one ``signoff run signoff/emelna.toml`` on the commit
-that carries this document, and the logic's from ``make flow``. Each row, its
-corners and its samples are listed in signoff/emelna.limits.toml.
+The figures come from one ``signoff run signoff/emelna.toml`` in the clean-clone
+CI run of commit c28cbff (the commits after it change documents only), and the
+logic's from ``make flow``. Each row, its corners and its samples are listed in
+signoff/emelna.limits.toml. The gain, S11, noise and calibrated-gain plots come
+from the same run; the search transient plot was not drawn again and comes from
+the drawing before the BAND strap.
 
 Gain and match
 ~~~~~~~~~~~~~~
