@@ -482,3 +482,15 @@ uncalibrated gain 13.6107 against 13.6109 dB, the same code, drop error and
 power, and the gate offset within 0.3 µV; the deck of the sub-GHz setting at
 tt took 77 against 110 s, with 20.7275 against 20.7282 dB. Each tone's own
 truncation error still sets the fine steps inside it.
+
+make noise-table lost its device listing
+----------------------------------------
+
+``make noise-table`` stopped with "no onoise_spectrum" on the drawing with the
+BAND strap. When the rf bench took the band setting, its noise run lost the
+points-per-summary argument and the ``print all`` that list each device's
+noise, which benches/noise_table.py groups by block. The bench now gives both
+when the band has one noise frequency (2.4 GHz). The table then put the load at
+0%, because the extraction names the node between R_D1 and R_D2 after its
+instance (xamp_dx); noise_table.py now counts R_D1, R_D2 and the bypass switch
+MBY, which it lists apart.

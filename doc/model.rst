@@ -251,6 +251,12 @@ Band Corner  Code of the  Code of the  Transistors (dB) Model (dB) Error (dB) II
 1    ff_hot  16           16           21.267           21.501     0.234      −19.00
 ==== ======= ============ ============ ================ ========== ========== ===========
 
+These schematic runs predate ``c_in``, the sub-GHz board of 58 nH and 0.3 nH
+and the drawing with the BAND strap. The model bench of the clean-clone CI run
+of the README, on the extracted core with ``c_in``, reads 0.23 to 0.31 dB low
+at 2.4 GHz and 0.60 to 0.91 dB high at 915 MHz (see the README and the design
+failures).
+
 The model finds the transistors' code at every corner in both settings. It is
 within 0.137 dB of the transistors at band 0 against the 1 dB of model_gain,
 and within 0.348 dB at band 1 against the 1 dB of model_gain_subghz, always
