@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_amp lna_replica bias_dac bias_filter strongarm track_probe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all python-packages netlists cosim layout layout-picture test calib noise-table clean
+.PHONY: all python-packages netlists cosim layout macro block-wiring layout-picture test calib noise-table clean
 
-all: python-packages netlists cosim layout model flow
+all: python-packages netlists cosim layout model flow macro
 
 # Install the pinned Python packages that the benches and tests import
 PYTHON_STAMP := build/python-packages.stamp
@@ -29,21 +29,47 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(@D) --netlist_filename $(@F) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Draw the core in Magic
+# Draw each block in Magic, each in a folder of its own
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN := lna_core strongarm bias_filter track_probe
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LAYOUT := build/layout/lna_core.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/lna_core.tcl layout/core_rf.tcl layout/core_dac.tcl
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null > magic.log 2>&1 \
+build/layout/lna_core.gds: layout/core_rf.tcl layout/core_dac.tcl
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 \
 		|| { cat magic.log; exit 1; }
-	@test -f $@ || { cat $(@D)/magic.log; echo "Magic wrote no $@"; exit 1; }
+	@test -f build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "Magic wrote no $*.gds"; exit 1; }
+	mv build/layout/$*/$*.gds $@
 
-# Draw the committed picture of the layout
-layout-picture: $(LAYOUT)
+# Join the drawn blocks and the routed logic into the macro, with its LEF
+MACRO := build/layout/emelna_macro.gds
+
+macro: $(MACRO)
+
+$(MACRO): layout/emelna_macro.tcl $(LAYOUTS) build/flow/flow_report.txt
+	@rm -rf build/layout/emelna_macro && mkdir -p build/layout/emelna_macro
+	cd build/layout/emelna_macro && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/emelna_macro.tcl < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@for view in gds lef; do test -f build/layout/emelna_macro/emelna_macro.$$view \
+		|| { cat build/layout/emelna_macro/magic.log; echo "Magic wrote no emelna_macro.$$view"; exit 1; }; done
+	mv build/layout/emelna_macro/emelna_macro.lef build/layout/emelna_macro.lef
+	mv build/layout/emelna_macro/emelna_macro.gds $@
+
+# Write the wiring loads between the blocks from the macro's extraction
+block-wiring: $(MACRO) $(LAYOUTS)
+	signoff extract signoff/emelna_macro.toml emelna_macro --out build/block-wiring
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell --out build/block-wiring || exit 1; done
+	python3 layout/block_wiring.py build/extracted spice/block_wiring.spice
+
+# Draw the committed pictures of the core and the macro
+layout-picture: $(LAYOUT) $(MACRO)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(MACRO) doc/emelna_macro_layout.png
 
 include rtl/logic.mk
 include model/model.mk
@@ -51,16 +77,32 @@ include flow/flow.mk
 include doc/plots.mk
 include sweeps/sweeps.mk
 
-# Run the reader tests, then every sign-off configuration
+# Run the reader tests, then every sign-off configuration. The drawn blocks
+# and the macro run one after another on two cores beside the whole circuit,
+# whose own runs take the other cores, and their logs are printed after it.
+WHOLE_CONFIG := signoff/emelna.toml
+BLOCK_CONFIGS := $(filter-out $(WHOLE_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	@start=$$(date +%s); python3 -m pytest || exit 1; \
 		echo "== pytest took $$(($$(date +%s) - start)) s"
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; \
+	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*.log; \
+	( failed=0; for config in $(BLOCK_CONFIGS); do \
+		log=build/signoff-logs/$$(basename $$config .toml).log; \
 		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		echo "== signoff run $$config took $$(($$(date +%s) - start)) s"; \
-	done
+		signoff run -j 2 $$config > $$log 2>&1 || failed=1; \
+		echo "== signoff run $$config took $$(($$(date +%s) - start)) s" >> $$log; \
+	done; exit $$failed ) & blocks=$$!; \
+	echo "signoff run $(WHOLE_CONFIG)"; \
+	start=$$(date +%s); \
+	signoff run $(WHOLE_CONFIG); whole=$$?; \
+	echo "== signoff run $(WHOLE_CONFIG) took $$(($$(date +%s) - start)) s"; \
+	wait $$blocks; status=$$?; \
+	for config in $(BLOCK_CONFIGS); do \
+		echo "signoff run $$config"; \
+		cat build/signoff-logs/$$(basename $$config .toml).log 2>/dev/null || echo "not run"; \
+	done; \
+	test $$whole -eq 0 && test $$status -eq 0
 
 # Run the calibration bench once at the typical corner of the 2.4 GHz setting
 calib: all

@@ -469,17 +469,83 @@ Area
    * - Part
      - Size
      - Area
+   * - emelna_macro, the whole IP
+     - 150.5 × 395.0 µm
+     - 59 448 µm²
    * - lna_core, drawn
      - 118.5 × 152 µm
      - 18 012 µm²
+   * - strongarm, drawn
+     - 54.0 × 108.9 µm
+     - 5 881 µm²
+   * - bias_filter, drawn
+     - 73.9 × 36.4 µm
+     - 2 690 µm²
+   * - track_probe, drawn
+     - 28.0 × 19.0 µm
+     - 532 µm²
    * - emelna_sar, routed
      - 80 × 80 µm die
      - 6400 µm² (790 µm² of cells)
-   * - bias_filter, strongarm
-     - not drawn
-     -
 
-.. image:: lna_core_layout.png
+Macro
+-----
+
+The IP is delivered as one macro, emelna_macro, with its GDS
+(``build/layout/emelna_macro.gds``, from ``make macro``) and a LEF written by
+Magic from the layout (``build/layout/emelna_macro.lef``, CLASS BLOCK, everything
+but the pins under an obstruction). It holds the core, the comparator, the bias
+filter, the tracking probes and the routed search logic, joined by explicit
+wires, and uses metal1 to metal5. The layout notes for the macro
+(doc/macro.rst) give its floorplan and the wiring between the blocks.
+
+.. image:: emelna_macro_layout.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 44
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (µm, from the lower-left corner)
+   * - RFS, RFIN
+     - west
+     - metal3
+     - y 182.0 to 186.9, y 192.0 to 200.0
+   * - RFOUT
+     - east
+     - metal3
+     - y 215.6 to 216.9
+   * - VTGT
+     - east
+     - metal3
+     - y 325.15 to 326.15
+   * - IREF, PD
+     - south
+     - metal2
+     - x 10.06 to 10.38, x 12.84 to 13.16
+   * - CLK, EN, TRACK, DONE
+     - south
+     - metal2
+     - x 40.01, 50.13, 60.25, 70.37 (0.14 wide)
+   * - CODE4 to CODE0, BAND
+     - south
+     - metal2
+     - x 103, 105, 107, 109, 111, 113 (0.4 wide)
+   * - VSS, VDD
+     - south
+     - metal5
+     - x 133.5 to 136.5, x 138.1 to 141.1
+
+VSS and VDD are metal5 straps, 3 µm wide, that run from the south edge to
+y = 392.9 µm, and every block of the macro takes its ground and supply from
+them. The LEF gives each supply pin as the south end of its strap, below its
+first via. Join both straps to your grid along their length where you can; from
+the south edge to the core they have about 2.5 Ω each. RFIN and RFS sit beside
+each other on the west edge for the off-core Lg and Ls, and RFOUT leaves on the
+east edge toward the next stage. Keep your own wiring out of the macro's area:
+it uses metal5 above the logic and the comparator.
 
 Integration
 -----------

@@ -494,3 +494,83 @@ when the band has one noise frequency (2.4 GHz). The table then put the load at
 0%, because the extraction names the node between R_D1 and R_D2 after its
 instance (xamp_dx); noise_table.py now counts R_D1, R_D2 and the bypass switch
 MBY, which it lists apart.
+
+Comparator decided the wrong way on its first extraction
+--------------------------------------------------------
+
+The first drawing of the comparator decided a −0.1 mV input the wrong way in
+the decision-time deck, with the trip at −0.29 mV on the extraction. TAIL
+coupled 0.6 fF more into GN than into GP and 0.13 fF more into DP than into
+DN, and its fall of about 0.9 V at EVAL turned this into a differential kick.
+The tail track ran above GN's outer track, M11's and M12's TAIL strips sat off
+the axis, and the drain and gate tracks had unequal lengths. Every pair track
+now spans the whole array, both TAIL strips lie on the axis, and both sides of
+the pair's ring carry grounded shields on metal2 and metal3. The trip is now
+−12.5 µV with ideal sources.
+
+The same drawing coupled EVAL 1.16 fF into XP and 0.58 fF into XN, because XP
+ran beside EVAL and XN beside HOLD, and HOLD dropped on one side only. EVAL now
+comes down on the axis onto two bars placed symmetrically about the XP and XN
+tracks, the channel runs HOLD, XP, XN, HOLD, and HOLD drops on both sides
+(0.226 against 0.229 fF). CLK crossed under the GP riser with 0.124 fF, about
+60 µV of kick at the falling edge; it now crosses on metal1 under a grounded
+metal2 shield (0.029 fF).
+
+M12 drawn as one device of two 0.5 um fingers broke DRC and LVS, because the
+kit's procedure staggers the gate heads of such narrow fingers and one head
+shorted the middle strip. It is two mirrored devices. Risers of VSS and GP
+within 1.34 um of a MIM broke capm.11; the capacitors were raised and the
+risers end 1.4 um below them.
+
+Bias filter spacing rules around the MIM units
+----------------------------------------------
+
+The first FILT bus sat 0.4 um above the MIM bottom plates and the two units
+were 1.0 um apart, against 1.34 um from a MIM to unrelated metal3 and 1.2 um
+from a bottom plate to other metal3, where the neighbouring unit's bottom plate
+counts as unrelated (capm.11 in Magic, capm.2b_a in KLayout). The gap between
+the bottom plates also broke Magic's wide-metal spacing (met3.3c). The bus now
+sits 1.3 um above the plates and the units are 1.6 um apart. The PD pull-down
+drawn with gate contacts at both ends left the unused upper head as a metal1
+island under the minimum area; it is contacted at its lower end only.
+
+Probe ratio row misread the probes' tolerance
+---------------------------------------------
+
+The first row on track_probe alone asked for the upper probe's current over the
+lower one's to lie within 2 ± 0.2, with DREP at the target drop. The drawn cell
+read 2.29 at tt, 2.13 at ss_cold, 2.12 at ss_hot and 2.34 at ff_hot, on the
+extraction and within 0.02 of the schematic. MPL has only the replica drop
+across it and runs at the edge of saturation, as the tracking notes say, so
+the lower probe gives about 0.44 of a step, not 0.5. A 1.8 to 2.2 band on the
+ratio holds each probe far tighter than the 20% at which the tracking window
+would narrow to 0.2 step, and tighter than the whole-circuit rows probe_low
+(0.4 to 0.6) and probe_high (0.8 to 1.2). The row now reads each probe against
+one DAC unit in saturation with the limits of those rows (probe_low_block and
+probe_high_block), and the device sizes are unchanged.
+
+Kit cells broken by Magic writing them again
+--------------------------------------------
+
+The first macro failed KLayout's npc.2 (NPC spacing) at eight places inside
+the routed logic. Magic had read the flow's GDS into its own layers and wrote
+the kit's cells again, with NPC drawn around each poly contact apart instead of
+merged. The macro script now reads the flow's GDS with ``gds readonly true``,
+which writes the kit's cells as the flow gave them. In that GDS the flow draws
+the last 0.34 to 0.78 um of each pin on the pin layer alone, so the macro's
+wires to the logic pins left gaps that broke met3.2 and LVS; the script now
+paints each pin's width from the block's edge to its drawn metal.
+
+Macro search too slow for CI as first written
+---------------------------------------------
+
+The first macro bench ran calib's timeline (PD falls at 2 us, EN at 4.6 us, a
+tone before and after the search, 15.8 us in all) on the whole extracted macro
+with the logic as transistors. After 20 minutes of CPU time it had not ended:
+each time point costs 40 to 75 ms with 2 364 devices and 6 682 capacitors,
+about 30 times a calib time point. The bench now starts the search 0.7 us after
+PD falls (the first decision comes 2.7 us after it, when the filter has
+settled), keeps only the tone after the search, and uses KLU. At tt that run
+took 13 minutes of CPU time without KLU and 8.3 minutes with it, both ending on
+code 12 with 12.834 and 12.835 dB. It runs beside the whole-circuit
+configuration in CI.

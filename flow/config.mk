@@ -29,3 +29,6 @@ export PLACE_DENSITY = 0.3
 # Repeatable runs
 export OR_SEED = 1
 export NUM_CORES ?= 2
+
+# Pins placed for the macro's wiring
+export IO_CONSTRAINTS = $(FLOW_CONFIG_DIR)/io.tcl

@@ -89,9 +89,12 @@ def read_net_capacitance(path):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: spice_netlist.py ROUTED.v ROUTED.spef KIT_CELLS.spice OUT.spice")
-    verilog, spef, kit, output = (Path(argument) for argument in sys.argv[1:])
+    arguments = sys.argv[1:]
+    wiring = "--no-wiring" not in arguments
+    arguments = [argument for argument in arguments if argument != "--no-wiring"]
+    if len(arguments) != 4:
+        fail("usage: spice_netlist.py [--no-wiring] ROUTED.v ROUTED.spef KIT_CELLS.spice OUT.spice")
+    verilog, spef, kit, output = (Path(argument) for argument in arguments)
 
     print(f"spice netlist: reading {verilog}", flush=True)
     ports, instances = read_verilog(verilog)
@@ -122,9 +125,13 @@ def main():
         lines.append(f"x{index} {' '.join(nodes)} {master}")
 
     # Add the routed wiring of each net as one capacitor to VSS
+    # The copy for layout-versus-schematic leaves the wiring out, because its
+    # layout carries the real wires.
     strays = sorted(set(capacitance) - connected)
     if strays:
         fail(f"the SPEF names nets that no cell pin reaches: {', '.join(strays)}")
+    if not wiring:
+        capacitance = {}
     for index, (net, value) in enumerate(sorted(capacitance.items())):
         lines.append(f"cwire{index} {net} VSS {value:.4g}")
     lines.append(".ends")
