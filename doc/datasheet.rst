@@ -342,15 +342,16 @@ is the tt corner without mismatch, or the mean of the tt samples where no such
 run exists. The gain is the voltage gain from the available source voltage
 (half the EMF of the 50 Ω source) to RFOUT with the 150 fF load, at 2.4 GHz
 with BAND low and at 915 MHz with BAND high, each on its own board.
-"Extracted" means lna_core simulated from its extracted layout (capacitance
-only), with the bias filter and the comparator from their schematics; "model"
+"Extracted" means lna_core, the bias filter, the comparator and the tracking
+probes simulated from their extracted layouts (capacitance only), with the
+wiring between them from the macro's extraction; "model"
 means the Verilog-A model with its parameters from block simulations of the
 extracted core at the same corner.
 
 .. include:: datasheet/characteristics.rst
 
 The figures come from one ``signoff run signoff/emelna.toml`` in the clean-clone
-CI run of commit c28cbff (the commits after it change documents only), and the
+CI run of commit 584f46b (the commits after it change documents only), and the
 logic's from ``make flow``. Each row, its corners and its samples are listed in
 signoff/emelna.limits.toml. The gain, S11, noise and calibrated-gain plots come
 from the same run; the search transient plot was not drawn again and comes from
@@ -364,9 +365,8 @@ Gain and match
 The plot shows both band settings, each on its own board. At 2.4 GHz S11 stays
 below −21.8 dB from 2.35 to 2.45 GHz at every corner, and in the sub-GHz
 setting below −12.2 dB from 863 to 928 MHz, with the real load on the output
-(rf bench, ``signoff sim signoff/emelna.toml rf --corner
-tt,ss_cold,ss_hot,ff_hot``, extracted lna_core). The gain at 915 MHz after the
-search is about 8 dB above that at 2.4 GHz, 20.5 to 21.7 dB over every corner
+(rf bench of the same run, extracted blocks). The gain at 915 MHz after the
+search is about 8 dB above that at 2.4 GHz, 20.4 to 21.6 dB over every corner
 and sample of that run, because the series input loop has a higher Q there and
 the load's reactance is larger: the search fixes gm·R_D in both bands, not the
 gain at the band's frequency.
@@ -457,7 +457,9 @@ search at 1.08 V in the gate-level SPICE run at ss_cold). Add it to the analog f
 the block's total, which stays under 1.0 mW in the 2.4 GHz setting and under
 0.6 mW in the sub-GHz one. At tt the calib bench reads 0.932 mW in the 2.4 GHz
 setting and 0.462 mW in the sub-GHz one (rows power and power_subghz of the CI
-run of the README, extracted lna_core).
+run of the README, extracted blocks). One search of the whole extracted macro,
+the logic as its extracted transistors, reads 0.933 mW at tt after the search
+(macro_calib bench of ``signoff/emelna_macro.toml`` in the same CI run).
 
 Area
 ----
@@ -621,14 +623,17 @@ Verification status
 
 Every row of the 2.4 GHz setting, of tracking and of the sub-GHz setting, the
 stretch IIP3 included, is met on the run above, which ended SIGNOFF PASS.
-``signoff run signoff/lna_core.toml`` ends SIGNOFF PASS on the drawn core's
-DRC, LVS and core_gain. Every project's own stretch row is met, the DAC's range
+The configurations of the drawn core, the comparator, the bias filter, the
+tracking probes and the macro each end SIGNOFF PASS on their DRC, LVS and row
+on the block alone, and the macro's on its LEF and on one search of the whole
+extracted macro (12.83 dB at tt). Every project's own stretch row is met, the DAC's range
 at code 31 included (1.71 of the nominal at worst, at least 1.65). One figure of
 the design review is not met and is listed in signoff/pending: the 2.4 GHz noise
 figure at ss_hot is 5.548 dB, 0.45 dB under the 6 dB limit where the review
 asked for 0.5 dB (see the design failures, doc/failures.rst). The model reads
 0.60 to 0.92 dB high at 915 MHz, within the 1 dB of model_gain_subghz but with
-little margin. The layout covers lna_core only. The bias filter, the comparator
-and the tracking probes are simulated from their schematics with estimated wire
-loads, and the search logic co-simulates from its RTL in the whole-circuit
-benches.
+little margin. Every block is simulated from its extraction in the
+whole-circuit benches, where the search logic co-simulates from its RTL. The
+routed logic runs as the kit's cell SPICE in the logic_gates row and as its
+extracted transistors in the macro's search. Antenna and density rules are not
+run on any layout.

@@ -20,9 +20,18 @@ and times the final database in OpenROAD. In that database it also counts the
 flip-flops that TRACK and EN reach and times the strobe gate. It then writes
 build/flow/flow_report.txt, which the logic_flow bench reads. A second step,
 flow/spice_netlist.py, writes the routed netlist as the kit's cell SPICE to
-build/flow/emelna_sar.spice. Every output of the flow stays in build/flow, and
-its log is build/flow/flow.log. The target fails when the stock flow fails, and
-it reruns only when the RTL, flow/config.mk, the SDC or the script has changed.
+build/flow/emelna_sar.spice, and again with no wiring capacitors to
+build/flow/emelna_sar_cells.spice, the schematic of the logic in the macro's
+LVS. Every output of the flow stays in build/flow, and its log is
+build/flow/flow.log. The target fails when the stock flow fails, and it reruns
+only when the RTL, flow/config.mk, flow/io.tcl, the SDC or the script has
+changed.
+
+flow/io.tcl places every pin for the macro (doc/macro.rst): CODE4 to CODE0 and
+HALF on the top edge, each 20 um left of its DAC input on the core, PD on the
+left edge, CLK, EN, TRACK and DONE on the bottom edge, which is the macro's
+own, and STROBE, CMP, PROBE_LOW and PROBE_HIGH on the right edge toward the
+channel that carries them to the comparator and the probes.
 
 The flow uses 2 cores unless you set ``NUM_CORES`` (``make flow NUM_CORES=4``).
 The stock flow is called as::

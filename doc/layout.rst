@@ -5,8 +5,11 @@ lna_core (the amplifier, the replica and the bias DAC) is drawn in Magic by
 ``layout/lna_core.tcl``, which places the kit's devices with the kit's own
 device procedures and joins them by explicit wires. The amplifier and replica
 part is drawn by ``layout/core_rf.tcl`` and the DAC by ``layout/core_dac.tcl``.
-``make layout`` writes ``build/layout/lna_core.gds``, and ``make
-layout-picture`` draws ``doc/lna_core_layout.png`` from it with KLayout.
+``make layout`` writes ``build/layout/lna_core.gds`` and the GDS of the other
+drawn blocks, and ``make layout-picture`` draws ``doc/lna_core_layout.png``
+from it with KLayout. The comparator, the bias filter, the tracking probes and
+the macro that joins them to the core and the logic are described in the
+macro notes, doc/macro.rst.
 
 .. image:: lna_core_layout.png
 

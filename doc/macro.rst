@@ -64,8 +64,9 @@ ss_hot   151.0 ns     125.9 ns
 ff_hot   51.1 ns      43.6 ns
 ======== ============ ==========
 
-The extracted figures come from ``signoff run signoff/strongarm.toml``, and the
-schematic figures from the same deck on the schematic. The drawing is 18 to
+The extracted figures come from ``signoff run signoff/strongarm.toml`` (the
+CI run of commit 584f46b gives the same within 0.1 ns), and the schematic
+figures from the same deck on the schematic. The drawing is 18 to
 30% slower, which comes from the wiring on DP and DN (44 fF each) and on XP and
 XN (15 fF each).
 
@@ -253,10 +254,11 @@ The macro's own row
 macro_function_tt runs ``benches/macro_calib.sp`` on the whole extracted macro,
 with the logic as its extracted transistors: PD falls at 0.3 us, EN rises at
 1 us, one search runs at 1 MHz, and a 2.4 GHz tone 1.5 us after DONE gives the
-calibrated gain. At tt it ends the search on
-code 12, 7.51 us after EN, with 12.83 dB of calibrated gain and 0.933 mW from
-the supply (``signoff sim signoff/emelna_macro.toml macro_calib --corner tt``;
-the CI run below gives the signed-off figure). The corners are left to the rows
-of ``signoff/emelna.toml``, which simulate the same drawn blocks with the
-wiring between them, because one search of the macro takes about 8 minutes of
-CPU time.
+calibrated gain. In the clean-clone CI run of commit 584f46b, where
+``signoff run signoff/emelna_macro.toml`` ended SIGNOFF PASS, the search at tt
+ended on code 12, 7.51 us after EN, with 12.83 dB of calibrated gain and
+0.933 mW from the supply, against code 12 and 12.65 dB in the row function_tt
+of ``signoff/emelna.toml``, where the logic co-simulates from its RTL. The
+corners are left to the rows of ``signoff/emelna.toml``, which simulate the
+same drawn blocks with the wiring between them, because one search of the
+macro takes 553 s of ngspice time.

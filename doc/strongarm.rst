@@ -57,8 +57,10 @@ At the falling edge of CLK an inverter raises HOLD and opens the switches. Two
 gate delays later EVAL turns on the tail and releases the precharge. The tail
 (M11, W/L = 0.5/1) is weak on purpose, so the input pair integrates in weak
 inversion before the cross-coupled NMOS pair takes over. This divides the
-mismatch of M3 and M4 by about five at the input. The decision takes 44 to
-171 ns at 0.1 mV of input, depending on the corner.
+mismatch of M3 and M4 by about five at the input. On the schematic the
+decision takes 44 to 171 ns at 0.1 mV of input, depending on the corner, and
+on the drawn cell's extraction 51 to 196 ns (see the macro notes,
+doc/macro.rst, for the drawing).
 
 XP and XN drive two inverters, and their outputs SET and RESETB (RESET inverted
 once more) feed a C-element that stores CMP. The C-element changes its state

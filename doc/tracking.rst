@@ -53,9 +53,10 @@ inverters pfet 1/0.15, nfet 0.5/0.15   switch drive from PROBE_LOW, PROBE_HIGH
 The plan left the probes' place open among bias_dac, lna_replica and a leaf of
 their own. A leaf of their own leaves the DAC's common-centroid array and the
 replica row of the drawn core as they were, at the cost of one more pin on
-lna_core. The probes are drawn with the comparator and the bias filter in the
-macro of the next layout step. Until then they are simulated from their
-schematic, with 10 fF of estimated wiring on GREF in emelna_core.
+lna_core. The probes are drawn (layout/track_probe.tcl, see the macro notes,
+doc/macro.rst), and every whole-circuit bench simulates them from their
+extraction, with the 52 fF of the macro's GREF route between the core and the
+probes.
 
 MPL has only the replica drop across it, 137 to 172 mV over the corners, so it
 runs close to the edge of saturation. Its current falls well short of half a
