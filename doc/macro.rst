@@ -70,6 +70,13 @@ figures from the same deck on the schematic. The drawing is 18 to
 30% slower, which comes from the wiring on DP and DN (44 fF each) and on XP and
 XN (15 fF each).
 
+In ``signoff/emelna.toml`` the comparator's offset row (strongarm_offset, 8
+samples at tt) now runs on the extraction and reads 0.075 to 1.325 mV. Its
+samples 7 and 8 gave exactly the offsets of samples 1 and 2 (−0.925 and
+0.625 mV) although their seeds differ, where the schematic gives eight
+different offsets, so on the extraction that row holds six distinct draws. The
+cause was not traced.
+
 Bias filter
 -----------
 
