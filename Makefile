@@ -38,30 +38,31 @@ LAYOUT := build/layout/lna_core.gds
 layout: $(LAYOUTS)
 
 build/layout/lna_core.gds: layout/core_rf.tcl layout/core_dac.tcl
+$(LAYOUTS): layout/draw.tcl
+
+# Run one layout script in a fresh folder and take out the views it wrote
+define magic_draw
+	@rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@for view in $(2); do test -f build/layout/$(1)/$(1).$$view \
+		|| { cat build/layout/$(1)/magic.log; echo "Magic wrote no $(1).$$view"; exit 1; }; \
+		mv build/layout/$(1)/$(1).$$view build/layout/$(1).$$view; done
+endef
 
 build/layout/%.gds: layout/%.tcl
-	@rm -rf build/layout/$* && mkdir -p build/layout/$*
-	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 \
-		|| { cat magic.log; exit 1; }
-	@test -f build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "Magic wrote no $*.gds"; exit 1; }
-	mv build/layout/$*/$*.gds $@
+	$(call magic_draw,$*,gds)
 
 # Join the drawn blocks and the routed logic into the macro, with its LEF
 MACRO := build/layout/emelna_macro.gds
 
 macro: $(MACRO)
 
-$(MACRO): layout/emelna_macro.tcl $(LAYOUTS) build/flow/flow_report.txt
-	@rm -rf build/layout/emelna_macro && mkdir -p build/layout/emelna_macro
-	cd build/layout/emelna_macro && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/emelna_macro.tcl < /dev/null > magic.log 2>&1 \
-		|| { cat magic.log; exit 1; }
-	@for view in gds lef; do test -f build/layout/emelna_macro/emelna_macro.$$view \
-		|| { cat build/layout/emelna_macro/magic.log; echo "Magic wrote no emelna_macro.$$view"; exit 1; }; done
-	mv build/layout/emelna_macro/emelna_macro.lef build/layout/emelna_macro.lef
-	mv build/layout/emelna_macro/emelna_macro.gds $@
+$(MACRO): layout/emelna_macro.tcl layout/draw.tcl $(LAYOUTS) build/flow/flow_report.txt
+	$(call magic_draw,emelna_macro,lef gds)
 
 # Write the wiring loads between the blocks from the macro's extraction
-block-wiring: $(MACRO) $(LAYOUTS)
+block-wiring: $(MACRO)
 	signoff extract signoff/emelna_macro.toml emelna_macro --out build/block-wiring
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell --out build/block-wiring || exit 1; done
 	python3 layout/block_wiring.py build/extracted spice/block_wiring.spice

@@ -1,32 +1,6 @@
 # bias_filter layout
 
-# Paint a layer over a rectangle in microns
-proc filter_paint {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Drop a via with both of its metals grown around it
-proc filter_via {via x1 y1 x2 y2} {
-    set metals [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $via]
-    foreach metal $metals {
-        filter_paint $metal [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    }
-    filter_paint $via $x1 $y1 $x2 $y2
-}
-
-# Label a net on one metal
-proc filter_label {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-}
-
-# Place one kit device with the lower-left corner of its boundary at (x, y)
-proc filter_device {name device x y args} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::$device $name {*}$args
-    select clear
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 load bias_filter
 
@@ -34,16 +8,16 @@ set width 73.9
 set height 36.4
 
 # VSS strap along the bottom edge over a substrate tap row
-filter_paint m3 0.0 0.0 $width 2.4
-filter_paint psd 0.5 0.9 [expr {$width - 0.5}] 1.4
-filter_paint psc 0.62 1.065 [expr {$width - 0.62}] 1.235
-filter_paint li 0.54 1.065 [expr {$width - 0.54}] 1.235
-filter_paint mcon 0.62 1.065 [expr {$width - 0.62}] 1.235
-filter_paint m1 0.4 0.75 [expr {$width - 0.4}] 1.55
-filter_paint via1 0.5 0.85 [expr {$width - 0.5}] 1.45
-filter_paint m2 0.4 0.4 [expr {$width - 0.4}] 2.1
-filter_paint via2 0.5 1.65 [expr {$width - 0.5}] 1.95
-filter_label VSS m3 0.0 0.0 $width 2.4
+draw_paint m3 0.0 0.0 $width 2.4
+draw_paint psd 0.5 0.9 [expr {$width - 0.5}] 1.4
+draw_paint psc 0.62 1.065 [expr {$width - 0.62}] 1.235
+draw_paint li 0.54 1.065 [expr {$width - 0.54}] 1.235
+draw_paint mcon 0.62 1.065 [expr {$width - 0.62}] 1.235
+draw_paint m1 0.4 0.75 [expr {$width - 0.4}] 1.55
+draw_paint via1 0.5 0.85 [expr {$width - 0.5}] 1.45
+draw_paint m2 0.4 0.4 [expr {$width - 0.4}] 2.1
+draw_paint via2 0.5 1.65 [expr {$width - 0.5}] 1.95
+draw_label VSS m3 0.0 0.0 $width 2.4
 
 # R_f between two dummies at the kit's pitch, heads at the bottom and top
 set res_y 3.6
@@ -52,7 +26,7 @@ set pitch 0.83
 set res_x {}
 foreach name {res_dummy_0 res_f res_dummy_1} index {0 1 2} {
     set x [expr {1.0 + $pitch * $index}]
-    filter_device $name sky130_fd_pr__res_high_po_0p35 $x $res_y l 27 guard 0
+    draw_device $name sky130_fd_pr__res_high_po_0p35 $x $res_y l 27 guard 0
     lappend res_x [expr {$x + 0.175}]
 }
 lassign $res_x dummy_left res_centre dummy_right
@@ -60,35 +34,35 @@ set res_top [expr {$res_y + $res_length}]
 
 # Tie both heads of each dummy to the tap row along its own body
 foreach xc [list $dummy_left $dummy_right] {
-    filter_paint m1 [expr {$xc - 0.125}] 0.75 [expr {$xc + 0.125}] [expr {$res_top - 0.03}]
+    draw_paint m1 [expr {$xc - 0.125}] 0.75 [expr {$xc + 0.125}] [expr {$res_top - 0.03}]
 }
 
 # Take VB from the lower head of R_f to the left edge
-filter_via via1 [expr {$res_centre - 0.14}] 4.1 [expr {$res_centre + 0.14}] 4.7
-filter_paint m2 0.0 4.03 [expr {$res_centre + 0.21}] 4.77
-filter_via via2 0.15 4.1 0.75 4.7
-filter_paint m3 0.0 3.8 1.2 5.0
-filter_label VB m3 0.0 3.8 1.2 5.0
+draw_via via1 [expr {$res_centre - 0.14}] 4.1 [expr {$res_centre + 0.14}] 4.7
+draw_paint m2 0.0 4.03 [expr {$res_centre + 0.21}] 4.77
+draw_via via2 0.15 4.1 0.75 4.7
+draw_paint m3 0.0 3.8 1.2 5.0
+draw_label VB m3 0.0 3.8 1.2 5.0
 
 # C_f: two MIM units side by side, bottom plates on the VSS strap
 set cap_y 2.4
 set cap_x {7.5 40.96}
 foreach name {cap_f_0 cap_f_1} x $cap_x {
-    filter_device $name sky130_fd_pr__cap_mim_m3_1 $x $cap_y w 30 l 30
+    draw_device $name sky130_fd_pr__cap_mim_m3_1 $x $cap_y w 30 l 30
 }
 
 # FILT bus above the MIMs, from the upper head of R_f to both top plates
 set bus_y1 34.1
 set bus_y2 35.3
-filter_paint m3 1.6 $bus_y1 [expr {[lindex $cap_x 1] + 31.5}] $bus_y2
-filter_via via1 [expr {$res_centre - 0.14}] 34.2 [expr {$res_centre + 0.14}] 34.6
-filter_via via2 [expr {$res_centre - 0.14}] 34.2 [expr {$res_centre + 0.14}] 34.6
+draw_paint m3 1.6 $bus_y1 [expr {[lindex $cap_x 1] + 31.5}] $bus_y2
+draw_via via1 [expr {$res_centre - 0.14}] 34.2 [expr {$res_centre + 0.14}] 34.6
+draw_via via2 [expr {$res_centre - 0.14}] 34.2 [expr {$res_centre + 0.14}] 34.6
 foreach x $cap_x {
-    filter_paint m4 [expr {$x + 12.0}] 32.0 [expr {$x + 18.0}] $bus_y2
-    filter_paint via3 [expr {$x + 12.2}] [expr {$bus_y1 + 0.2}] [expr {$x + 17.8}] [expr {$bus_y2 - 0.2}]
+    draw_paint m4 [expr {$x + 12.0}] 32.0 [expr {$x + 18.0}] $bus_y2
+    draw_paint via3 [expr {$x + 12.2}] [expr {$bus_y1 + 0.2}] [expr {$x + 17.8}] [expr {$bus_y2 - 0.2}]
 }
-filter_paint m3 39.2 $bus_y2 40.7 $height
-filter_label FILT m3 39.2 [expr {$height - 1.0}] 40.7 $height
+draw_paint m3 39.2 $bus_y2 40.7 $height
+draw_label FILT m3 39.2 [expr {$height - 1.0}] 40.7 $height
 
 # PD pull-down in the gap beside R_f, drain next to the FILT head. The gate
 # is contacted at the lower end only, because a lone upper gate head is below
@@ -96,26 +70,26 @@ filter_label FILT m3 39.2 [expr {$height - 1.0}] 40.7 $height
 set mpd_x 5.2
 set mpd_y 30.0
 set diff_y [expr {$mpd_y + 0.155}]
-filter_device mpd sky130_fd_pr__nfet_01v8 [expr {$mpd_x - 0.79}] [expr {$mpd_y - 1.13}] \
+draw_device mpd sky130_fd_pr__nfet_01v8 [expr {$mpd_x - 0.79}] [expr {$mpd_y - 1.13}] \
     w 1 l 0.15 nf 1 guard 1 topc 0 botc 1
 
 # Tie the source and the tap ring to the right dummy's ground line
-filter_paint m1 [expr {$dummy_right - 0.125}] [expr {$diff_y - 0.25}] [expr {$mpd_x - 0.105}] [expr {$diff_y + 0.25}]
-filter_paint mcon [expr {$mpd_x - 0.875}] [expr {$diff_y - 0.2}] [expr {$mpd_x - 0.705}] [expr {$diff_y + 0.2}]
+draw_paint m1 [expr {$dummy_right - 0.125}] [expr {$diff_y - 0.25}] [expr {$mpd_x - 0.105}] [expr {$diff_y + 0.25}]
+draw_paint mcon [expr {$mpd_x - 0.875}] [expr {$diff_y - 0.2}] [expr {$mpd_x - 0.705}] [expr {$diff_y + 0.2}]
 
 # Lift the drain onto the FILT bus
-filter_paint m1 [expr {$mpd_x + 0.105}] [expr {$diff_y - 0.25}] [expr {$mpd_x + 1.5}] [expr {$diff_y + 0.25}]
-filter_via via1 [expr {$mpd_x + 1.1}] [expr {$diff_y - 0.14}] [expr {$mpd_x + 1.4}] [expr {$diff_y + 0.14}]
-filter_paint m2 [expr {$mpd_x + 1.03}] [expr {$diff_y - 0.21}] [expr {$mpd_x + 1.47}] [expr {$bus_y2 - 0.1}]
-filter_via via2 [expr {$mpd_x + 1.1}] [expr {$bus_y1 + 0.2}] [expr {$mpd_x + 1.4}] [expr {$bus_y2 - 0.2}]
+draw_paint m1 [expr {$mpd_x + 0.105}] [expr {$diff_y - 0.25}] [expr {$mpd_x + 1.5}] [expr {$diff_y + 0.25}]
+draw_via via1 [expr {$mpd_x + 1.1}] [expr {$diff_y - 0.14}] [expr {$mpd_x + 1.4}] [expr {$diff_y + 0.14}]
+draw_paint m2 [expr {$mpd_x + 1.03}] [expr {$diff_y - 0.21}] [expr {$mpd_x + 1.47}] [expr {$bus_y2 - 0.1}]
+draw_via via2 [expr {$mpd_x + 1.1}] [expr {$bus_y1 + 0.2}] [expr {$mpd_x + 1.4}] [expr {$bus_y2 - 0.2}]
 
 # Bring PD from the gate head to the left edge
-filter_paint m1 [expr {$mpd_x - 0.145}] 28.2 [expr {$mpd_x + 0.145}] [expr {$mpd_y - 0.505}]
-filter_via via1 [expr {$mpd_x - 0.13}] 27.95 [expr {$mpd_x + 0.13}] 28.45
-filter_paint m2 0.0 27.88 [expr {$mpd_x + 0.2}] 28.52
-filter_via via2 0.15 27.95 0.75 28.45
-filter_paint m3 0.0 27.6 1.2 28.8
-filter_label PD m3 0.0 27.6 1.2 28.8
+draw_paint m1 [expr {$mpd_x - 0.145}] 28.2 [expr {$mpd_x + 0.145}] [expr {$mpd_y - 0.505}]
+draw_via via1 [expr {$mpd_x - 0.13}] 27.95 [expr {$mpd_x + 0.13}] 28.45
+draw_paint m2 0.0 27.88 [expr {$mpd_x + 0.2}] 28.52
+draw_via via2 0.15 27.95 0.75 28.45
+draw_paint m3 0.0 27.6 1.2 28.8
+draw_label PD m3 0.0 27.6 1.2 28.8
 
 # Number the ports in the schematic's order
 set index 1

@@ -1,60 +1,18 @@
 # Bias DAC part of lna_core
 
-# Paint a layer over a rectangle given relative to the part origin
-proc dac_paint {layer x1 y1 x2 y2} {
-    global dac_x0 dac_y0
-    box [format %.3fum [expr {$dac_x0 + $x1}]] [format %.3fum [expr {$dac_y0 + $y1}]] \
-        [format %.3fum [expr {$dac_x0 + $x2}]] [format %.3fum [expr {$dac_y0 + $y2}]]
-    paint $layer
-}
-
-# Drop a via1 centred on (x, y), metal1 grown up and down, metal2 left and right
-proc dac_via1 {x y} {
-    dac_paint m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    dac_paint m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    dac_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Drop a via2 centred on (x, y)
-proc dac_via2 {x y} {
-    dac_paint m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    dac_paint m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    dac_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # Paint a tap contact strip with its diffusion, local interconnect and optional mcon
 proc dac_tap {diff contact x1 y1 x2 y2 {mcon 0}} {
-    dac_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    dac_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    dac_paint $contact $x1 $y1 $x2 $y2
+    draw_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+    draw_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    draw_paint $contact $x1 $y1 $x2 $y2
     if {$mcon} {
-        dac_paint mcon $x1 $y1 $x2 $y2
+        draw_paint mcon $x1 $y1 $x2 $y2
     }
-}
-
-# Label a net on one metal
-proc dac_label {name layer x1 y1 x2 y2} {
-    global dac_x0 dac_y0
-    box [format %.3fum [expr {$dac_x0 + $x1}]] [format %.3fum [expr {$dac_y0 + $y1}]] \
-        [format %.3fum [expr {$dac_x0 + $x2}]] [format %.3fum [expr {$dac_y0 + $y2}]]
-    label $name c $layer
-}
-
-# Place a kit device cell with its own origin (the gate centre) at (x, y)
-proc dac_place {name cell x y} {
-    global dac_x0 dac_y0
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum [expr {$dac_x0 + $x}]] \
-        [format %.3fum [expr {$dac_y0 + $y}]]
-    identify $name
-    select clear
 }
 
 # Draw the bias DAC with the lower-left corner at (x, y) and return its box
 proc core_dac_draw {x y} {
-    global dac_x0 dac_y0
-    set dac_x0 $x
-    set dac_y0 $y
+    draw_origin $x $y
     set width 103.0
     set height 70.0
 
@@ -114,22 +72,22 @@ proc core_dac_draw {x y} {
         S4 36.04 S3 46.6 S2 51.44 S1 55.34 S0 58.22 SH 61.12 SR2 64.34 SC2 68.34}
 
     # Paint one n-well under the array, the switches and the inverter pfets
-    dac_paint nwell [expr {$ax - 4.7}] [expr {$yp - 1.0}] [expr {$right + 4.7}] [expr {$top + 4.34}]
+    draw_paint nwell [expr {$ax - 4.7}] [expr {$yp - 1.0}] [expr {$right + 4.7}] [expr {$top + 4.34}]
 
     # Place the dummy ring
     for {set row 0} {$row <= 6} {incr row} {
         for {set col 0} {$col <= 12} {incr col} {
             if {$row == 0 || $row == 6 || $col == 0 || $col == 12} {
-                dac_place dac_dummy_${row}_$col $unit [expr {$ax + $col * $px}] [expr {$ay + $row * $py}]
+                draw_place dac_dummy_${row}_$col $unit [expr {$ax + $col * $px}] [expr {$ay + $row * $py}]
             }
         }
     }
 
     # Short every dummy to VDD with metal1 bands joined to the tap ring
-    dac_paint m1 [expr {$ax - 4.4}] [expr {$ay - 4.22}] [expr {$right + 4.4}] [expr {$ay + 3.18}]
-    dac_paint m1 [expr {$ax - 4.4}] [expr {$top - 3.255}] [expr {$right + 4.4}] [expr {$top + 4.04}]
-    dac_paint m1 [expr {$ax - 4.4}] [expr {$ay - 4.22}] [expr {$ax + 3.405}] [expr {$top + 4.04}]
-    dac_paint m1 [expr {$right - 3.405}] [expr {$ay - 4.22}] [expr {$right + 4.4}] [expr {$top + 4.04}]
+    draw_paint m1 [expr {$ax - 4.4}] [expr {$ay - 4.22}] [expr {$right + 4.4}] [expr {$ay + 3.18}]
+    draw_paint m1 [expr {$ax - 4.4}] [expr {$top - 3.255}] [expr {$right + 4.4}] [expr {$top + 4.04}]
+    draw_paint m1 [expr {$ax - 4.4}] [expr {$ay - 4.22}] [expr {$ax + 3.405}] [expr {$top + 4.04}]
+    draw_paint m1 [expr {$right - 3.405}] [expr {$ay - 4.22}] [expr {$right + 4.4}] [expr {$top + 4.04}]
 
     # Draw n-tap strips between the rows and up both sides
     for {set row -1} {$row <= 6} {incr row} {
@@ -177,47 +135,47 @@ proc core_dac_draw {x y} {
             set snet [dict get $source $letter]
             set dnet [dict get $drain $letter]
             if {$letter in {H P p}} {
-                dac_place dac_unit_${r}_$c $half [expr {$cx - 1.645}] $cy
+                draw_place dac_unit_${r}_$c $half [expr {$cx - 1.645}] $cy
                 set strips [list [expr {$cx - 3.29}] $snet $cx $dnet]
             } else {
-                dac_place dac_unit_${r}_$c $unit $cx $cy
+                draw_place dac_unit_${r}_$c $unit $cx $cy
                 set strips [list [expr {$cx - 3.29}] $snet $cx $dnet [expr {$cx + 3.29}] $snet]
             }
             foreach {xs net} $strips {
-                dac_via1 $xs [dict get $tracks $net]
+                draw_via1 $xs [dict get $tracks $net]
                 dict lappend taps $net $xs
             }
 
             # Tie the gate line up to the GREF track
             set xg [expr {$cx - 1.645}]
             set yg [dict get $tracks GREF]
-            dac_paint m1 [expr {$xg - 0.13}] [expr {$cy - 3.255}] [expr {$xg + 0.13}] $yg
-            dac_via1 $xg $yg
+            draw_paint m1 [expr {$xg - 0.13}] [expr {$cy - 3.255}] [expr {$xg + 0.13}] $yg
+            draw_via1 $xg $yg
             dict lappend taps GREF $xg
         }
 
         # Join the gate contacts of the row
-        dac_paint m1 [expr {$first - 3.125}] [expr {$cy - 3.255}] [expr {$last + 3.125}] [expr {$cy - 3.025}]
+        draw_paint m1 [expr {$first - 3.125}] [expr {$cy - 3.255}] [expr {$last + 3.125}] [expr {$cy - 3.025}]
 
         # Run each track from its bus to its last via
         dict for {net yt} $tracks {
             set xs [lsort -real [dict get $taps $net]]
-            dac_paint m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.16}] \
+            draw_paint m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.16}] \
                 [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.16}]
-            dac_via2 [dict get $bus $net] $yt
+            draw_via2 [dict get $bus $net] $yt
             dict set bustop $net $yt
         }
     }
 
     # Draw the VDD tap rail between the switches and the inverters, tied to the ring
     dac_tap nsd nsc [expr {$ax - 4.25}] [expr {$yvr - 0.085}] [expr {$right + 4.25}] [expr {$yvr + 0.085}] 1
-    dac_paint m1 [expr {$ax - 4.4}] [expr {$yvr - 0.3}] [expr {$right + 4.4}] [expr {$yvr + 0.3}]
-    dac_paint m1 [expr {$ax - 4.4}] $yvr [expr {$ax - 3.9}] [expr {$ay - 4.22}]
-    dac_paint m1 [expr {$right + 3.9}] $yvr [expr {$right + 4.4}] [expr {$ay - 4.22}]
+    draw_paint m1 [expr {$ax - 4.4}] [expr {$yvr - 0.3}] [expr {$right + 4.4}] [expr {$yvr + 0.3}]
+    draw_paint m1 [expr {$ax - 4.4}] $yvr [expr {$ax - 3.9}] [expr {$ay - 4.22}]
+    draw_paint m1 [expr {$right + 3.9}] $yvr [expr {$right + 4.4}] [expr {$ay - 4.22}]
 
     # Draw the VSS substrate tap rail along the bottom
     dac_tap psd psc 0.645 [expr {$yvss - 0.085}] 69.355 [expr {$yvss + 0.085}] 1
-    dac_paint m1 0.2 [expr {$yvss - 0.3}] 69.5 [expr {$yvss + 0.3}]
+    draw_paint m1 0.2 [expr {$yvss - 0.3}] 69.5 [expr {$yvss + 0.3}]
 
     # Draw the source switches, one finger per unit and one device per group.
     # Even strips carry the group's source node and odd strips VDD.
@@ -240,7 +198,7 @@ proc core_dac_draw {x y} {
         set xsw [expr {$strip0 + $nf * $pitch / 2.0}]
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
             w 2 l 0.15 nf $nf topc 1 botc 1 {*}$common]
-        dac_place dac_sw_[string tolower $net] $cell $xsw $ys
+        draw_place dac_sw_[string tolower $net] $cell $xsw $ys
 
         # Strap the strips to the source line (top) and the VDD line (bottom)
         set busx [dict get $bus $net]
@@ -249,44 +207,44 @@ proc core_dac_draw {x y} {
         for {set s 0} {$s <= $nf} {incr s} {
             set xs [expr {$strip0 + $s * $pitch}]
             if {$s % 2 == 0} {
-                dac_via1 $xs [expr {$ys + 0.45}]
+                draw_via1 $xs [expr {$ys + 0.45}]
                 lappend even $xs
             } else {
-                dac_via1 $xs [expr {$ys - 0.45}]
+                draw_via1 $xs [expr {$ys - 0.45}]
                 lappend odd $xs
             }
         }
         set even [lsort -real $even]
         set odd [lsort -real $odd]
-        dac_paint m2 [expr {[lindex $even 0] - 0.2}] [expr {$ys + 0.29}] [expr {[lindex $even end] + 0.2}] [expr {$ys + 0.61}]
-        dac_paint m2 [expr {[lindex $odd 0] - 0.2}] [expr {$ys - 0.61}] [expr {[lindex $odd end] + 0.2}] [expr {$ys - 0.29}]
-        dac_via2 $busx [expr {$ys + 0.45}]
+        draw_paint m2 [expr {[lindex $even 0] - 0.2}] [expr {$ys + 0.29}] [expr {[lindex $even end] + 0.2}] [expr {$ys + 0.61}]
+        draw_paint m2 [expr {[lindex $odd 0] - 0.2}] [expr {$ys - 0.61}] [expr {[lindex $odd end] + 0.2}] [expr {$ys - 0.29}]
+        draw_via2 $busx [expr {$ys + 0.45}]
         dict set busland $net [expr {$ys + 0.45}]
 
         # Drop the VDD line to the tap rail
         set x1 [expr {$strip0 + $pitch}]
-        dac_paint m2 [expr {$x1 - 0.13}] $yvr [expr {$x1 + 0.13}] [expr {$ys - 0.45}]
-        dac_via1 $x1 $yvr
+        draw_paint m2 [expr {$x1 - 0.13}] $yvr [expr {$x1 + 0.13}] [expr {$ys - 0.45}]
+        draw_via1 $x1 $yvr
 
         # Join the interleaved gate contacts through a bar on the left
         set lastgate [expr {$strip0 + ($nf - 0.5) * $pitch + 0.145}]
-        dac_paint m1 [expr {$bar - 0.15}] [expr {$ys + 1.205}] $lastgate [expr {$ys + 1.435}]
-        dac_paint m1 [expr {$bar - 0.15}] [expr {$ys - 1.435}] $lastgate [expr {$ys - 1.205}]
-        dac_paint m1 [expr {$bar - 0.15}] [expr {$ys - 1.435}] [expr {$bar + 0.15}] [expr {$ys + 1.435}]
-        dac_via1 $bar [expr {$ys - 0.9}]
+        draw_paint m1 [expr {$bar - 0.15}] [expr {$ys + 1.205}] $lastgate [expr {$ys + 1.435}]
+        draw_paint m1 [expr {$bar - 0.15}] [expr {$ys - 1.435}] $lastgate [expr {$ys - 1.205}]
+        draw_paint m1 [expr {$bar - 0.15}] [expr {$ys - 1.435}] [expr {$bar + 0.15}] [expr {$ys + 1.435}]
+        draw_via1 $bar [expr {$ys - 0.9}]
 
         # Tie the gates of the always-on groups to VSS
         if {$input eq "VSS"} {
-            dac_paint m2 [expr {$bar - 0.13}] $yvss [expr {$bar + 0.13}] [expr {$ys - 0.9}]
-            dac_via1 $bar $yvss
+            draw_paint m2 [expr {$bar - 0.13}] $yvss [expr {$bar + 0.13}] [expr {$ys - 0.9}]
+            draw_via1 $bar $yvss
             continue
         }
 
         # Take BANDB over from the BAND inverter, which drives both added groups
         if {$input eq "BANDB"} {
-            dac_via1 $bar [expr {$yp + 0.18}]
-            dac_paint m2 [expr {$band_bar - 0.13}] [expr {$yp + 0.05}] [expr {$bar + 0.13}] [expr {$yp + 0.31}]
-            dac_paint m2 [expr {$bar - 0.13}] [expr {$yp + 0.05}] [expr {$bar + 0.13}] [expr {$ys - 0.9}]
+            draw_via1 $bar [expr {$yp + 0.18}]
+            draw_paint m2 [expr {$band_bar - 0.13}] [expr {$yp + 0.05}] [expr {$bar + 0.13}] [expr {$yp + 0.31}]
+            draw_paint m2 [expr {$bar - 0.13}] [expr {$yp + 0.05}] [expr {$bar + 0.13}] [expr {$ys - 0.9}]
             continue
         }
         set band_bar $bar
@@ -294,81 +252,81 @@ proc core_dac_draw {x y} {
         # Place the group's inverter below, with its drain under the gate bar
         set xi [expr {$bar + 0.22}]
         set name [string tolower $input]
-        dac_place dac_minvp_$name $pinv $xi $yp
-        dac_place dac_minvn_$name $ninv $xi [expr {$yp - 2.44}]
-        dac_via1 $bar [expr {$yp + 0.18}]
-        dac_via1 $bar [expr {$yp - 2.595}]
-        dac_paint m2 [expr {$bar - 0.13}] [expr {$yp - 2.595}] [expr {$bar + 0.13}] [expr {$ys - 0.9}]
-        dac_paint m1 [expr {$xi + 0.105}] [expr {$yp + 0.68}] [expr {$xi + 0.335}] $yvr
-        dac_paint m1 [expr {$xi + 0.105}] $yvss [expr {$xi + 0.335}] [expr {$yp - 2.845}]
+        draw_place dac_minvp_$name $pinv $xi $yp
+        draw_place dac_minvn_$name $ninv $xi [expr {$yp - 2.44}]
+        draw_via1 $bar [expr {$yp + 0.18}]
+        draw_via1 $bar [expr {$yp - 2.595}]
+        draw_paint m2 [expr {$bar - 0.13}] [expr {$yp - 2.595}] [expr {$bar + 0.13}] [expr {$ys - 0.9}]
+        draw_paint m1 [expr {$xi + 0.105}] [expr {$yp + 0.68}] [expr {$xi + 0.335}] $yvr
+        draw_paint m1 [expr {$xi + 0.105}] $yvss [expr {$xi + 0.335}] [expr {$yp - 2.845}]
 
         # Bring the input from the bottom edge to the joined gates
-        dac_paint m1 [expr {$xi - 0.145}] [expr {$yp - 2.185}] [expr {$xi + 0.145}] [expr {$yp - 0.525}]
-        dac_paint m1 $xi [expr {$yin - 0.16}] [expr {$xi + 0.93}] [expr {$yin + 0.16}]
-        dac_via1 [expr {$xi + 0.8}] $yin
-        dac_paint m2 [expr {$xi + 0.67}] 0 [expr {$xi + 0.93}] $yin
-        dac_label $input m2 [expr {$xi + 0.67}] 0 [expr {$xi + 0.93}] 0.5
+        draw_paint m1 [expr {$xi - 0.145}] [expr {$yp - 2.185}] [expr {$xi + 0.145}] [expr {$yp - 0.525}]
+        draw_paint m1 $xi [expr {$yin - 0.16}] [expr {$xi + 0.93}] [expr {$yin + 0.16}]
+        draw_via1 [expr {$xi + 0.8}] $yin
+        draw_paint m2 [expr {$xi + 0.67}] 0 [expr {$xi + 0.93}] $yin
+        draw_label $input m2 [expr {$xi + 0.67}] 0 [expr {$xi + 0.93}] 0.5
         if {$input eq "BAND"} {
             set band_x [expr {$xi + 0.8}]
         }
     }
 
     # Carry BAND to the right of the DAC and up to the bypass switches
-    dac_via2 $band_x 3.0
-    dac_paint m3 [expr {$band_x - 0.2}] 2.8 106.6 3.2
-    dac_paint m3 106.2 2.8 106.6 $height
+    draw_via2 $band_x 3.0
+    draw_paint m3 [expr {$band_x - 0.2}] 2.8 106.6 3.2
+    draw_paint m3 106.2 2.8 106.6 $height
 
     # Place the power-down pair, MOFF to pull GREF up and MISO to open IREF
     set xb 10.0
-    dac_place dac_moff $pinv $xb $yp
-    dac_place dac_miso $niso $xb [expr {$yp - 4.19}]
-    dac_via1 [expr {$xb - 0.22}] [expr {$yp + 0.18}]
-    dac_via1 [expr {$xb - 0.22}] [expr {$yp - 2.69}]
-    dac_paint m2 [expr {$xb - 0.35}] [expr {$yp - 2.69}] [expr {$xb - 0.09}] [expr {$yp + 0.18}]
-    dac_via2 [expr {$xb - 0.22}] $yin
+    draw_place dac_moff $pinv $xb $yp
+    draw_place dac_miso $niso $xb [expr {$yp - 4.19}]
+    draw_via1 [expr {$xb - 0.22}] [expr {$yp + 0.18}]
+    draw_via1 [expr {$xb - 0.22}] [expr {$yp - 2.69}]
+    draw_paint m2 [expr {$xb - 0.35}] [expr {$yp - 2.69}] [expr {$xb - 0.09}] [expr {$yp + 0.18}]
+    draw_via2 [expr {$xb - 0.22}] $yin
     dict set busland GREF $yin
-    dac_paint m1 [expr {$xb + 0.105}] [expr {$yp + 0.68}] [expr {$xb + 0.335}] $yvr
-    dac_paint m1 [expr {$xb - 0.145}] [expr {$yp - 2.185}] [expr {$xb + 0.145}] [expr {$yp - 0.525}]
-    dac_paint m1 $xb [expr {$yin - 0.16}] [expr {$xb + 0.93}] [expr {$yin + 0.16}]
-    dac_via1 [expr {$xb + 0.8}] $yin
+    draw_paint m1 [expr {$xb + 0.105}] [expr {$yp + 0.68}] [expr {$xb + 0.335}] $yvr
+    draw_paint m1 [expr {$xb - 0.145}] [expr {$yp - 2.185}] [expr {$xb + 0.145}] [expr {$yp - 0.525}]
+    draw_paint m1 $xb [expr {$yin - 0.16}] [expr {$xb + 0.93}] [expr {$yin + 0.16}]
+    draw_via1 [expr {$xb + 0.8}] $yin
 
     # Bring IREF from the bottom edge to the MISO source
-    dac_via1 [expr {$xb + 0.22}] [expr {$yp - 5.99}]
-    dac_paint m2 [expr {$xb + 0.09}] 0 [expr {$xb + 0.35}] [expr {$yp - 5.99}]
-    dac_label IREF m2 [expr {$xb + 0.09}] 0 [expr {$xb + 0.35}] 0.5
+    draw_via1 [expr {$xb + 0.22}] [expr {$yp - 5.99}]
+    draw_paint m2 [expr {$xb + 0.09}] 0 [expr {$xb + 0.35}] [expr {$yp - 5.99}]
+    draw_label IREF m2 [expr {$xb + 0.09}] 0 [expr {$xb + 0.35}] 0.5
 
     # Place the PD inverter and take PDB to the pair's gates
     set xa 12.2
-    dac_place dac_minvp_pd $pinv $xa $yp
-    dac_place dac_minvn_pd $ninv $xa [expr {$yp - 2.44}]
-    dac_via1 [expr {$xa - 0.22}] [expr {$yp + 0.18}]
-    dac_via1 [expr {$xa - 0.22}] [expr {$yp - 2.595}]
-    dac_paint m2 [expr {$xa - 0.35}] [expr {$yp - 2.595}] [expr {$xa - 0.09}] [expr {$yp + 0.18}]
-    dac_paint m2 [expr {$xb + 0.8}] [expr {$yin - 0.13}] [expr {$xa - 0.22}] [expr {$yin + 0.13}]
-    dac_paint m1 [expr {$xa + 0.105}] [expr {$yp + 0.68}] [expr {$xa + 0.335}] $yvr
-    dac_paint m1 [expr {$xa + 0.105}] $yvss [expr {$xa + 0.335}] [expr {$yp - 2.845}]
-    dac_paint m1 [expr {$xa - 0.145}] [expr {$yp - 2.185}] [expr {$xa + 0.145}] [expr {$yp - 0.525}]
+    draw_place dac_minvp_pd $pinv $xa $yp
+    draw_place dac_minvn_pd $ninv $xa [expr {$yp - 2.44}]
+    draw_via1 [expr {$xa - 0.22}] [expr {$yp + 0.18}]
+    draw_via1 [expr {$xa - 0.22}] [expr {$yp - 2.595}]
+    draw_paint m2 [expr {$xa - 0.35}] [expr {$yp - 2.595}] [expr {$xa - 0.09}] [expr {$yp + 0.18}]
+    draw_paint m2 [expr {$xb + 0.8}] [expr {$yin - 0.13}] [expr {$xa - 0.22}] [expr {$yin + 0.13}]
+    draw_paint m1 [expr {$xa + 0.105}] [expr {$yp + 0.68}] [expr {$xa + 0.335}] $yvr
+    draw_paint m1 [expr {$xa + 0.105}] $yvss [expr {$xa + 0.335}] [expr {$yp - 2.845}]
+    draw_paint m1 [expr {$xa - 0.145}] [expr {$yp - 2.185}] [expr {$xa + 0.145}] [expr {$yp - 0.525}]
 
     # Place the PD pull-downs of VB and VC
     set xc 14.5
     set xd 16.5
     set yn [expr {$yp - 2.69}]
-    dac_place dac_mpdb $nsmall $xc $yn
-    dac_place dac_mpdc $nsmall $xd $yn
+    draw_place dac_mpdb $nsmall $xc $yn
+    draw_place dac_mpdc $nsmall $xd $yn
     foreach xn [list $xc $xd] net {VB VC} {
-        dac_via1 [expr {$xn - 0.22}] [expr {$yn - 0.155}]
-        dac_paint m2 [expr {$xn - 0.35}] [expr {$yn - 0.7}] [expr {$xn - 0.09}] [expr {$yn - 0.155}]
-        dac_via2 [expr {$xn - 0.22}] [expr {$yn - 0.7}]
+        draw_via1 [expr {$xn - 0.22}] [expr {$yn - 0.155}]
+        draw_paint m2 [expr {$xn - 0.35}] [expr {$yn - 0.7}] [expr {$xn - 0.09}] [expr {$yn - 0.155}]
+        draw_via2 [expr {$xn - 0.22}] [expr {$yn - 0.7}]
         dict set busland $net [expr {$yn - 0.7}]
-        dac_paint m1 [expr {$xn + 0.105}] $yvss [expr {$xn + 0.335}] [expr {$yn - 0.655}]
-        dac_paint m1 [expr {$xn - 0.145}] [expr {$yp - 1.955}] [expr {$xn + 0.145}] $yin
+        draw_paint m1 [expr {$xn + 0.105}] $yvss [expr {$xn + 0.335}] [expr {$yn - 0.655}]
+        draw_paint m1 [expr {$xn - 0.145}] [expr {$yp - 1.955}] [expr {$xn + 0.145}] $yin
     }
 
     # Run PD along the gates and down to the bottom edge
-    dac_paint m1 $xa [expr {$yin - 0.16}] [expr {$xd + 0.145}] [expr {$yin + 0.16}]
-    dac_via1 [expr {$xa + 0.8}] $yin
-    dac_paint m2 [expr {$xa + 0.67}] 0 [expr {$xa + 0.93}] $yin
-    dac_label PD m2 [expr {$xa + 0.67}] 0 [expr {$xa + 0.93}] 0.5
+    draw_paint m1 $xa [expr {$yin - 0.16}] [expr {$xd + 0.145}] [expr {$yin + 0.16}]
+    draw_via1 [expr {$xa + 0.8}] $yin
+    draw_paint m2 [expr {$xa + 0.67}] 0 [expr {$xa + 0.93}] $yin
+    draw_label PD m2 [expr {$xa + 0.67}] 0 [expr {$xa + 0.93}] 0.5
 
     # Run the buses, VB and GREF down to the bottom edge and VC up to the top edge
     dict for {net xbus} $bus {
@@ -376,28 +334,28 @@ proc core_dac_draw {x y} {
         set y2 [expr {[dict get $bustop $net] + 0.2}]
         if {$net in {VB GREF}} {set y1 0}
         if {$net eq "VC"} {set y2 $height}
-        dac_paint m3 [expr {$xbus - 0.2}] $y1 [expr {$xbus + 0.2}] $y2
+        draw_paint m3 [expr {$xbus - 0.2}] $y1 [expr {$xbus + 0.2}] $y2
     }
     set xvb [dict get $bus VB]
     set xvc [dict get $bus VC]
     set xgref [dict get $bus GREF]
-    dac_label IDAC m3 [expr {$xvb - 0.2}] 0 [expr {$xvb + 0.2}] 0.5
-    dac_label GREF m3 [expr {$xgref - 0.2}] 0 [expr {$xgref + 0.2}] 0.5
-    dac_label VC m3 [expr {$xvc - 0.2}] [expr {$height - 0.5}] [expr {$xvc + 0.2}] $height
+    draw_label IDAC m3 [expr {$xvb - 0.2}] 0 [expr {$xvb + 0.2}] 0.5
+    draw_label GREF m3 [expr {$xgref - 0.2}] 0 [expr {$xgref + 0.2}] 0.5
+    draw_label VC m3 [expr {$xvc - 0.2}] [expr {$height - 0.5}] [expr {$xvc + 0.2}] $height
 
     # Take VSS up the left edge to the top
-    dac_paint m2 0.3 [expr {$yvss - 0.16}] 1.9 [expr {$yvss + 1.0}]
-    dac_paint via1 0.4 [expr {$yvss - 0.13}] 1.8 [expr {$yvss + 0.13}]
-    dac_paint m3 0 [expr {$yvss - 0.3}] 2.0 $height
-    dac_paint via2 0.4 [expr {$yvss + 0.56}] 1.8 [expr {$yvss + 0.84}]
-    dac_label VSS m3 0 [expr {$height - 0.5}] 2.0 $height
+    draw_paint m2 0.3 [expr {$yvss - 0.16}] 1.9 [expr {$yvss + 1.0}]
+    draw_paint via1 0.4 [expr {$yvss - 0.13}] 1.8 [expr {$yvss + 0.13}]
+    draw_paint m3 0 [expr {$yvss - 0.3}] 2.0 $height
+    draw_paint via2 0.4 [expr {$yvss + 0.56}] 1.8 [expr {$yvss + 0.84}]
+    draw_label VSS m3 0 [expr {$height - 0.5}] 2.0 $height
 
     # Take VDD from the top band of the ring to the top edge
-    dac_paint m2 70.1 [expr {$top + 0.84}] 71.9 [expr {$top + 2.1}]
-    dac_paint via1 70.2 [expr {$top + 0.94}] 71.8 [expr {$top + 1.2}]
-    dac_paint m3 70.0 [expr {$top + 1.6}] 72.0 $height
-    dac_paint via2 70.2 [expr {$top + 1.7}] 71.8 [expr {$top + 1.98}]
-    dac_label VDD m3 70.0 [expr {$height - 0.5}] 72.0 $height
+    draw_paint m2 70.1 [expr {$top + 0.84}] 71.9 [expr {$top + 2.1}]
+    draw_paint via1 70.2 [expr {$top + 0.94}] 71.8 [expr {$top + 1.2}]
+    draw_paint m3 70.0 [expr {$top + 1.6}] 72.0 $height
+    draw_paint via2 70.2 [expr {$top + 1.7}] 71.8 [expr {$top + 1.98}]
+    draw_label VDD m3 70.0 [expr {$height - 0.5}] 72.0 $height
 
     return [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
 }

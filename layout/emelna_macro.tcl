@@ -1,33 +1,20 @@
 # emelna_macro layout
 
-# Paint a layer over a rectangle in microns
-proc macro_paint {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Drop a via with both of its metals grown around it
-proc macro_via {via x1 y1 x2 y2} {
-    lassign [dict get {via2 {m2 m3 0.07} via3 {m3 m4 0.07} via4 {m4 m5 0.2}} $via] lower upper grow
-    foreach metal [list $lower $upper] {
-        macro_paint $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    macro_paint $via $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Join a vertical metal2 wire to a horizontal metal3 wire at (x, y)
 proc macro_corner {x y} {
-    macro_via via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    draw_via via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 # Run a metal2 wire up or down, 0.4 um wide, centred on x
 proc macro_vertical {x y1 y2} {
-    macro_paint m2 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
+    draw_paint m2 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
 }
 
 # Run a metal3 wire across, 0.4 um wide, centred on y
 proc macro_horizontal {y x1 x2} {
-    macro_paint m3 [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
+    draw_paint m3 [expr {min($x1, $x2)}] [expr {$y - 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.2}]
 }
 
 # Place a cell with the lower-left corner of its bounding box at (x, y)
@@ -36,12 +23,6 @@ proc macro_place {cell name x y {orientation 0}} {
     getcell $cell $orientation
     identify $name
     select clear
-}
-
-# Label a port on one metal
-proc macro_label {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
 }
 
 # Read the drawn blocks and the routed logic
@@ -68,11 +49,11 @@ macro_place lna_core core 0 $core_y
 # because the flow draws the last fraction of a micron on the pin layer alone
 foreach pin_x {20.01 30.13 40.25 50.37} {
     set x [expr {$logic_x + $pin_x}]
-    macro_paint m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 1.0
+    draw_paint m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 1.0
 }
-macro_paint m3 $logic_x 74.31 [expr {$logic_x + 1.0}] 74.61
+draw_paint m3 $logic_x 74.31 [expr {$logic_x + 1.0}] 74.61
 foreach pin_y {71.74 68.34 64.94 61.54} {
-    macro_paint m3 [expr {$logic_x + 79.0}] [expr {$pin_y - 0.15}] [expr {$logic_x + 80.0}] [expr {$pin_y + 0.15}]
+    draw_paint m3 [expr {$logic_x + 79.0}] [expr {$pin_y - 0.15}] [expr {$logic_x + 80.0}] [expr {$pin_y + 0.15}]
 }
 
 # Code bus, each wire as wide as both pins together above the logic's edge
@@ -81,13 +62,13 @@ foreach {core_x1 core_x2 logic_x_pin} {
     55.36 55.68 35.65  58.26 58.58 38.41  61.16 61.48 41.17
 } {
     set pin_x [expr {$logic_x + $logic_x_pin}]
-    macro_paint m2 [expr {$pin_x - 0.07}] 78.8 [expr {$pin_x + 0.07}] 80.0
-    macro_paint m2 [expr {min($core_x1, $pin_x - 0.07)}] 80.0 [expr {max($core_x2, $pin_x + 0.07)}] [expr {$core_y + 0.5}]
+    draw_paint m2 [expr {$pin_x - 0.07}] 78.8 [expr {$pin_x + 0.07}] 80.0
+    draw_paint m2 [expr {min($core_x1, $pin_x - 0.07)}] 80.0 [expr {max($core_x2, $pin_x + 0.07)}] [expr {$core_y + 0.5}]
 }
 
 # Reference and power-down straight up from the bottom edge
-macro_paint m2 10.06 0 10.38 [expr {$core_y + 0.5}]
-macro_paint m2 12.84 0 13.16 [expr {$core_y + 0.5}]
+draw_paint m2 10.06 0 10.38 [expr {$core_y + 0.5}]
+draw_paint m2 12.84 0 13.16 [expr {$core_y + 0.5}]
 set logic_pd_y 74.46
 macro_horizontal $logic_pd_y 12.8 [expr {$logic_x + 0.4}]
 macro_corner 13.0 $logic_pd_y
@@ -116,11 +97,11 @@ foreach {net pin_y} {STROBE 71.74 CMP 68.34 PROBE_LOW 64.94 PROBE_HIGH 61.54} {
 # Core pins under the core to their columns, each on a level of its own
 # GREF and IDAC leave the core on metal3, so they come down on metal3, and
 # GREF, the western one, turns below IDAC's riser.
-macro_paint m3 9.58 96.3 9.98 [expr {$core_y + 0.5}]
+draw_paint m3 9.58 96.3 9.98 [expr {$core_y + 0.5}]
 macro_horizontal 96.5 9.58 $column(GREF)
 macro_corner $column(GREF) 96.5
 set column_low(GREF) 96.5
-macro_paint m3 14.08 98.3 14.48 [expr {$core_y + 0.5}]
+draw_paint m3 14.08 98.3 14.48 [expr {$core_y + 0.5}]
 macro_horizontal 98.5 14.08 $column(VB)
 macro_corner $column(VB) 98.5
 set column_low(VB) 98.5
@@ -141,7 +122,7 @@ foreach {net wire_x level pin_x} {
     macro_vertical $pin_x 0 $level
     lappend bottom_pins $net $pin_x
 }
-macro_paint m2 64.335 97.3 64.705 [expr {$core_y + 0.5}]
+draw_paint m2 64.335 97.3 64.705 [expr {$core_y + 0.5}]
 macro_corner 64.52 97.5
 macro_horizontal 97.5 64.52 113.0
 macro_corner 113.0 97.5
@@ -152,26 +133,26 @@ lappend bottom_pins BAND 113.0
 # side to the straps, the supply track passing under the ground strap
 lassign $vss_strap vss_x1 vss_x2
 lassign $vdd_strap vdd_x1 vdd_x2
-macro_paint m4 100.0 [expr {$core_y + 73.5}] $vss_x2 [expr {$core_y + 75.5}]
-macro_via via4 [expr {$vss_x1 + 0.2}] [expr {$core_y + 73.8}] [expr {$vss_x2 - 0.2}] [expr {$core_y + 75.2}]
-macro_paint m4 115.0 [expr {$core_y + 76.5}] $vdd_x2 [expr {$core_y + 78.5}]
-macro_via via4 [expr {$vdd_x1 + 0.2}] [expr {$core_y + 76.8}] [expr {$vdd_x2 - 0.2}] [expr {$core_y + 78.2}]
+draw_paint m4 100.0 [expr {$core_y + 73.5}] $vss_x2 [expr {$core_y + 75.5}]
+draw_via via4 [expr {$vss_x1 + 0.2}] [expr {$core_y + 73.8}] [expr {$vss_x2 - 0.2}] [expr {$core_y + 75.2}]
+draw_paint m4 115.0 [expr {$core_y + 76.5}] $vdd_x2 [expr {$core_y + 78.5}]
+draw_via via4 [expr {$vdd_x1 + 0.2}] [expr {$core_y + 76.8}] [expr {$vdd_x2 - 0.2}] [expr {$core_y + 78.2}]
 
 # Logic supplies: its metal5 stripes run east to the straps, and each supply
 # stripe steps down to metal4 to pass under the ground strap
 foreach stripe_y {24.48 51.68} {
-    macro_paint m5 [expr {$logic_x + 69.0}] [expr {$stripe_y - 0.8}] $vss_x2 [expr {$stripe_y + 0.8}]
+    draw_paint m5 [expr {$logic_x + 69.0}] [expr {$stripe_y - 0.8}] $vss_x2 [expr {$stripe_y + 0.8}]
 }
 foreach stripe_y {38.08 65.28} {
     set jog_x [expr {$vss_x1 - 3.4}]
-    macro_paint m5 [expr {$logic_x + 69.0}] [expr {$stripe_y - 0.8}] [expr {$jog_x + 1.6}] [expr {$stripe_y + 0.8}]
-    macro_via via4 [expr {$jog_x + 0.2}] [expr {$stripe_y - 0.6}] [expr {$jog_x + 1.4}] [expr {$stripe_y + 0.6}]
-    macro_paint m4 $jog_x [expr {$stripe_y - 0.8}] $vdd_x2 [expr {$stripe_y + 0.8}]
-    macro_via via4 [expr {$vdd_x1 + 0.2}] [expr {$stripe_y - 0.6}] [expr {$vdd_x2 - 0.2}] [expr {$stripe_y + 0.6}]
+    draw_paint m5 [expr {$logic_x + 69.0}] [expr {$stripe_y - 0.8}] [expr {$jog_x + 1.6}] [expr {$stripe_y + 0.8}]
+    draw_via via4 [expr {$jog_x + 0.2}] [expr {$stripe_y - 0.6}] [expr {$jog_x + 1.4}] [expr {$stripe_y + 0.6}]
+    draw_paint m4 $jog_x [expr {$stripe_y - 0.8}] $vdd_x2 [expr {$stripe_y + 0.8}]
+    draw_via via4 [expr {$vdd_x1 + 0.2}] [expr {$stripe_y - 0.6}] [expr {$vdd_x2 - 0.2}] [expr {$stripe_y + 0.6}]
 }
 
 # RF output across the channel to the east edge
-macro_paint m3 118.0 [expr {$core_y + 115.6}] $width [expr {$core_y + 116.9}]
+draw_paint m3 118.0 [expr {$core_y + 115.6}] $width [expr {$core_y + 116.9}]
 
 # Blocks above the core: the bias filter turned so that FILT faces the core,
 # the probes beside it, and the comparator above the probes, mirrored so that
@@ -185,9 +166,9 @@ macro_place track_probe probe $probe_x $band_y
 macro_place strongarm comparator $probe_x $comparator_y h
 
 # FILT from the core's top edge to the filter
-macro_paint m2 34.9 [expr {$core_top - 0.5}] 35.45 [expr {$core_top + 2.3}]
+draw_paint m2 34.9 [expr {$core_top - 0.5}] 35.45 [expr {$core_top + 2.3}]
 macro_corner 35.175 [expr {$core_top + 2.0}]
-macro_paint m3 33.2 [expr {$core_top + 1.68}] 35.5 [expr {$band_y + 1.1}]
+draw_paint m3 33.2 [expr {$core_top + 1.68}] 35.5 [expr {$band_y + 1.1}]
 
 # Nets between the core's top edge and the blocks above it, each on a level
 # of its own, with the risers to the blocks between the filter and the probes
@@ -203,7 +184,7 @@ set lane(PD) [expr {$core_top + 5.0}]
 
 # V_B from the core to its column, which also carries the DAC's output, and
 # up to the filter
-macro_paint m2 56.72 [expr {$core_top - 0.5}] 57.32 $lane(VB)
+draw_paint m2 56.72 [expr {$core_top - 0.5}] 57.32 $lane(VB)
 macro_corner 57.02 $lane(VB)
 macro_horizontal $lane(VB) 57.02 $column(VB)
 macro_corner $column(VB) $lane(VB)
@@ -235,7 +216,7 @@ macro_climb GREF [expr {$band_y + 9.88}] $riser(GREF) [expr {$probe_x + 1.2}]
 # D_rep from the core to the probes and the comparator's INN
 set probe_drep_y [expr {$band_y + 15.0}]
 set comparator_inn_y [expr {$comparator_y + 41.65}]
-macro_paint m2 104.0 [expr {$core_top - 0.5}] 104.6 $lane(DREP)
+draw_paint m2 104.0 [expr {$core_top - 0.5}] 104.6 $lane(DREP)
 macro_corner 104.3 $lane(DREP)
 macro_horizontal $lane(DREP) $riser(DREP) 104.3
 macro_corner $riser(DREP) $lane(DREP)
@@ -248,12 +229,12 @@ foreach y [list $probe_drep_y $comparator_inn_y] {
 # Replica load's top to the supply strap, rising on metal4 past the levels
 # above it to a via clear of them
 lassign $vdd_strap vdd_x1 vdd_x2
-macro_paint m2 102.5 [expr {$core_top - 0.5}] 103.5 $lane(VREP)
+draw_paint m2 102.5 [expr {$core_top - 0.5}] 103.5 $lane(VREP)
 macro_corner 103.0 $lane(VREP)
 macro_horizontal $lane(VREP) 103.0 [expr {$vdd_x1 + 1.8}]
-macro_via via3 [expr {$vdd_x1 + 1.3}] [expr {$lane(VREP) - 0.2}] [expr {$vdd_x1 + 1.7}] [expr {$lane(VREP) + 0.2}]
-macro_paint m4 [expr {$vdd_x1 + 0.9}] [expr {$lane(VREP) - 0.3}] [expr {$vdd_x1 + 2.5}] [expr {$band_y - 0.5}]
-macro_via via4 [expr {$vdd_x1 + 1.1}] [expr {$band_y - 1.9}] [expr {$vdd_x1 + 2.3}] [expr {$band_y - 0.7}]
+draw_via via3 [expr {$vdd_x1 + 1.3}] [expr {$lane(VREP) - 0.2}] [expr {$vdd_x1 + 1.7}] [expr {$lane(VREP) + 0.2}]
+draw_paint m4 [expr {$vdd_x1 + 0.9}] [expr {$lane(VREP) - 0.3}] [expr {$vdd_x1 + 2.5}] [expr {$band_y - 0.5}]
+draw_via via4 [expr {$vdd_x1 + 1.1}] [expr {$band_y - 1.9}] [expr {$vdd_x1 + 2.3}] [expr {$band_y - 0.7}]
 
 # Probe controls from their columns to the probes' east edge
 set probe_east [expr {$probe_x + 28.0}]
@@ -270,7 +251,7 @@ set comparator_clk_y [expr {$comparator_y + 50.5}]
 macro_vertical $column(STROBE) $column_low(STROBE) $comparator_clk_y
 macro_corner $column(STROBE) $comparator_clk_y
 macro_horizontal $comparator_clk_y [expr {$comparator_east - 1.0}] $column(STROBE)
-macro_paint m3 [expr {$comparator_east - 1.0}] [expr {$comparator_inn_y - 0.5}] $width [expr {$comparator_inn_y + 0.5}]
+draw_paint m3 [expr {$comparator_east - 1.0}] [expr {$comparator_inn_y - 0.5}] $width [expr {$comparator_inn_y + 0.5}]
 
 # Decision over the top of the comparator and down its column, clear of D_rep
 set comparator_cmp_y [expr {$comparator_y + 50.5}]
@@ -285,44 +266,44 @@ macro_vertical $column(CMP) $column_low(CMP) $over_y
 
 # Supply and ground of the blocks above the core to the straps
 proc macro_stack {x1 y1 x2 y2} {
-    macro_via via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    macro_via via4 [expr {$x1 + 0.2}] [expr {$y1 + 0.3}] [expr {$x2 - 0.2}] [expr {$y2 - 0.3}]
+    draw_via via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    draw_via via4 [expr {$x1 + 0.2}] [expr {$y1 + 0.3}] [expr {$x2 - 0.2}] [expr {$y2 - 0.3}]
 }
 set comparator_top [expr {$comparator_y + 108.9}]
-macro_paint m3 $probe_east $band_y $vss_x2 [expr {$band_y + 2.0}]
+draw_paint m3 $probe_east $band_y $vss_x2 [expr {$band_y + 2.0}]
 macro_stack $vss_x1 $band_y $vss_x2 [expr {$band_y + 2.0}]
-macro_paint m3 $probe_east [expr {$band_y + 17.0}] $vdd_x2 [expr {$band_y + 19.0}]
+draw_paint m3 $probe_east [expr {$band_y + 17.0}] $vdd_x2 [expr {$band_y + 19.0}]
 macro_stack $vdd_x1 [expr {$band_y + 17.0}] $vdd_x2 [expr {$band_y + 19.0}]
-macro_paint m3 $comparator_east $comparator_y $vss_x2 [expr {$comparator_y + 2.0}]
+draw_paint m3 $comparator_east $comparator_y $vss_x2 [expr {$comparator_y + 2.0}]
 macro_stack $vss_x1 $comparator_y $vss_x2 [expr {$comparator_y + 2.0}]
-macro_paint m3 $comparator_east [expr {$comparator_top - 2.0}] $vdd_x2 $comparator_top
+draw_paint m3 $comparator_east [expr {$comparator_top - 2.0}] $vdd_x2 $comparator_top
 macro_stack $vdd_x1 [expr {$comparator_top - 2.0}] $vdd_x2 $comparator_top
 
 # The filter's ground strap, now along its top, reaches the ground strap on
 # metal5 over the comparator, which has no metal5
 set filter_top [expr {$band_y + 36.4}]
 macro_stack 68.5 [expr {$filter_top - 2.4}] 73.5 $filter_top
-macro_paint m5 68.5 [expr {$filter_top - 2.4}] $vss_x2 $filter_top
+draw_paint m5 68.5 [expr {$filter_top - 2.4}] $vss_x2 $filter_top
 
 # Straps the whole height of the blocks
-macro_paint m5 $vss_x1 0 $vss_x2 $comparator_top
-macro_paint m5 $vdd_x1 0 $vdd_x2 $comparator_top
+draw_paint m5 $vss_x1 0 $vss_x2 $comparator_top
+draw_paint m5 $vdd_x1 0 $vdd_x2 $comparator_top
 
 # Ports on the edges
-macro_label VDD m5 $vdd_x1 0 $vdd_x2 3.0
-macro_label VSS m5 $vss_x1 0 $vss_x2 3.0
-macro_label RFIN m3 0 [expr {$core_y + 92.0}] 1.0 [expr {$core_y + 100.0}]
-macro_label RFS m3 0 [expr {$core_y + 82.0}] 1.0 [expr {$core_y + 86.9}]
-macro_label RFOUT m3 [expr {$width - 1.0}] [expr {$core_y + 115.6}] $width [expr {$core_y + 116.9}]
-macro_label IREF m2 10.06 0 10.38 0.5
-macro_label VTGT m3 [expr {$width - 1.0}] [expr {$comparator_inn_y - 0.5}] $width [expr {$comparator_inn_y + 0.5}]
+draw_label VDD m5 $vdd_x1 0 $vdd_x2 3.0
+draw_label VSS m5 $vss_x1 0 $vss_x2 3.0
+draw_label RFIN m3 0 [expr {$core_y + 92.0}] 1.0 [expr {$core_y + 100.0}]
+draw_label RFS m3 0 [expr {$core_y + 82.0}] 1.0 [expr {$core_y + 86.9}]
+draw_label RFOUT m3 [expr {$width - 1.0}] [expr {$core_y + 115.6}] $width [expr {$core_y + 116.9}]
+draw_label IREF m2 10.06 0 10.38 0.5
+draw_label VTGT m3 [expr {$width - 1.0}] [expr {$comparator_inn_y - 0.5}] $width [expr {$comparator_inn_y + 0.5}]
 foreach {net pin_x} {CLK 20.01 EN 30.13 TRACK 40.25 DONE 50.37} {
     set x [expr {$logic_x + $pin_x}]
-    macro_label $net m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.5
+    draw_label $net m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.5
 }
-macro_label PD m2 12.84 0 13.16 0.5
+draw_label PD m2 12.84 0 13.16 0.5
 foreach {net pin_x} $bottom_pins {
-    macro_label $net m2 [expr {$pin_x - 0.2}] 0 [expr {$pin_x + 0.2}] 0.5
+    draw_label $net m2 [expr {$pin_x - 0.2}] 0 [expr {$pin_x + 0.2}] 0.5
 }
 
 # Number the ports in the schematic's order

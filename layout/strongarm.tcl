@@ -1,64 +1,39 @@
 # strongarm layout
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 set width 54.0
 set height 108.9
 set xc [expr {$width / 2.0}]
 
-# Paint a layer over a rectangle in microns, corners in any order
-proc sa_paint {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 # Paint a rectangle on both sides of the axis, x given as distance from it
 proc sa_twin {layer d1 y1 d2 y2} {
     global xc
-    sa_paint $layer [expr {$xc - $d1}] $y1 [expr {$xc - $d2}] $y2
-    sa_paint $layer [expr {$xc + $d1}] $y1 [expr {$xc + $d2}] $y2
-}
-
-# Drop a via1 centred on (x, y), metal1 grown up and down, metal2 left and right
-proc sa_via1 {x y} {
-    sa_paint m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    sa_paint m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    sa_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Drop a via2 centred on (x, y)
-proc sa_via2 {x y} {
-    sa_paint m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    sa_paint m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    sa_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw_paint $layer [expr {$xc - $d1}] $y1 [expr {$xc - $d2}] $y2
+    draw_paint $layer [expr {$xc + $d1}] $y1 [expr {$xc + $d2}] $y2
 }
 
 # Drop a via3 over an area with both metals grown around it
 proc sa_via3 {x1 y1 x2 y2} {
-    sa_paint m3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    sa_paint m4 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    sa_paint via3 $x1 $y1 $x2 $y2
+    draw_paint m3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    draw_paint m4 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    draw_paint via3 $x1 $y1 $x2 $y2
 }
 
 # Drop via1 and via2 on top of each other, from metal1 to metal3
 proc sa_stack {x y} {
-    sa_via1 $x $y
-    sa_via2 $x $y
+    draw_via1 $x $y
+    draw_via2 $x $y
 }
 
 # Paint a tap strip: diffusion, contact and local interconnect, contacts to metal1 optional
 proc sa_tap {diff contact x1 y1 x2 y2 {mcon 1}} {
-    sa_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    sa_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    sa_paint $contact $x1 $y1 $x2 $y2
+    draw_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+    draw_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    draw_paint $contact $x1 $y1 $x2 $y2
     if {$mcon} {
-        sa_paint mcon $x1 $y1 $x2 $y2
+        draw_paint mcon $x1 $y1 $x2 $y2
     }
-}
-
-# Label a net on one metal
-proc sa_label {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
 }
 
 # Place a kit transistor with its diffusion centred on (x, y). Heads are the
@@ -106,8 +81,8 @@ set y_c [dict get $tracks c]
 set y_d [dict get $tracks d]
 
 # Paint the supply straps along the bottom and top edges
-sa_paint m3 0 0 $width $strap
-sa_paint m3 0 [expr {$height - $strap}] $width $height
+draw_paint m3 0 0 $width $strap
+draw_paint m3 0 [expr {$height - $strap}] $width $height
 
 # Input pair: two rows of four pieces, ABBA over BAAB, with dummies at the
 # ends. M1 and M2 are four pieces of 7.5/1 with four fingers each. Both rows
@@ -126,19 +101,19 @@ foreach yr $rows row {1 2} {
             for {set strip 0} {$strip <= 4} {incr strip} {
                 set xs [expr {$x + ($strip - 2) * $pitch}]
                 if {$strip % 2 == 0} {
-                    sa_via1 $xs $yr
+                    draw_via1 $xs $yr
                 } elseif {$kind eq "a"} {
-                    sa_via1 $xs [expr {$yr + 2.4}]
+                    draw_via1 $xs [expr {$yr + 2.4}]
                 } else {
-                    sa_via1 $xs [expr {$yr - 2.4}]
+                    draw_via1 $xs [expr {$yr - 2.4}]
                 }
             }
 
             # Join the gate heads on the side that carries the device's gate
             set yg [expr {$kind eq "a" ? $yr - 4.11 : $yr + 4.11}]
-            sa_paint m1 [expr {$x - 2.415}] [expr {$yg - 0.2}] [expr {$x + 2.415}] [expr {$yg + 0.2}]
+            draw_paint m1 [expr {$x - 2.415}] [expr {$yg - 0.2}] [expr {$x + 2.415}] [expr {$yg + 0.2}]
             for {set finger 0} {$finger < 4} {incr finger} {
-                sa_via1 [expr {$x + ($finger - 1.5) * $pitch}] $yg
+                draw_via1 [expr {$x + ($finger - 1.5) * $pitch}] $yg
             }
         }
     }
@@ -156,22 +131,22 @@ sa_tap psd psc 10.765 $contact_bottom 43.235 [expr {$ring_bottom + 0.085}]
 sa_tap psd psc 10.765 [expr {$ring_top - 0.085}] 43.235 $contact_top
 sa_tap psd psc 10.765 $contact_bottom 10.935 $contact_top
 sa_tap psd psc 43.065 $contact_bottom 43.235 $contact_top
-sa_paint m1 10.6 1.0 43.4 [expr {$ring_bottom + 0.25}]
-sa_paint m1 10.6 [expr {$ring_top - 0.25}] 43.4 [expr {$ring_top + 0.25}]
+draw_paint m1 10.6 1.0 43.4 [expr {$ring_bottom + 0.25}]
+draw_paint m1 10.6 [expr {$ring_top - 0.25}] 43.4 [expr {$ring_top + 0.25}]
 sa_twin m1 12.655 1.0 16.4 [expr {$ring_top + 0.25}]
 
 # Shield the outer gate tracks from what lies beyond the ring with metal2 and
 # metal3 on both ring sides, so that GP below the pair sees what GN sees above
 # it. The metal2 runs on under the risers, and the metal3 above also covers the
 # tail track of channel A.
-sa_paint m2 5.9 [expr {$ring_bottom - 0.25}] 48.1 [expr {$ring_bottom + 0.25}]
-sa_paint m2 5.9 [expr {$ring_top - 0.25}] 48.1 [expr {$ring_top + 0.25}]
-sa_paint m3 10.6 0.0 43.4 [expr {$ring_bottom + 0.55}]
-sa_paint m3 10.6 [expr {$ring_top - 0.55}] 43.4 [expr {[dict get $ch_a tail] + 0.4}]
+draw_paint m2 5.9 [expr {$ring_bottom - 0.25}] 48.1 [expr {$ring_bottom + 0.25}]
+draw_paint m2 5.9 [expr {$ring_top - 0.25}] 48.1 [expr {$ring_top + 0.25}]
+draw_paint m3 10.6 0.0 43.4 [expr {$ring_bottom + 0.55}]
+draw_paint m3 10.6 [expr {$ring_top - 0.55}] 43.4 [expr {[dict get $ch_a tail] + 0.4}]
 foreach x {11.5 42.5} {
-    sa_via1 $x $ring_bottom
-    sa_via1 $x $ring_top
-    sa_via2 $x $ring_top
+    draw_via1 $x $ring_bottom
+    draw_via1 $x $ring_top
+    draw_via2 $x $ring_top
 }
 foreach x {12.0 17.0 22.0 27.0 32.0 37.0 42.0} {
     sa_stack $x 1.3
@@ -181,14 +156,14 @@ foreach x {12.0 17.0 22.0 27.0 32.0 37.0 42.0} {
 # Each drain and gate track runs under the other side's riser too, which keeps
 # the two rows a mirror image of each other with DP and DN exchanged.
 foreach yr $rows {
-    sa_paint m2 9.1 [expr {$yr - 0.25}] 44.9 [expr {$yr + 0.25}]
+    draw_paint m2 9.1 [expr {$yr - 0.25}] 44.9 [expr {$yr + 0.25}]
 }
 foreach yr $rows {
     foreach offset {2.4 -2.4} {
-        sa_paint m2 7.9 [expr {$yr + $offset - 0.25}] 46.1 [expr {$yr + $offset + 0.25}]
+        draw_paint m2 7.9 [expr {$yr + $offset - 0.25}] 46.1 [expr {$yr + $offset + 0.25}]
     }
     foreach offset {4.11 -4.11} {
-        sa_paint m2 6.7 [expr {$yr + $offset - 0.2}] 47.3 [expr {$yr + $offset + 0.2}]
+        draw_paint m2 6.7 [expr {$yr + $offset - 0.2}] 47.3 [expr {$yr + $offset + 0.2}]
     }
 }
 
@@ -200,21 +175,21 @@ sa_twin m3 17.3 $y_riser 17.9 [expr {[dict get $ch_c tail] + 0.2}]
 sa_twin m3 18.5 $y_riser 19.1 [expr {[dict get $ch_c drain] + 0.2}]
 sa_twin m3 19.7 $y_riser 20.3 [expr {$y_cap - 1.45}]
 foreach y [list $yr1 $yr2 [dict get $ch_a tail] [dict get $ch_c tail]] {
-    sa_via2 9.4 $y
-    sa_via2 44.6 $y
+    draw_via2 9.4 $y
+    draw_via2 44.6 $y
 }
 foreach y [list [dict get $ch_a drain] [dict get $ch_c drain]] {
-    sa_via2 8.2 $y
-    sa_via2 45.8 $y
+    draw_via2 8.2 $y
+    draw_via2 45.8 $y
 }
 foreach yr $rows {
-    sa_via2 8.2 [expr {$yr + 2.4}]
-    sa_via2 45.8 [expr {$yr - 2.4}]
-    sa_via2 7.0 [expr {$yr - 4.11}]
-    sa_via2 47.0 [expr {$yr + 4.11}]
+    draw_via2 8.2 [expr {$yr + 2.4}]
+    draw_via2 45.8 [expr {$yr - 2.4}]
+    draw_via2 7.0 [expr {$yr - 4.11}]
+    draw_via2 47.0 [expr {$yr + 4.11}]
 }
-sa_via2 7.0 [dict get $ch_c gate]
-sa_via2 47.0 [dict get $ch_c gate]
+draw_via2 7.0 [dict get $ch_c gate]
+draw_via2 47.0 [dict get $ch_c gate]
 
 # Place the latch rows: NMOS with heads up over channel A, PMOS with heads
 # down under channel C. M11 is shifted to put its TAIL strip on the axis,
@@ -246,86 +221,86 @@ set y_bar [expr {$y_prow - 0.5}]
 sa_twin m1 4.875 $y_ntop 6.325 $y_pbot
 sa_twin m1 7.855 [expr {$y_nrow + 1.16}] 8.145 $y_pbot
 sa_twin m1 10.355 [expr {[dict get $ch_b hold_a] - 0.2}] 10.645 $y_pbot
-sa_paint m1 [expr {$xc - 0.145}] [expr {$y_nrow + 0.66}] [expr {$xc + 0.145}] $y_bar
-sa_paint m1 [expr {$xc - 1.125}] [expr {$y_nrow + 0.66}] [expr {$xc + 1.125}] [expr {$y_nrow + 0.89}]
-sa_paint m1 [expr {$xc - 3.645}] $y_bar [expr {$xc + 3.645}] $y_pbot
+draw_paint m1 [expr {$xc - 0.145}] [expr {$y_nrow + 0.66}] [expr {$xc + 0.145}] $y_bar
+draw_paint m1 [expr {$xc - 1.125}] [expr {$y_nrow + 0.66}] [expr {$xc + 1.125}] [expr {$y_nrow + 0.89}]
+draw_paint m1 [expr {$xc - 3.645}] $y_bar [expr {$xc + 3.645}] $y_pbot
 sa_stack $xc [expr {$y_bar + 0.17}]
 
 # Mirror the EVAL bar under channel B about the channel's centre line, so
 # that XP and XN lie exactly as far from EVAL
 set y_mid [expr {([dict get $ch_b xp] + [dict get $ch_b xn]) / 2.0}]
-sa_paint m1 [expr {$xc - 3.645}] [expr {2 * $y_mid - $y_pbot}] [expr {$xc + 3.645}] [expr {2 * $y_mid - $y_bar}]
+draw_paint m1 [expr {$xc - 3.645}] [expr {2 * $y_mid - $y_pbot}] [expr {$xc + 3.645}] [expr {2 * $y_mid - $y_bar}]
 
 # Run channel B: HOLD on both outer tracks, the cross-coupled gates between
 foreach track {hold_a hold_b} {
     set y [dict get $ch_b $track]
-    sa_paint m2 [expr {$xc - 10.7}] [expr {$y - 0.2}] [expr {$xc + 10.7}] [expr {$y + 0.2}]
-    sa_via1 [expr {$xc - 10.5}] $y
-    sa_via1 [expr {$xc + 10.5}] $y
+    draw_paint m2 [expr {$xc - 10.7}] [expr {$y - 0.2}] [expr {$xc + 10.7}] [expr {$y + 0.2}]
+    draw_via1 [expr {$xc - 10.5}] $y
+    draw_via1 [expr {$xc + 10.5}] $y
 }
 set y [dict get $ch_b xp]
-sa_paint m2 [expr {$xc - 12.7}] [expr {$y - 0.2}] [expr {$xc + 5.8}] [expr {$y + 0.2}]
-sa_via1 [expr {$xc - 8.0}] $y
-sa_via1 [expr {$xc + 5.6}] $y
-sa_via2 [expr {$xc - 12.5}] $y
+draw_paint m2 [expr {$xc - 12.7}] [expr {$y - 0.2}] [expr {$xc + 5.8}] [expr {$y + 0.2}]
+draw_via1 [expr {$xc - 8.0}] $y
+draw_via1 [expr {$xc + 5.6}] $y
+draw_via2 [expr {$xc - 12.5}] $y
 set y [dict get $ch_b xn]
-sa_paint m2 [expr {$xc - 5.8}] [expr {$y - 0.2}] [expr {$xc + 12.7}] [expr {$y + 0.2}]
-sa_via1 [expr {$xc + 8.0}] $y
-sa_via1 [expr {$xc - 5.6}] $y
-sa_via2 [expr {$xc + 12.5}] $y
+draw_paint m2 [expr {$xc - 5.8}] [expr {$y - 0.2}] [expr {$xc + 12.7}] [expr {$y + 0.2}]
+draw_via1 [expr {$xc + 8.0}] $y
+draw_via1 [expr {$xc - 5.6}] $y
+draw_via2 [expr {$xc + 12.5}] $y
 
 # Run channel A under the NMOS row. Strips reach down to their tracks and
 # ground strips down to the tap ring.
 set y [dict get $ch_a tail]
-sa_paint m2 9.1 [expr {$y - 0.2}] 44.9 [expr {$y + 0.2}]
-sa_paint m1 [expr {$xc - 0.115}] [expr {$y - 0.2}] [expr {$xc + 0.115}] $y_nrow
-sa_via1 $xc $y
-sa_paint m1 [expr {$xc + 1.175}] $ring_top [expr {$xc + 1.405}] $y_nrow
-sa_paint m1 [expr {$xc - 1.405}] $ring_top [expr {$xc - 1.175}] [expr {$y_nrow + 0.5}]
+draw_paint m2 9.1 [expr {$y - 0.2}] 44.9 [expr {$y + 0.2}]
+draw_paint m1 [expr {$xc - 0.115}] [expr {$y - 0.2}] [expr {$xc + 0.115}] $y_nrow
+draw_via1 $xc $y
+draw_paint m1 [expr {$xc + 1.175}] $ring_top [expr {$xc + 1.405}] $y_nrow
+draw_paint m1 [expr {$xc - 1.405}] $ring_top [expr {$xc - 1.175}] [expr {$y_nrow + 0.5}]
 foreach side {-1 1} {
     set at [list apply {{side d} {expr {$::xc + $side * $d}}} $side]
     foreach {d track x1 x2} {4.71 drain 4.35 19.1 6.49 drain 4.35 19.1 5.6 node 5.4 12.7 7.78 out 7.62 14.2} {
         set y [dict get $ch_a $track]
-        sa_paint m1 [{*}$at [expr {$d - 0.115}]] [expr {$y - 0.2}] [{*}$at [expr {$d + 0.115}]] $y_nrow
-        sa_via1 [{*}$at $d] $y
-        sa_paint m2 [{*}$at $x1] [expr {$y - 0.2}] [{*}$at $x2] [expr {$y + 0.2}]
+        draw_paint m1 [{*}$at [expr {$d - 0.115}]] [expr {$y - 0.2}] [{*}$at [expr {$d + 0.115}]] $y_nrow
+        draw_via1 [{*}$at $d] $y
+        draw_paint m2 [{*}$at $x1] [expr {$y - 0.2}] [{*}$at $x2] [expr {$y + 0.2}]
     }
-    sa_via2 [{*}$at 12.5] [dict get $ch_a node]
-    sa_via2 [{*}$at 14.0] [dict get $ch_a out]
-    sa_paint m1 [{*}$at 8.105] $ring_top [{*}$at 8.335] $y_nrow
+    draw_via2 [{*}$at 12.5] [dict get $ch_a node]
+    draw_via2 [{*}$at 14.0] [dict get $ch_a out]
+    draw_paint m1 [{*}$at 8.105] $ring_top [{*}$at 8.335] $y_nrow
 }
 
 # Run channel C over the PMOS row. Strips reach up to their tracks and
 # supply strips up to the VDD track.
 set y_ptop [expr {$y_prow + 2.0}]
 set y [dict get $ch_c tail]
-sa_paint m2 9.1 [expr {$y - 0.2}] 44.9 [expr {$y + 0.2}]
+draw_paint m2 9.1 [expr {$y - 0.2}] 44.9 [expr {$y + 0.2}]
 sa_twin m1 0.215 [expr {$y_prow + 0.5}] 0.445 [expr {$y + 0.2}]
-sa_via1 [expr {$xc - 0.33}] $y
-sa_via1 [expr {$xc + 0.33}] $y
+draw_via1 [expr {$xc - 0.33}] $y
+draw_via1 [expr {$xc + 0.33}] $y
 sa_twin m1 0.655 [expr {$y_prow + 0.5}] 0.885 $y_ptop
 set supply [list [expr {$xc - 0.77}] [expr {$xc + 0.77}]]
 foreach side {-1 1} {
     set at [list apply {{side d} {expr {$::xc + $side * $d}}} $side]
     foreach {d track} {1.78 drain 3.28 node 5.6 node 7.78 out 10.28 gate 10.72 in} {
         set y [dict get $ch_c $track]
-        sa_paint m1 [{*}$at [expr {$d - 0.115}]] $y_ptop [{*}$at [expr {$d + 0.115}]] [expr {$y + 0.2}]
-        sa_via1 [{*}$at $d] $y
+        draw_paint m1 [{*}$at [expr {$d - 0.115}]] $y_ptop [{*}$at [expr {$d + 0.115}]] [expr {$y + 0.2}]
+        draw_via1 [{*}$at $d] $y
     }
     foreach d {2.22 3.72 4.71 6.49 8.22} {
         lappend supply [{*}$at $d]
     }
     foreach {track x1 x2} {drain 1.62 19.1 node 3.12 12.7 out 7.62 14.2 gate 10.12 20.3 in 10.56 27.0} {
         set y [dict get $ch_c $track]
-        sa_paint m2 [{*}$at $x1] [expr {$y - 0.2}] [{*}$at $x2] [expr {$y + 0.2}]
+        draw_paint m2 [{*}$at $x1] [expr {$y - 0.2}] [{*}$at $x2] [expr {$y + 0.2}]
     }
-    sa_via2 [{*}$at 12.5] [dict get $ch_c node]
-    sa_via2 [{*}$at 14.0] [dict get $ch_c out]
+    draw_via2 [{*}$at 12.5] [dict get $ch_c node]
+    draw_via2 [{*}$at 14.0] [dict get $ch_c out]
 }
 foreach x $supply {
-    sa_paint m1 [expr {$x - 0.115}] $y_ptop [expr {$x + 0.115}] [expr {$y_vdd + 0.3}]
-    sa_via1 $x $y_vdd
-    sa_paint mcon [expr {$x - 0.085}] [expr {$y_vdd - 0.085}] [expr {$x + 0.085}] [expr {$y_vdd + 0.085}]
+    draw_paint m1 [expr {$x - 0.115}] $y_ptop [expr {$x + 0.115}] [expr {$y_vdd + 0.3}]
+    draw_via1 $x $y_vdd
+    draw_paint mcon [expr {$x - 0.085}] [expr {$y_vdd - 0.085}] [expr {$x + 0.085}] [expr {$y_vdd + 0.085}]
 }
 
 # Raise the latch nodes and the set/reset outputs, the latter up to the digital strip
@@ -333,12 +308,12 @@ sa_twin m3 12.3 [expr {[dict get $ch_a node] - 0.2}] 12.7 [expr {[dict get $ch_c
 sa_twin m3 13.8 [expr {[dict get $ch_a out] - 0.2}] 14.2 [expr {$y_b + 0.2}]
 
 # Lay the supply track of channel C over an n-tap stripe and tie it to the VDD risers
-sa_paint nwell 13.5 [expr {$y_prow - 0.8}] 40.5 [expr {$y_pdig + 4.6}]
+draw_paint nwell 13.5 [expr {$y_prow - 0.8}] 40.5 [expr {$y_pdig + 4.6}]
 sa_tap nsd nsc 14.0 [expr {$y_vdd - 0.085}] 40.0 [expr {$y_vdd + 0.085}] 0
-sa_paint m2 5.1 [expr {$y_vdd - 0.3}] 48.9 [expr {$y_vdd + 0.3}]
+draw_paint m2 5.1 [expr {$y_vdd - 0.3}] 48.9 [expr {$y_vdd + 0.3}]
 sa_twin m3 20.9 [expr {$y_vdd - 0.3}] 21.9 $y_cap
-sa_via2 5.6 $y_vdd
-sa_via2 48.4 $y_vdd
+draw_via2 5.6 $y_vdd
+draw_via2 48.4 $y_vdd
 
 # Digital strip: the clock chain, the C-element, the RESET inverter and the
 # output inverter, PMOS at the bottom with heads up and NMOS above with heads
@@ -363,8 +338,8 @@ foreach {name x wp wn nets track} $columns {
     set y_ptop [expr {$y_pdig + $wp}]
     set y_ntop [expr {$y_ndig + $wn}]
     set y [dict get $tracks $track]
-    sa_paint m1 [expr {$x - 0.145}] [expr {$y_ptop + 0.16}] [expr {$x + 0.145}] [expr {$y_ndig - 0.16}]
-    sa_paint m1 $x [expr {$y - 0.16}] [expr {$x + 0.48}] [expr {$y + 0.16}]
+    draw_paint m1 [expr {$x - 0.145}] [expr {$y_ptop + 0.16}] [expr {$x + 0.145}] [expr {$y_ndig - 0.16}]
+    draw_paint m1 $x [expr {$y - 0.16}] [expr {$x + 0.48}] [expr {$y + 0.16}]
     sa_stack [expr {$x + 0.35}] $y
 
     # Take the supply strips to the rails. A strip that lands on a PMOS row
@@ -372,53 +347,53 @@ foreach {name x wp wn nets track} $columns {
     lassign $nets pleft pright nleft nright
     foreach net [list $pleft $pright] xs [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
         if {$net ne "vdd"} continue
-        sa_paint m1 [expr {$xs - 0.115}] [expr {$y_vdd - 0.3}] [expr {$xs + 0.115}] $y_pdig
+        draw_paint m1 [expr {$xs - 0.115}] [expr {$y_vdd - 0.3}] [expr {$xs + 0.115}] $y_pdig
         set near [lsearch -inline -real -bisect [lsort -real $supply] [expr {$xs + 0.4}]]
         if {$near ne "" && abs($near - $xs) < 0.4} {
-            sa_paint m1 [expr {min($near, $xs) - 0.115}] [expr {$y_vdd - 0.3}] \
+            draw_paint m1 [expr {min($near, $xs) - 0.115}] [expr {$y_vdd - 0.3}] \
                 [expr {max($near, $xs) + 0.115}] [expr {$y_vdd + 0.3}]
             continue
         }
-        sa_via1 $xs $y_vdd
-        sa_paint mcon [expr {$xs - 0.085}] [expr {$y_vdd - 0.085}] [expr {$xs + 0.085}] [expr {$y_vdd + 0.085}]
+        draw_via1 $xs $y_vdd
+        draw_paint mcon [expr {$xs - 0.085}] [expr {$y_vdd - 0.085}] [expr {$xs + 0.085}] [expr {$y_vdd + 0.085}]
     }
     foreach net [list $nleft $nright] xs [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
         if {$net eq "vss"} {
-            sa_paint m1 [expr {$xs - 0.115}] $y_ntop [expr {$xs + 0.115}] [expr {$y_rail - 0.35}]
+            draw_paint m1 [expr {$xs - 0.115}] $y_ntop [expr {$xs + 0.115}] [expr {$y_rail - 0.35}]
         }
     }
 
     # Join an output on the left strips across the gap on metal2
     if {$pleft eq $nleft} {
         set xs [expr {$x - 0.22}]
-        sa_via1 $xs [expr {$y_ptop - 0.25}]
-        sa_via1 $xs [expr {$y_ndig + 0.25}]
-        sa_paint m2 [expr {$xs - 0.13}] [expr {$y_ptop - 0.25}] [expr {$xs + 0.13}] [expr {$y_ndig + 0.25}]
+        draw_via1 $xs [expr {$y_ptop - 0.25}]
+        draw_via1 $xs [expr {$y_ndig + 0.25}]
+        draw_paint m2 [expr {$xs - 0.13}] [expr {$y_ptop - 0.25}] [expr {$xs + 0.13}] [expr {$y_ndig + 0.25}]
     }
 }
 
 # Join the C-element's series nodes: PA, YB and PC over the PMOS, NA and NC
 # over the NMOS, on metal1 between neighbours and metal2 across two columns
 foreach {x1 x2} {29.22 30.18 30.62 31.58 32.02 32.98} {
-    sa_paint m1 $x1 [expr {$y_pdig + 0.85}] $x2 [expr {$y_pdig + 1.15}]
+    draw_paint m1 $x1 [expr {$y_pdig + 0.85}] $x2 [expr {$y_pdig + 1.15}]
 }
 foreach {x1 x2} {29.22 30.18 32.02 32.98} {
-    sa_paint m1 $x1 [expr {$y_ndig + 0.55}] $x2 [expr {$y_ndig + 0.85}]
+    draw_paint m1 $x1 [expr {$y_ndig + 0.55}] $x2 [expr {$y_ndig + 0.85}]
 }
 foreach {x1 x2 y} [list 32.98 34.82 [expr {$y_pdig + 0.4}] 28.78 31.58 [expr {$y_ndig + 0.25}] \
         32.98 34.82 [expr {$y_ndig + 0.65}]] {
-    sa_via1 $x1 $y
-    sa_via1 $x2 $y
-    sa_paint m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    draw_via1 $x1 $y
+    draw_via1 $x2 $y
+    draw_paint m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
 }
 
 # Run the gate tracks of the digital strip on metal3
 foreach {x1 x2 y} [list 23.6 28.0 $y_a 31.38 38.35 $y_a 12.8 33.75 $y_b 36.35 41.2 $y_b \
         25.2 27.77 $y_c 30.55 36.18 $y_c 22.8 24.57 $y_d 31.95 39.0 $y_d] {
-    sa_paint m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    draw_paint m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 foreach {x y} [list 23.8 $y_a 31.58 $y_a 25.4 $y_c 35.98 $y_c 37.58 $y_d 38.8 $y_d 23.0 $y_d] {
-    sa_via2 $x $y
+    draw_via2 $x $y
 }
 
 # Drop HOLD on both sides of the axis and EVAL on it, so that neither passes
@@ -426,23 +401,23 @@ foreach {x y} [list 23.8 $y_a 31.58 $y_a 25.4 $y_c 35.98 $y_c 37.58 $y_d 38.8 $y
 set y_drop [expr {$y_pdig + 1.75}]
 sa_twin m3 0.6 [dict get $ch_b hold_b] 1.0 [expr {$y_a + 0.2}]
 foreach x [list [expr {$xc - 0.8}] [expr {$xc + 0.8}]] {
-    sa_via2 $x [dict get $ch_b hold_b]
-    sa_via2 $x $y_a
+    draw_via2 $x [dict get $ch_b hold_b]
+    draw_via2 $x $y_a
 }
-sa_paint m3 [expr {$xc - 0.2}] $y_bar [expr {$xc + 0.2}] [expr {$y_drop + 0.2}]
-sa_via2 $xc $y_drop
+draw_paint m3 [expr {$xc - 0.2}] $y_bar [expr {$xc + 0.2}] [expr {$y_drop + 0.2}]
+draw_via2 $xc $y_drop
 
 # Lay the ground rail of the digital strip over a substrate tap stripe and
 # tie it to both ground risers
 sa_tap psd psc 22.8 [expr {$y_rail - 0.085}] 39.6 [expr {$y_rail + 0.085}]
-sa_paint m1 22.5 [expr {$y_rail - 0.35}] 40.0 [expr {$y_rail + 0.35}]
-sa_paint m2 3.6 [expr {$y_rail - 0.35}] 50.4 [expr {$y_rail + 0.35}]
+draw_paint m1 22.5 [expr {$y_rail - 0.35}] 40.0 [expr {$y_rail + 0.35}]
+draw_paint m2 3.6 [expr {$y_rail - 0.35}] 50.4 [expr {$y_rail + 0.35}]
 for {set x 23.0} {$x < 40.0} {set x [expr {$x + 2.0}]} {
-    sa_via1 $x $y_rail
+    draw_via1 $x $y_rail
 }
 sa_twin m3 22.4 0.0 23.4 [expr {$y_rail + 0.35}]
-sa_via2 4.1 $y_rail
-sa_via2 49.9 $y_rail
+draw_via2 4.1 $y_rail
+draw_via2 49.9 $y_rail
 
 # Place the hold capacitors: GP's two units in the left column, GN's in the
 # right one, mirrored, with the bottom plates merged into the VDD strap
@@ -457,7 +432,7 @@ foreach y [list [expr {$y_cap + 12.2}] [expr {$y_cap + 37.6}]] name {1 2} {
     identify sa_ckn$name
     select clear
 }
-sa_paint m3 0.64 $y_cap 53.36 [expr {$height - $strap}]
+draw_paint m3 0.64 $y_cap 53.36 [expr {$height - $strap}]
 
 # Join each column's top plates and bring them down to the gate risers
 sa_twin m4 18.5 [expr {$y_cap + 23.8}] 21.5 [expr {$y_cap + 26.0}]
@@ -469,24 +444,24 @@ foreach x {7.0 47.0} {
 # Put the signal pins on metal3 at the side edges
 foreach {name x1 x2 y xv} [list INP 0.0 1.0 [dict get $ch_c in] 0.5 INN 53.0 54.0 [dict get $ch_c in] 53.5 \
         CLK 0.0 1.0 $y_d 0.5 CMP 53.0 54.0 $y_d 53.5] {
-    sa_paint m3 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-    sa_via2 $xv $y
-    sa_label $name m3 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    draw_paint m3 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    draw_via2 $xv $y
+    draw_label $name m3 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
 }
-sa_label VSS m3 0.0 0.0 $width $strap
-sa_label VDD m3 0.0 [expr {$height - $strap}] $width $height
+draw_label VSS m3 0.0 0.0 $width $strap
+draw_label VDD m3 0.0 [expr {$height - $strap}] $width $height
 
 # Cross the supply and gate risers on metal1 under a grounded metal2 shield,
 # which keeps most of the clock edge off GP (and CMP off GN on the other side)
 foreach {x_pin x_in x1 x2 x_ground} {0.5 11.6 3.4 10.7 4.1 53.5 42.4 43.3 50.6 49.9} {
-    sa_via1 $x_pin $y_d
-    sa_via1 $x_in $y_d
-    sa_paint m1 $x_pin [expr {$y_d - 0.15}] $x_in [expr {$y_d + 0.15}]
-    sa_paint m2 $x1 [expr {$y_d - 1.0}] $x2 [expr {$y_d + 1.0}]
-    sa_via2 $x_ground $y_d
+    draw_via1 $x_pin $y_d
+    draw_via1 $x_in $y_d
+    draw_paint m1 $x_pin [expr {$y_d - 0.15}] $x_in [expr {$y_d + 0.15}]
+    draw_paint m2 $x1 [expr {$y_d - 1.0}] $x2 [expr {$y_d + 1.0}]
+    draw_via2 $x_ground $y_d
 }
-sa_paint m2 11.6 [expr {$y_d - 0.2}] 23.2 [expr {$y_d + 0.2}]
-sa_paint m2 38.6 [expr {$y_d - 0.2}] 42.4 [expr {$y_d + 0.2}]
+draw_paint m2 11.6 [expr {$y_d - 0.2}] 23.2 [expr {$y_d + 0.2}]
+draw_paint m2 38.6 [expr {$y_d - 0.2}] 42.4 [expr {$y_d + 0.2}]
 
 # Number the ports in the schematic's order
 set index 1

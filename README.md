@@ -192,7 +192,7 @@ Other targets: `make crossing-samples` runs the 30-sample crossing, `make layout
 |---|---|
 | xschem | leaf cells: lna_amp, lna_replica, bias_dac, bias_filter, strongarm, track_probe |
 | spice | lna_core, emelna_core, emelna_macro and the wiring outside the core, hand-written above the leaves, and the wiring between the blocks, written by `make block-wiring` |
-| layout | Magic scripts of lna_core, the comparator, the bias filter, the probes and the macro, the script of their pictures and the script of the wiring loads between the blocks |
+| layout | Magic scripts of lna_core, the comparator, the bias filter, the probes and the macro with their shared drawing procedures, the script of their pictures and the script of the wiring loads between the blocks |
 | rtl | emelna_sar and its d_cosim wrapper |
 | model | the Verilog-A model, its calibration equations in Python and its long records |
 | flow | the configuration, SDC and scripts that run the kit's stock OpenROAD flow on emelna_sar |
