@@ -559,7 +559,11 @@ merged. The macro script now reads the flow's GDS with ``gds readonly true``,
 which writes the kit's cells as the flow gave them. In that GDS the flow draws
 the last 0.34 to 0.78 um of each pin on the pin layer alone, so the macro's
 wires to the logic pins left gaps that broke met3.2 and LVS; the script now
-paints each pin's width from the block's edge to its drawn metal.
+paints each pin's width from the block's edge to its drawn metal. The same
+first macro also broke via4.1 (a via4 of 0.96 um where the logic's 1.6 um
+stripes step down to metal4, against 1.18 um) and met5.2 (1.4 um from a supply
+stripe's end to the ground strap, against 1.6 um); the step-down now sits
+0.4 um further west with a 1.2 um via.
 
 Macro search too slow for CI as first written
 ---------------------------------------------

@@ -4,7 +4,9 @@ Drawn blocks and the macro
 The comparator, the bias filter and the tracking probes are drawn in Magic
 beside the core, each by a short script that places the kit's devices with the
 kit's own device procedures: ``layout/strongarm.tcl``, ``layout/bias_filter.tcl``
-and ``layout/track_probe.tcl``. ``layout/emelna_macro.tcl`` then places the
+and ``layout/track_probe.tcl``. Every layout script, the core's included,
+takes its painting, via, label and placing procedures from ``layout/draw.tcl``.
+``layout/emelna_macro.tcl`` then places the
 core, these three blocks and the routed search logic from the flow
 (``build/flow/results/sky130hd/emelna_sar/base/6_final.gds``) in one cell, joins
 them by explicit wires and writes the macro's GDS and its LEF. ``make layout``
@@ -45,7 +47,8 @@ INP and CLK are on the left edge, INN and CMP on the right edge, at equal
 heights, all on metal3. VSS is a metal3 strap along the bottom edge and VDD
 one along the top edge.
 
-GP and GN each carry 157.6 fF of extracted wiring. The largest difference
+GP and GN each carry 157.6 fF of extracted wiring (``signoff extract
+signoff/strongarm.toml strongarm``). The largest difference
 between their couplings is 0.004 fF (CLK to GP against CMP to GN), about 15 uV
 at the clock edge. Each input device's gate has about 20 ohm of poly, contact
 and C_k wiring, which the extraction does not show. With about 1 pF of gate
