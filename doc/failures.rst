@@ -578,3 +578,14 @@ settled), keeps only the tone after the search, and uses KLU. At tt that run
 took 13 minutes of CPU time without KLU and 8.3 minutes with it, both ending on
 code 12 with 12.834 and 12.835 dB. It runs beside the whole-circuit
 configuration in CI.
+
+Planted fault left on the old procedure names
+---------------------------------------------
+
+When every layout script moved to the shared procedures of layout/draw.tcl,
+three fault patches that no longer applied were rewritten, but
+rrep_unit_short still applied by fuzz and added a line that called the
+removed rf_paint. The clean-clone CI run of that commit ended SIGNOFF FAIL on
+emelna's faults item (the fault's build failed, which is no catch). The patch
+now calls draw_paint, and its patched core has the same shapes as before the
+move.
