@@ -1,15 +1,5 @@
 # Bias DAC part of lna_core
 
-# Paint a tap contact strip with its diffusion, local interconnect and optional mcon
-proc dac_tap {diff contact x1 y1 x2 y2 {mcon 0}} {
-    draw_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    draw_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    draw_paint $contact $x1 $y1 $x2 $y2
-    if {$mcon} {
-        draw_paint mcon $x1 $y1 $x2 $y2
-    }
-}
-
 # Draw the bias DAC with the lower-left corner at (x, y) and return its box
 proc core_dac_draw {x y} {
     draw_origin $x $y
@@ -92,11 +82,11 @@ proc core_dac_draw {x y} {
     # Draw n-tap strips between the rows and up both sides
     for {set row -1} {$row <= 6} {incr row} {
         set yt [expr {$ay + $row * $py + 3.725}]
-        dac_tap nsd nsc [expr {$ax - 4.25}] $yt [expr {$right + 4.25}] [expr {$yt + 0.17}] \
+        draw_tap nsd nsc [expr {$ax - 4.25}] $yt [expr {$right + 4.25}] [expr {$yt + 0.17}] \
             [expr {$row == -1 || $row == 6}]
     }
     foreach xt [list [expr {$ax - 4.25}] [expr {$right + 4.08}]] {
-        dac_tap nsd nsc $xt [expr {$ay - 4.075}] [expr {$xt + 0.17}] [expr {$top + 3.895}] 1
+        draw_tap nsd nsc $xt [expr {$ay - 4.075}] [expr {$xt + 0.17}] [expr {$top + 3.895}] 1
     }
 
     # Place the units and wire each row to its own metal2 tracks
@@ -168,13 +158,13 @@ proc core_dac_draw {x y} {
     }
 
     # Draw the VDD tap rail between the switches and the inverters, tied to the ring
-    dac_tap nsd nsc [expr {$ax - 4.25}] [expr {$yvr - 0.085}] [expr {$right + 4.25}] [expr {$yvr + 0.085}] 1
+    draw_tap nsd nsc [expr {$ax - 4.25}] [expr {$yvr - 0.085}] [expr {$right + 4.25}] [expr {$yvr + 0.085}] 1
     draw_paint m1 [expr {$ax - 4.4}] [expr {$yvr - 0.3}] [expr {$right + 4.4}] [expr {$yvr + 0.3}]
     draw_paint m1 [expr {$ax - 4.4}] $yvr [expr {$ax - 3.9}] [expr {$ay - 4.22}]
     draw_paint m1 [expr {$right + 3.9}] $yvr [expr {$right + 4.4}] [expr {$ay - 4.22}]
 
     # Draw the VSS substrate tap rail along the bottom
-    dac_tap psd psc 0.645 [expr {$yvss - 0.085}] 69.355 [expr {$yvss + 0.085}] 1
+    draw_tap psd psc 0.645 [expr {$yvss - 0.085}] 69.355 [expr {$yvss + 0.085}] 1
     draw_paint m1 0.2 [expr {$yvss - 0.3}] 69.5 [expr {$yvss + 0.3}]
 
     # Draw the source switches, one finger per unit and one device per group.

@@ -52,6 +52,17 @@ proc draw_via2 {x y} {
     draw_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Paint a tap strip: diffusion, contact and local interconnect, with contacts
+# to metal1 unless mcon is 0
+proc draw_tap {diff contact x1 y1 x2 y2 {mcon 1}} {
+    draw_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+    draw_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    draw_paint $contact $x1 $y1 $x2 $y2
+    if {$mcon} {
+        draw_paint mcon $x1 $y1 $x2 $y2
+    }
+}
+
 # Make one kit device with the lower-left corner of its boundary at (x, y)
 proc draw_device {name device x y args} {
     draw_box $x $y $x $y

@@ -26,16 +26,6 @@ proc sa_stack {x y} {
     draw_via2 $x $y
 }
 
-# Paint a tap strip: diffusion, contact and local interconnect, contacts to metal1 optional
-proc sa_tap {diff contact x1 y1 x2 y2 {mcon 1}} {
-    draw_paint $diff [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
-    draw_paint li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    draw_paint $contact $x1 $y1 $x2 $y2
-    if {$mcon} {
-        draw_paint mcon $x1 $y1 $x2 $y2
-    }
-}
-
 # Place a kit transistor with its diffusion centred on (x, y). Heads are the
 # gate contacts kept: both, top or bottom. Cells of equal parameters are made once.
 proc sa_mos {name device w l nf x y {heads both}} {
@@ -127,10 +117,10 @@ foreach yr $rows row {1 2} {
 # metal1 block, and tie its lower side to the ground strap
 set contact_bottom [expr {$ring_bottom - 0.085}]
 set contact_top [expr {$ring_top + 0.085}]
-sa_tap psd psc 10.765 $contact_bottom 43.235 [expr {$ring_bottom + 0.085}]
-sa_tap psd psc 10.765 [expr {$ring_top - 0.085}] 43.235 $contact_top
-sa_tap psd psc 10.765 $contact_bottom 10.935 $contact_top
-sa_tap psd psc 43.065 $contact_bottom 43.235 $contact_top
+draw_tap psd psc 10.765 $contact_bottom 43.235 [expr {$ring_bottom + 0.085}]
+draw_tap psd psc 10.765 [expr {$ring_top - 0.085}] 43.235 $contact_top
+draw_tap psd psc 10.765 $contact_bottom 10.935 $contact_top
+draw_tap psd psc 43.065 $contact_bottom 43.235 $contact_top
 draw_paint m1 10.6 1.0 43.4 [expr {$ring_bottom + 0.25}]
 draw_paint m1 10.6 [expr {$ring_top - 0.25}] 43.4 [expr {$ring_top + 0.25}]
 sa_twin m1 12.655 1.0 16.4 [expr {$ring_top + 0.25}]
@@ -309,7 +299,7 @@ sa_twin m3 13.8 [expr {[dict get $ch_a out] - 0.2}] 14.2 [expr {$y_b + 0.2}]
 
 # Lay the supply track of channel C over an n-tap stripe and tie it to the VDD risers
 draw_paint nwell 13.5 [expr {$y_prow - 0.8}] 40.5 [expr {$y_pdig + 4.6}]
-sa_tap nsd nsc 14.0 [expr {$y_vdd - 0.085}] 40.0 [expr {$y_vdd + 0.085}] 0
+draw_tap nsd nsc 14.0 [expr {$y_vdd - 0.085}] 40.0 [expr {$y_vdd + 0.085}] 0
 draw_paint m2 5.1 [expr {$y_vdd - 0.3}] 48.9 [expr {$y_vdd + 0.3}]
 sa_twin m3 20.9 [expr {$y_vdd - 0.3}] 21.9 $y_cap
 draw_via2 5.6 $y_vdd
@@ -409,7 +399,7 @@ draw_via2 $xc $y_drop
 
 # Lay the ground rail of the digital strip over a substrate tap stripe and
 # tie it to both ground risers
-sa_tap psd psc 22.8 [expr {$y_rail - 0.085}] 39.6 [expr {$y_rail + 0.085}]
+draw_tap psd psc 22.8 [expr {$y_rail - 0.085}] 39.6 [expr {$y_rail + 0.085}]
 draw_paint m1 22.5 [expr {$y_rail - 0.35}] 40.0 [expr {$y_rail + 0.35}]
 draw_paint m2 3.6 [expr {$y_rail - 0.35}] 50.4 [expr {$y_rail + 0.35}]
 for {set x 23.0} {$x < 40.0} {set x [expr {$x + 2.0}]} {
