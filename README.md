@@ -98,7 +98,7 @@ The calib bench at tt, which is also what `make calib` prints last:
 | Time from EN to DONE | | 7.90 us |
 | Supply power at 1.2 V | | 0.932 mW |
 
-Each calib run took 48 to 94 s of ngspice time on the extracted blocks, and each track run 215 to 227 s. Over every corner and sample of the run the search ended on codes 6 to 21. The whole of `.ci/run` took 1340 s on 8 cores and 142 minutes of CPU time (the user time of `time .ci/run`); the configurations of the drawn blocks and the macro run on two cores beside `signoff/emelna.toml`, the macro's in 588 s. A clean-clone run of ac4f4ad, after the layout scripts moved to shared drawing procedures with every GDS unchanged, gave the same figure for every row in 1386 s and 147 CPU-minutes.
+Each calib run took 48 to 94 s of ngspice time on the extracted blocks, and each track run 215 to 227 s. Over every corner and sample of the run the search ended on codes 6 to 21. The whole of `.ci/run` took 1340 s on 8 cores and 142 minutes of CPU time (the user time of `time .ci/run`); the configurations of the drawn blocks and the macro run on two cores beside `signoff/emelna.toml`, the macro's in 588 s. Clean-clone runs of ac4f4ad and 11fbb5d, after the layout scripts moved to shared drawing procedures with every GDS unchanged, gave the same figure for every row, the last in 1278 s and 139 CPU-minutes.
 
 The project's own rows, from the same run:
 
