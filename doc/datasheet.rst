@@ -54,13 +54,13 @@ Block diagram
        (M1R, M2R, M_b, M2B, R_rep1, R_rep2 with its bypass MBYR, V_C stack) and
        the bias DAC with its second reference group for BAND
    * - bias_filter
-     - xschem schematic
+     - xschem schematic, drawn in Magic
      - R_f, C_f on cap_mim_m3_1, power-down pull-down
    * - strongarm
-     - xschem schematic
+     - xschem schematic, drawn in Magic
      - StrongARM latch with sampled inputs and a held output
    * - track_probe
-     - xschem schematic
+     - xschem schematic, drawn in Magic
      - the two probe currents of a check, mirrored from the DAC's reference
    * - emelna_core
      - SPICE
@@ -70,10 +70,8 @@ Block diagram
      - EN and TRACK synchronisers, search, checks, CODE, DONE and HALF
        registers, strobe gate
 
-Only lna_core is drawn. The bias filter, the comparator and the probes are schematics, and
-emelna_sar has been placed and routed as a block of its own by the kit's stock
-flow (see the flow notes, doc/flow.rst). Joining them into one macro is the
-next step of the layout.
+Every analog block is drawn in Magic, emelna_sar is placed and routed by the
+kit's stock flow, and all are joined in one macro, emelna_macro (see Macro).
 
 Ports
 -----
