@@ -174,11 +174,17 @@ least 2.5 µs after PD falls before the amplifier is used or a search starts.
 The calib bench raises EN 2.6 µs after PD falls.
 
 When PD falls, the DAC starts before V_C, so V_B and the supply current
-overshoot for about a microsecond. The supply current peaks at 2.03 mA at tt and
-2.55 mA at ff_hot, and is back within 10% of its settled value 1.24 µs and
-1.06 µs after PD falls. At ss_hot it peaks at 0.85 mA for 0.87 µs, and at
-ss_cold it rises to its settled value without overshoot (calib bench, figures
-inrush_peak_ma and inrush_time_us). Size the supply's decoupling for that peak.
+overshoot for about a microsecond. Without mismatch the supply current peaks at
+2.32 mA at tt, 0.97 mA at ss_hot and 2.82 mA at ff_hot, and is back within 10%
+of its settled value 1.25 µs after PD falls at tt and 1.08 µs at ff_hot; at
+ss_hot the peak is 9% above the settled 0.89 mA, so it stays within 10%. Over
+the eight mismatch samples of each corner the peak reaches 2.42 mA at tt,
+1.05 mA at ss_hot and 2.86 mA at ff_hot, and the current is back within 10%
+after at most 1.27 µs, 0.86 µs and 1.10 µs. At ss_cold it rises to its settled
+value without overshoot. These are the calib bench's figures inrush_peak_ma and
+inrush_time_us, on the extracted blocks with IREF sunk by the kit NMOS mirror,
+from the clean-clone CI run of commit d9e5046. Size the supply's decoupling for
+the greatest peak, 2.86 mA.
 
 Band setting
 ~~~~~~~~~~~~

@@ -303,9 +303,12 @@ extracted core.
        overshoots.
      - minor
      - None in the circuit. The datasheet states the inrush.
-     - calib (figures inrush_peak_ma and inrush_time_us): 2.03 mA peak at tt
-       and 2.55 mA at ff_hot, within 10% of the settled current after
-       1.24 us and 1.06 us. No overshoot at ss_cold.
+     - calib (figures inrush_peak_ma and inrush_time_us), extracted blocks,
+       clean-clone CI run of commit d9e5046: without mismatch 2.32 mA peak
+       at tt, 0.97 mA at ss_hot and 2.82 mA at ff_hot, within 10% of the
+       settled current after 1.25 us at tt and 1.08 us at ff_hot, never 10%
+       above it at ss_hot; at most 2.86 mA and 1.10 us over the samples. No
+       overshoot at ss_cold.
    * - G4
      - The benches' ideal 10 uA sink pulled IREF below VSS during PD.
      - minor
